@@ -1,0 +1,94 @@
+"""Process kit data for sky130A thick-oxide devices."""
+
+import os
+from pathlib import Path
+
+KIT = "sky130A"
+
+# GDS layer and datatype
+LAYERS = {
+    "nwell": (64, 20),
+    "diff": (65, 20),
+    "tap": (65, 44),
+    "poly": (66, 20),
+    "licon": (66, 44),
+    "li1": (67, 20),
+    "li1_label": (67, 5),
+    "mcon": (67, 44),
+    "met1": (68, 20),
+    "met1_label": (68, 5),
+    "via": (68, 44),
+    "met2": (69, 20),
+    "met2_label": (69, 5),
+    "nsdm": (93, 44),
+    "psdm": (94, 20),
+    "npc": (95, 20),
+    "hvi": (75, 20),
+    "hvntm": (125, 20),
+    "boundary": (235, 4),
+}
+
+DEVICES = {
+    "n": "sky130_fd_pr__nfet_g5v0d10v5",
+    "p": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+
+# Model bins of both thick-oxide devices, in um (W is per finger)
+L_MIN = 0.5
+L_MAX = 20.0
+W_MIN = 0.42
+W_MAX = 1000.0
+
+# Layout rules in um, from the kit's Magic and KLayout decks (names in parentheses)
+RULES = {
+    "grid": 0.005,
+    "licon": 0.17,              # licon.1
+    "licon_space": 0.17,        # licon.2
+    "licon_gate": 0.06,         # licon.11 is 0.055, kept on grid pairs
+    "licon_diff_end": 0.06,     # licon.5 directional enclosure
+    "licon_tap": 0.12,          # licon.7 directional enclosure in tap
+    "pc_diff": 0.19,            # licon.14
+    "pc_pdiff": 0.235,          # licon.9 + psdm.5a
+    "poly_licon": 0.08,         # licon.8a
+    "npc_licon": 0.1,           # npc.5
+    "li_licon": 0.08,           # li.5
+    "mcon": 0.17,               # ct.1
+    "mcon_space": 0.19,         # ct.2
+    "met1_mcon": 0.03,          # ct.4 and m1.4
+    "met1_mcon_end": 0.06,      # m1.5
+    "via": 0.15,                # via.1a
+    "via_space": 0.17,          # via.2
+    "met_via": 0.085,           # via.5a and m2.5
+    "poly_space": 0.21,         # poly.2
+    "poly_endcap": 0.13,        # poly.8
+    "poly_diff": 0.075,         # poly.4
+    "series_gap": 0.29,         # diff/tap.14 width of the diffusion between series gates
+    "diff_tap": 0.6,            # diff/tap.15b is 0.37, kept wider for the implants
+    "implant": 0.125,           # nsdm/psdm enclosure of diff and tap
+    "hvntm": 0.185,             # hvntm.3 enclosure of n diffusion
+    "hvi": 0.185,               # hvi.4 enclosure of diff and tap
+    "nwell_diff": 0.33,         # diff/tap.17 and .19
+    "nwell_ptap": 0.5,          # diff/tap.20 keeps n tap and p tap 0.76 apart
+    "ring_tap": 0.41,
+    "ring_metal": 0.41,
+    "met_space": 0.3,
+}
+
+
+def snap(value, grid=RULES["grid"]):
+    """Round a length in um onto the manufacturing grid."""
+    return round(round(value / grid) * grid, 6)
+
+
+def pdk_root():
+    """Return the kit folder, refusing a kit that is not sky130A."""
+    root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    name = os.environ.get("PDK", KIT)
+    check_kit(name)
+    return root / name
+
+
+def check_kit(name):
+    if name != KIT:
+        raise ValueError(f"kit {name!r} is not supported, only {KIT}")
+    return name

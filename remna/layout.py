@@ -1,0 +1,283 @@
+"""Drawing of the primitives with klayout.db."""
+
+import math
+
+import klayout.db as db
+
+from .kit import LAYERS, RULES, snap
+from .primitives import GuardRing
+
+R = RULES
+
+
+class Canvas:
+    """One cell of a layout, drawn in um."""
+
+    def __init__(self, name, layout=None):
+        self.layout = layout or db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def layer(self, name):
+        return self.layout.layer(*LAYERS[name])
+
+    def box(self, name, x1, y1, x2, y2):
+        x1, x2 = sorted((x1, x2))
+        y1, y2 = sorted((y1, y2))
+        shape = db.DBox(snap(x1), snap(y1), snap(x2), snap(y2))
+        self.cell.shapes(self.layer(name)).insert(shape)
+        return shape
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(self.layer(name + "_label")).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+
+    def bbox(self, name):
+        region = db.Region(self.cell.begin_shapes_rec(self.layer(name)))
+        return region.bbox().to_dtype(self.layout.dbu)
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def cut_row(start, stop, size, space, margin):
+    """Centres of the most cuts of one size that fit between start and stop."""
+    room = stop - start - 2 * margin
+    count = max(1, int(math.floor((room + space) / (size + space) + 1e-9)))
+    pitch = size + space
+    first = (start + stop) / 2 - (count - 1) * pitch / 2
+    return [first + i * pitch for i in range(count)]
+
+
+def via_stack(canvas, x, y, top="met1"):
+    """Square contact from li1 up to met1 or met2, centred on (x, y)."""
+    half = R["mcon"] / 2
+    canvas.box("mcon", x - half, y - half, x + half, y + half)
+    pad = half + R["met_via"]
+    canvas.box("met1", x - pad, y - pad, x + pad, y + pad)
+    if top == "met2":
+        half = R["via"] / 2
+        pad = half + R["met_via"]
+        canvas.box("via", x - half, y - half, x + half, y + half)
+        canvas.box("met1", x - pad, y - pad, x + pad, y + pad)
+        canvas.box("met2", x - pad, y - pad, x + pad, y + pad)
+
+
+def via1(canvas, x, y):
+    half = R["via"] / 2
+    pad = half + R["met_via"]
+    canvas.box("via", x - half, y - half, x + half, y + half)
+    canvas.box("met1", x - pad, y - pad, x + pad, y + pad)
+    canvas.box("met2", x - pad, y - pad, x + pad, y + pad)
+
+
+def poly_contact(canvas, x, y):
+    """Licon on poly with its nitride cut, li1 pad and mcon, centred on (x, y)."""
+    half = R["licon"] / 2
+    canvas.box("licon", x - half, y - half, x + half, y + half)
+    poly = half + R["poly_licon"]
+    canvas.box("poly", x - poly, y - poly, x + poly, y + poly)
+    cut = half + R["npc_licon"]
+    canvas.box("npc", x - cut, y - cut, x + cut, y + cut)
+    li = half + R["li_licon"]
+    canvas.box("li1", x - li, y - li, x + li, y + li)
+    mc = R["mcon"] / 2
+    canvas.box("mcon", x - mc, y - mc, x + mc, y + mc)
+    m1 = mc + R["met1_mcon_end"]
+    canvas.box("met1", x - m1, y - m1, x + m1, y + m1)
+
+
+class Strip:
+    """A row of gates on one diffusion, with contacted columns between legs.
+
+    items is a list of ("col", net) and ("gate", net, length) in x order.
+    Two gates in a row are in series and share an uncontacted gap.
+    """
+
+    def __init__(self, canvas, kind, width, items, x0=0.0, y0=0.0):
+        self.canvas = canvas
+        self.kind = kind
+        self.width = width
+        self.y0 = y0
+        self.columns = []
+        self.gates = []
+        x = x0
+        previous = None
+        for item in items:
+            if item[0] == "col":
+                self.columns.append((x + R["licon_gate"] + R["licon"] / 2, item[1]))
+                x += 2 * R["licon_gate"] + R["licon"]
+            else:
+                if previous == "gate":
+                    x += R["series_gap"]
+                self.gates.append((x, x + item[2], item[1]))
+                x += item[2]
+            previous = item[0]
+        self.x0, self.x1 = x0, x
+        self.draw()
+
+    @property
+    def top(self):
+        return self.y0 + self.width
+
+    def draw(self):
+        c, y0, y1 = self.canvas, self.y0, self.top
+        c.box("diff", self.x0, y0, self.x1, y1)
+        for gx0, gx1, _ in self.gates:
+            c.box("poly", gx0, y0 - R["poly_endcap"], gx1, y1 + R["poly_endcap"])
+        for xc, _ in self.columns:
+            self.draw_column(xc)
+        implant = "nsdm" if self.kind == "n" else "psdm"
+        c.box(implant, self.x0 - R["implant"], y0 - R["implant"], self.x1 + R["implant"], y1 + R["implant"])
+        if self.kind == "n":
+            c.box("hvntm", self.x0 - R["hvntm"], y0 - R["hvntm"], self.x1 + R["hvntm"], y1 + R["hvntm"])
+
+    def draw_column(self, xc):
+        c, y0, y1 = self.canvas, self.y0, self.top
+        half = R["licon"] / 2
+        cuts = cut_row(y0, y1, R["licon"], R["licon_space"], R["licon_diff_end"])
+        for y in cuts:
+            c.box("licon", xc - half, y - half, xc + half, y + half)
+        li0, li1 = cuts[0] - half - R["li_licon"], cuts[-1] + half + R["li_licon"]
+        c.box("li1", xc - half, li0, xc + half, li1)
+        mc = R["mcon"] / 2
+        for y in cut_row(li0, li1, R["mcon"], R["mcon_space"], R["met1_mcon_end"] - R["met1_mcon"]):
+            c.box("mcon", xc - mc, y - mc, xc + mc, y + mc)
+        m1 = mc + R["met1_mcon"]
+        c.box("met1", xc - m1, li0, xc + m1, li1)
+
+    def metal_column(self, xc, y_from, y_to):
+        """Extend a column's met1 to another height."""
+        m1 = R["mcon"] / 2 + R["met1_mcon"]
+        self.canvas.box("met1", xc - m1, y_from, xc + m1, y_to)
+
+
+def guard_ring(canvas, ring, x1, y1, x2, y2):
+    """Draw a closed tap ring whose inner tap edge is the box (x1, y1, x2, y2).
+
+    Returns the outer edge of the ring's tap.
+    """
+    w = ring.width
+    ox1, oy1, ox2, oy2 = x1 - w, y1 - w, x2 + w, y2 + w
+    sides = [
+        (ox1, oy1, ox2, y1),
+        (ox1, y2, ox2, oy2),
+        (ox1, y1, x1, y2),
+        (x2, y1, ox2, y2),
+    ]
+    for side in sides:
+        canvas.box("tap", *side)
+        canvas.box("li1", *side)
+        canvas.box("met1", *side)
+
+    # Implant over the ring only, so that it never reaches the guarded devices
+    implant = "psdm" if ring.kind == "p" else "nsdm"
+    e = R["implant"]
+    for sx1, sy1, sx2, sy2 in sides:
+        canvas.box(implant, sx1 - e, sy1 - e, sx2 + e, sy2 + e)
+
+    # Contacts along the middle line of each side
+    half_l, half_m = R["licon"] / 2, R["mcon"] / 2
+    mid_b, mid_t = (oy1 + y1) / 2, (y2 + oy2) / 2
+    mid_l, mid_r = (ox1 + x1) / 2, (x2 + ox2) / 2
+    margin = R["licon_tap"]
+    for xc in cut_row(ox1, ox2, R["licon"], 0.33, margin):
+        for yc in (mid_b, mid_t):
+            canvas.box("licon", xc - half_l, yc - half_l, xc + half_l, yc + half_l)
+            canvas.box("mcon", xc - half_m, yc - half_m, xc + half_m, yc + half_m)
+    for yc in cut_row(oy1 + w, oy2 - w, R["licon"], 0.33, margin + 0.1):
+        for xc in (mid_l, mid_r):
+            canvas.box("licon", xc - half_l, yc - half_l, xc + half_l, yc + half_l)
+            canvas.box("mcon", xc - half_m, yc - half_m, xc + half_m, yc + half_m)
+
+    if ring.kind == "n":
+        n = R["nwell_diff"]
+        canvas.box("nwell", ox1 - n, oy1 - n, ox2 + n, oy2 + n)
+    canvas.label("met1", ring.net, (ox1 + x1) / 2, (oy1 + oy2) / 2)
+    return ox1, oy1, ox2, oy2
+
+
+def mirror_items(mirror):
+    """Columns and gates of a mirror row, in x order."""
+    unit, nets = mirror.unit, mirror.nets
+    leg = [("gate", "gate", unit.l)] * unit.series
+    drains = {"A": nets["in"], "B": nets["out"]}
+    items = []
+    if mirror.dummies:
+        items += [("col", nets["rail"]), ("gate", "dummy", unit.l)]
+    for pair in mirror.pair_order():
+        items += [("col", nets["rail"])] + leg + [("col", drains[pair])] + leg
+    items.append(("col", nets["rail"]))
+    if mirror.dummies:
+        items += [("gate", "dummy", unit.l), ("col", nets["rail"])]
+    return items
+
+
+def draw_mirror(mirror, canvas=None):
+    """Draw a current mirror inside its guard ring, or two rings for a pFET mirror."""
+    canvas = canvas or Canvas(mirror.name)
+    unit, nets = mirror.unit, mirror.nets
+    strip = Strip(canvas, unit.kind, unit.w, mirror_items(mirror))
+    top = strip.top
+    m1 = R["mcon"] / 2 + R["met1_mcon"]
+
+    # Gate strap over the active gates
+    active = [g for g in strip.gates if g[2] == "gate"]
+    strap_y0 = top + 0.3
+    strap_y1 = strap_y0 + R["licon"] + 2 * R["poly_licon"] + 0.02
+    for gx0, gx1, _ in active:
+        canvas.box("poly", gx0, top, gx1, strap_y1)
+    canvas.box("poly", active[0][0], strap_y0, active[-1][1], strap_y1)
+
+    # Buses: output on met2, input on met1 above it
+    out_y = strap_y1 + 0.45
+    in_y0 = out_y + 0.55
+    in_y1 = in_y0 + 0.3
+    pad = R["via"] / 2 + R["met_via"]
+    outs = [x for x, net in strip.columns if net == nets["out"]]
+    ins = [x for x, net in strip.columns if net == nets["in"]]
+    for x in outs:
+        strip.metal_column(x, (strip.y0 + top) / 2, out_y)
+        via1(canvas, x, out_y)
+    canvas.box("met2", outs[0] - pad, out_y - pad, outs[-1] + pad, out_y + pad)
+    canvas.label("met2", nets["out"], (outs[0] + outs[-1]) / 2, out_y)
+
+    # Diode connection from the strap to the input bus
+    first = active[0]
+    xg = (first[0] + first[1]) / 2
+    yg = (strap_y0 + strap_y1) / 2
+    poly_contact(canvas, xg, yg)
+    canvas.box("met1", xg - m1, yg, xg + m1, in_y1)
+    for x in ins:
+        strip.metal_column(x, (strip.y0 + top) / 2, in_y1)
+    left = min(ins + [xg]) - m1
+    right = max(ins + [xg]) + m1
+    canvas.box("met1", left, in_y0, right, in_y1)
+    canvas.label("met1", nets["in"], (left + right) / 2, (in_y0 + in_y1) / 2)
+
+    # Guard ring just around the row
+    gap = R["diff_tap"]
+    bottom = strip.y0 - 1.3
+    box = (strip.x0 - gap, bottom, strip.x1 + gap, in_y1 + gap)
+    ring = GuardRing("p" if unit.kind == "n" else "n", nets["rail"])
+
+    # Dummies and sources down into the ring
+    ring_mid = bottom - ring.width / 2
+    for gx0, gx1, net in strip.gates:
+        if net == "dummy":
+            xd = (gx0 + gx1) / 2
+            yd = strip.y0 - 0.3 - (R["licon"] / 2 + R["poly_licon"] + 0.01)
+            canvas.box("poly", gx0, yd, gx1, strip.y0)
+            poly_contact(canvas, xd, yd)
+            canvas.box("met1", xd - m1, ring_mid, xd + m1, yd)
+    for x, net in strip.columns:
+        if net == nets["rail"]:
+            strip.metal_column(x, ring_mid, (strip.y0 + top) / 2)
+
+    outer = guard_ring(canvas, ring, *box)
+    if unit.kind == "p":
+        gap = R["nwell_diff"] + R["nwell_ptap"]
+        outer = guard_ring(canvas, GuardRing("p", "VSS"),
+                           outer[0] - gap, outer[1] - gap, outer[2] + gap, outer[3] + gap)
+    h = R["hvi"]
+    canvas.box("hvi", outer[0] - h, outer[1] - h, outer[2] + h, outer[3] + h)
+    return canvas

@@ -1,0 +1,68 @@
+"""Hdl21 generators of the primitives' schematics."""
+
+import sys
+
+import hdl21 as h
+import sky130_hdl21 as sky130
+from sky130_hdl21 import primitives as kit
+
+from .primitives import CurrentMirror, UnitMos
+
+KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
+
+
+def kit_device(unit: UnitMos):
+    """One kit device of a unit's finger width and series-gate length."""
+    w, l = unit.w, unit.l
+    params = sky130.Sky130MosParams(
+        w=w, l=l, nf=1, m=1, mult=1,
+        ad=h.Literal(f"{w * 0.29:.6g}"), As=h.Literal(f"{w * 0.29:.6g}"),
+        pd=h.Literal(f"{2 * (w + 0.29):.6g}"), ps=h.Literal(f"{2 * (w + 0.29):.6g}"),
+        nrd=h.Literal(f"{0.29 / w:.6g}"), nrs=h.Literal(f"{0.29 / w:.6g}"),
+    )
+    return KIT_MOS[unit.kind](params)
+
+
+def add_leg(module, unit, name, drain, gate, source, body):
+    """Add one finger of series gates from source to drain."""
+    nodes = [source]
+    for index in range(1, unit.series):
+        nodes.append(module.add(h.Signal(name=f"{name}_n{index}")))
+    nodes.append(drain)
+    for index in range(unit.series):
+        device = kit_device(unit)(d=nodes[index + 1], g=gate, s=nodes[index], b=body)
+        module.add(device, name=f"{name}_s{index}")
+
+
+@h.paramclass
+class MirrorParams:
+    mirror = h.Param(dtype=CurrentMirror, desc="the mirror's parameter set")
+
+
+@h.generator
+def current_mirror(params: MirrorParams) -> h.Module:
+    mirror = params.mirror
+    nets = mirror.nets
+    module = h.Module(name=mirror.name)
+    ports = {}
+    for role in ("rail", "in", "out"):
+        ports[role] = module.add(h.Port(name=nets[role]))
+    if mirror.unit.kind == "p":
+        ports["sub"] = module.add(h.Port(name="VSS"))
+    rail = ports["rail"]
+
+    # Legs
+    for name, role in mirror.legs():
+        if role == "dummy":
+            add_leg(module, UnitMos(mirror.unit.kind, mirror.unit.w, mirror.unit.l), name,
+                    rail, rail, rail, rail)
+        else:
+            add_leg(module, mirror.unit, name, ports[role], ports["in"], rail, rail)
+    return module
+
+
+def write(cell, dest=sys.stdout):
+    """Write a cell's schematic as a SPICE subcircuit named after the cell."""
+    module = current_mirror(MirrorParams(mirror=cell))
+    module.name = cell.name
+    h.netlist(module, dest, fmt="spice")

@@ -1,0 +1,140 @@
+"""Layout primitives and their parameters."""
+
+from dataclasses import dataclass
+
+from .kit import DEVICES, L_MAX, L_MIN, W_MAX, W_MIN, RULES, snap
+
+
+def _on_grid(name, value):
+    if abs(snap(value) - value) > 1e-9:
+        raise ValueError(f"{name} = {value} um is off the {RULES['grid']} um grid")
+
+
+def _whole(name, value, least=1):
+    if not isinstance(value, int) or isinstance(value, bool) or value < least:
+        raise ValueError(f"{name} must be a whole number of at least {least}, not {value!r}")
+
+
+@dataclass(frozen=True)
+class UnitMos:
+    """One thick-oxide device: fingers in parallel, each of series gates.
+
+    w is the width of one finger and l the length of one series gate, in um.
+    """
+
+    kind: str
+    w: float
+    l: float
+    fingers: int = 1
+    series: int = 1
+
+    def __post_init__(self):
+        if self.kind not in DEVICES:
+            raise ValueError(f"kind must be 'n' or 'p', not {self.kind!r}")
+        if not W_MIN <= self.w <= W_MAX:
+            raise ValueError(f"W = {self.w} um is outside the model bins ({W_MIN} to {W_MAX} um)")
+        if not L_MIN <= self.l <= L_MAX:
+            raise ValueError(f"L = {self.l} um is outside the model bins ({L_MIN} to {L_MAX} um)")
+        _on_grid("W", self.w)
+        _on_grid("L", self.l)
+        _whole("fingers", self.fingers)
+        _whole("series", self.series)
+
+    @property
+    def model(self):
+        return DEVICES[self.kind]
+
+    @property
+    def devices(self):
+        return self.fingers * self.series
+
+    @property
+    def gate_area(self):
+        """Gate area of the whole device in um2."""
+        return self.w * self.l * self.devices
+
+    @property
+    def length(self):
+        """Channel length of one finger, series gates included, in um."""
+        return self.l * self.series
+
+
+@dataclass(frozen=True)
+class GuardRing:
+    """Closed tap ring: p tap on the ground net or n tap in n-well."""
+
+    kind: str
+    net: str
+    width: float = RULES["ring_tap"]
+
+    def __post_init__(self):
+        if self.kind not in ("n", "p"):
+            raise ValueError(f"guard ring kind must be 'n' or 'p', not {self.kind!r}")
+        if self.width < RULES["licon"] + 2 * RULES["licon_tap"] - 1e-9:
+            raise ValueError(f"guard ring width {self.width} um cannot hold a contact")
+        _on_grid("ring width", self.width)
+        if not self.net:
+            raise ValueError("guard ring needs a net name")
+
+
+@dataclass(frozen=True)
+class CurrentMirror:
+    """Interdigitated 1:ratio mirror in one row, with a dummy at each end.
+
+    Each device has unit.fingers legs. Legs come in pairs that share a drain,
+    and the pairs are placed in ABBA order where the count allows.
+    """
+
+    name: str
+    unit: UnitMos
+    ratio: int = 1
+    dummies: bool = True
+    cascode: bool = False
+
+    def __post_init__(self):
+        _whole("ratio", self.ratio)
+        if self.cascode:
+            raise ValueError("cascode mirrors are not built yet")
+        if self.unit.fingers % 2:
+            raise ValueError("fingers must be even, so that each pair of legs shares its drain")
+
+    @property
+    def rail(self):
+        return "VSS" if self.unit.kind == "n" else "VDD"
+
+    @property
+    def nets(self):
+        """Names of the input (diode), output and source nets."""
+        return {"in": "IBIAS", "out": "IOUT", "rail": self.rail}
+
+    def pair_order(self):
+        """Order of leg pairs along the row, 'A' input and 'B' output."""
+        pairs_in = self.unit.fingers // 2
+        pairs_out = pairs_in * self.ratio
+        if pairs_in == pairs_out and pairs_in % 2 == 0:
+            quarter = ["A", "B", "B", "A"]
+            return quarter * (pairs_in // 2)
+        order = []
+        a, b = pairs_in, pairs_out
+        while a or b:
+            if b and (b * pairs_in >= a * pairs_out or not a):
+                order.append("B")
+                b -= 1
+            if a:
+                order.append("A")
+                a -= 1
+        return order
+
+    def legs(self):
+        """Legs in row order as (name, role), role 'in', 'out' or 'dummy'."""
+        roles = {"A": "in", "B": "out"}
+        count = {"in": 0, "out": 0}
+        legs = [("dummy_left", "dummy")] if self.dummies else []
+        for pair in self.pair_order():
+            role = roles[pair]
+            for _ in range(2):
+                legs.append((f"{role}{count[role]}", role))
+                count[role] += 1
+        if self.dummies:
+            legs.append(("dummy_right", "dummy"))
+        return legs
