@@ -8,9 +8,12 @@ CONFIGS := primitives
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef)
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(wildcard remna/*.py)
 
-.PHONY: all setup netlists layouts views signoff test pending clean
+.PHONY: all setup netlists layouts lefs views check-rings signoff test pending clean
 
 all: views signoff
 
@@ -36,10 +39,19 @@ layouts: $(LAYOUTS)
 $(LAYOUTS) &: $(SOURCES) $(VENV)/.ready
 	$(VENV)/bin/python -m remna.build layouts build/gds
 
-views: netlists layouts
+lefs: $(LEFS)
 
-# Sign-off runs every configuration whole and fails when one fails
-signoff: views
+build/lef/%.lef: build/gds/%.gds scripts/lef.tcl
+	@mkdir -p build/lef
+	rm -f $@; CELL=$* $(MAGIC) scripts/lef.tcl > build/lef/$*.out 2>&1 && test -s $@ || (cat build/lef/$*.out; exit 1)
+
+views: netlists layouts lefs
+
+# Project's own layout check, then every sign-off configuration whole
+check-rings: layouts
+	$(VENV)/bin/python -m remna.checks.guard_ring $(LAYOUTS)
+
+signoff: views check-rings
 	@status=0; for config in $(CONFIGS); do \
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || status=1; \
@@ -51,8 +63,8 @@ pending:
 
 test: $(VENV)/.ready views
 	$(VENV)/bin/python -m pytest -q
-	$(MAKE) signoff
-	$(MAKE) pending
+	@status=0; $(MAKE) --no-print-directory signoff || status=1; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 clean:
 	rm -rf build spec

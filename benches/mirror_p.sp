@@ -2,7 +2,7 @@
 * The reference draws ibias out of the diode and the output is held at vout.
 
 .option abstol=1e-15 reltol=1e-6
-.csparam iref = {ibias}
+.csparam ref_current = {ibias}
 
 xdut vdd ibias iout vss mirror_p
 vdd vdd 0 {vdd}
@@ -13,7 +13,16 @@ vsense iout hold 0
 
 .control
 op
-let copy_error_pct = 100 * (i(vsense) / iref - 1)
+let copy_error_pct = 100 * (i(vsense) / ref_current - 1)
 echo "copy_error_pct = $&copy_error_pct"
+
+* Step the reference down a decade to read the diode's slope
+let gate_full = v(ibias)
+set gate_full = $&gate_full
+let low_current = ref_current / 10
+alter iref dc = $&low_current
+op
+let decade_mv = 1000 * abs($gate_full - v(ibias))
+echo "decade_mv = $&decade_mv"
 .endc
 .end

@@ -28,8 +28,11 @@ class Canvas:
         self.cell.shapes(self.layer(name)).insert(shape)
         return shape
 
-    def label(self, name, text, x, y):
-        self.cell.shapes(self.layer(name + "_label")).insert(db.DText(text, db.DTrans(snap(x), snap(y))))
+    def pin(self, name, text, x1, y1, x2, y2):
+        """Mark a port: a pin shape over the wire and its label at the centre."""
+        self.box(name + "_pin", x1, y1, x2, y2)
+        x, y = snap((x1 + x2) / 2), snap((y1 + y2) / 2)
+        self.cell.shapes(self.layer(name + "_label")).insert(db.DText(text, db.DTrans(x, y)))
 
     def bbox(self, name):
         region = db.Region(self.cell.begin_shapes_rec(self.layer(name)))
@@ -192,7 +195,7 @@ def guard_ring(canvas, ring, x1, y1, x2, y2):
     if ring.kind == "n":
         n = R["nwell_diff"]
         canvas.box("nwell", ox1 - n, oy1 - n, ox2 + n, oy2 + n)
-    canvas.label("met1", ring.net, (ox1 + x1) / 2, (oy1 + oy2) / 2)
+    canvas.pin("met1", ring.net, ox1, oy1, x1, oy2)
     return ox1, oy1, ox2, oy2
 
 
@@ -239,7 +242,7 @@ def draw_mirror(mirror, canvas=None):
         strip.metal_column(x, (strip.y0 + top) / 2, out_y)
         via1(canvas, x, out_y)
     canvas.box("met2", outs[0] - pad, out_y - pad, outs[-1] + pad, out_y + pad)
-    canvas.label("met2", nets["out"], (outs[0] + outs[-1]) / 2, out_y)
+    canvas.pin("met2", nets["out"], outs[0] - pad, out_y - pad, outs[-1] + pad, out_y + pad)
 
     # Diode connection from the strap to the input bus
     first = active[0]
@@ -252,7 +255,7 @@ def draw_mirror(mirror, canvas=None):
     left = min(ins + [xg]) - m1
     right = max(ins + [xg]) + m1
     canvas.box("met1", left, in_y0, right, in_y1)
-    canvas.label("met1", nets["in"], (left + right) / 2, (in_y0 + in_y1) / 2)
+    canvas.pin("met1", nets["in"], left, in_y0, right, in_y1)
 
     # Guard ring just around the row
     gap = R["diff_tap"]

@@ -1,5 +1,6 @@
 """Layout primitives and their parameters."""
 
+import math
 from dataclasses import dataclass
 
 from .kit import DEVICES, L_MAX, L_MIN, W_MAX, W_MIN, RULES, snap
@@ -114,16 +115,10 @@ class CurrentMirror:
         if pairs_in == pairs_out and pairs_in % 2 == 0:
             quarter = ["A", "B", "B", "A"]
             return quarter * (pairs_in // 2)
-        order = []
-        a, b = pairs_in, pairs_out
-        while a or b:
-            if b and (b * pairs_in >= a * pairs_out or not a):
-                order.append("B")
-                b -= 1
-            if a:
-                order.append("A")
-                a -= 1
-        return order
+        # Spread the input pairs evenly among the output pairs
+        total = pairs_in + pairs_out
+        spots = {math.floor((i + 0.5) * total / pairs_in) for i in range(pairs_in)}
+        return ["A" if spot in spots else "B" for spot in range(total)]
 
     def legs(self):
         """Legs in row order as (name, role), role 'in', 'out' or 'dummy'."""

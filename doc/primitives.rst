@@ -1,0 +1,82 @@
+Layout primitives
+=================
+
+The primitives are drawn on the sky130A thick-oxide devices ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5`` and are meant for subthreshold currents of a few nanoamperes at a 3.0 V to 3.6 V supply. You give each one a single parameter set, and the same set drives the Hdl21 netlist and the klayout.db layout.
+
+Unit device
+-----------
+
+``UnitMos(kind, w, l, fingers, series)`` is one device made of ``fingers`` parallel legs, each a chain of ``series`` gates of width ``w`` and length ``l`` (um). A long channel is built from series gates because the kit's models stop at L = 20 um per device. The gates of a chain share one diffusion with a 0.29 um uncontacted gap between them, and the legs meet at contacted columns of licon, li1, mcon and met1. The generator raises a ``ValueError`` for a W below 0.42 um or above 1000 um, an L below 0.5 um or above 20 um, a size off the 5 nm grid, or a count that is not a whole number of at least 1.
+
+Guard ring
+----------
+
+``GuardRing(kind, net)`` is a closed ring of tap, 0.41 um wide, with li1 and met1 over its whole length and licon and mcon every 0.5 um. A p ring sits on VSS. An n ring sits in its own n-well, which covers the ring and everything inside it, and is tied to VDD. Each group of devices is drawn inside its ring at 0.6 um from its diffusion, and every n-well ring is drawn inside an outer p ring on VSS. The project's own check ``remna.checks.guard_ring`` fails a layout in which any device is not enclosed on tap, li1 and met1, because extraction cannot see a missing ring.
+
+Current mirror
+--------------
+
+``CurrentMirror(name, unit)`` draws the input (diode) and output devices as legs on one diffusion row. Legs come in pairs that share a drain column, and the pairs are placed in ABBA order, so that both devices have the same centroid. A dummy gate of the unit's length, tied to the source rail, closes each end of the row. Every active gate joins one poly strap above the row, and one poly contact ties the strap to the input bus.
+
+====================  =============  ====================================
+Net                   Layer          Place
+====================  =============  ====================================
+``IBIAS`` (input)     met1           bus above the gate strap
+``IOUT`` (output)     met2           bus between the strap and ``IBIAS``
+``VSS`` or ``VDD``    met1           left side of the guard ring
+``VSS`` (pFET only)   met1           left side of the outer p ring
+====================  =============  ====================================
+
+Test instances
+--------------
+
+Both test mirrors are 1:1, fed with ``ibias`` = 10 nA, with the output held at ``vout`` = 1.65 V. They are sized at -40 C, where the copy error per mV of threshold difference is largest, for 0.8 of the 2 % sigma limit.
+
+============  ====  ==================  ======================  ==================  =========
+Instance      Kind  Legs per device     Leg                     Gate area / device  Cell area
+============  ====  ==================  ======================  ==================  =========
+``mirror_n``  n     4                   5 um, 2 gates of 8 um   320 um2             1525 um2
+``mirror_p``  p     4                   6.5 um, 4 gates of 8 um 832 um2             4024 um2
+============  ====  ==================  ======================  ==================  =========
+
+``mirror_n`` sits inside a p ring on VSS. ``mirror_p`` sits inside an n ring on VDD in its own n-well, and that ring inside a p ring on VSS.
+
+Measured figures
+----------------
+
+The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF OPEN``, with only the pair and capacitor-array rows open.
+
+============================  ======  ======  ======  ======  ======  ======  ======
+Copy error (%)                tt      ss      fs      ff      ff      sf      Limit
+                                      cold    cold    hot     hot     hot
+                                      3.0 V   3.0 V   3.0 V   3.6 V   3.6 V
+============================  ======  ======  ======  ======  ======  ======  ======
+``mirror_n``                  0.66    0.61    0.59    0.76    0.76    0.79    +-3
+``mirror_p``                  1.89    0.74    1.14    1.40    2.76    2.44    +-3
+============================  ======  ======  ======  ======  ======  ======  ======
+
+The pFET mirror copies high when hot at 3.6 V, because its output device sees about 1.95 V more drain voltage than the diode. With four series gates the error stays at +2.76 % at ff, 85 C, 3.6 V.
+
+Mismatch
+--------
+
+The copy-error sigma is measured over 100 mismatch samples with fixed seeds at the typical corner, at 27 C and at -40 C. A hand calculation predicts it from the kit's threshold mismatch coefficient ``A`` (8.2 mV um for the nFET, 12 mV um for the pFET, from ``models_global.spice``) and the diode's gate-voltage step for one decade of current, ``D``, which the mirror bench prints as ``decade_mv``. In subthreshold the copy error per mV of threshold difference is ``ln(10) / D``, and the threshold difference of two devices of gate area ``WL`` has a sigma of ``A sqrt(2) / sqrt(WL)``. The decade steps below come from ``signoff sim signoff/primitives.toml CELL --corner tt --samples 0``, with ``--at temp=-40`` for the cold rows.
+
+.. table:: Copy-error sigma, hand calculation against 100 samples
+
+   ============  =====  =========  ========  ===========  =========  ==========  =====
+   Instance      Temp   D (mV)     Slope     Sigma dVT    Hand (%)   Simulated   Limit
+                 (C)               (%/mV)    (mV)                    (%)         (%)
+   ============  =====  =========  ========  ===========  =========  ==========  =====
+   mirror_n      27     128.11     1.797     0.648        1.165      1.101       2
+   mirror_n      -40    106.29     2.166     0.648        1.404      1.384       2
+   mirror_p      27     116.65     1.974     0.588        1.161      1.181       2
+   mirror_p      -40    92.88      2.479     0.588        1.459      1.452       2
+   ============  =====  =========  ========  ===========  =========  ==========  =====
+
+The hand calculation and the samples agree within 6 %. The decade steps give slope factors of 0.465 (nFET) and 0.511 (pFET) at 27 C, and 0.435 and 0.498 at -40 C. A unit test (``tests/test_datasheet.py``) recomputes the hand column from the kit's coefficient and the instance sizes and holds the simulated column within 30 % of it.
+
+Not built yet
+-------------
+
+Cascoded mirrors and ratios other than 1:1 are refused or untested in this release. The common-centroid pair, the capacitor array and the antibump cell are on ``signoff/pending``.

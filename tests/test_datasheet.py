@@ -1,0 +1,93 @@
+"""Copy-error sigma in the datasheet against a hand calculation from the kit's mismatch coefficients."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from remna.cells import CELLS
+
+DATASHEET = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"
+COEFFICIENTS = "libs.tech/combined/continuous/models_global.spice"
+
+
+def kit_coefficient(model, text):
+    """Threshold mismatch coefficient of a model in mV um."""
+    match = re.search(rf"sw_mm_vth0_{model}\s*=\s*([-+.\deE]+)", text)
+    if not match:
+        raise ValueError(f"no mismatch coefficient for {model}")
+    return float(match.group(1)) * 1000
+
+
+def sigma_rows(text):
+    """Rows of the datasheet's sigma table as dicts of floats, keyed by (cell, temperature)."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in CELLS:
+            if len(words) != 8:
+                raise ValueError(f"garbled sigma row: {line.strip()}")
+            keys = ["temp", "decade", "slope", "sigma_vt", "hand", "simulated", "limit"]
+            rows[(words[0], int(words[1]))] = dict(zip(keys, map(float, words[1:])))
+    expected = {(name, temp) for name in CELLS for temp in (27, -40)}
+    if set(rows) != expected:
+        raise ValueError(f"sigma table lacks {sorted(expected - set(rows))}")
+    return rows
+
+
+def hand_sigma(row, coefficient, area):
+    slope = 100 * math.log(10) / row["decade"]
+    sigma_vt = coefficient * math.sqrt(2) / math.sqrt(area)
+    return slope, sigma_vt, slope * sigma_vt
+
+
+@pytest.fixture(scope="module")
+def kit_text():
+    path = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / COEFFICIENTS
+    return path.read_text()
+
+
+def test_coefficients_are_the_kits(kit_text):
+    assert kit_coefficient("sky130_fd_pr__nfet_g5v0d10v5", kit_text) == pytest.approx(8.2)
+    assert kit_coefficient("sky130_fd_pr__pfet_g5v0d10v5", kit_text) == pytest.approx(12.0)
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("temp", [27, -40])
+def test_simulated_sigma_matches_the_hand_calculation(kit_text, name, temp):
+    cell = CELLS[name]
+    row = sigma_rows(DATASHEET.read_text())[(name, temp)]
+    slope, sigma_vt, hand = hand_sigma(row, kit_coefficient(cell.unit.model, kit_text), cell.unit.gate_area)
+    print(f"{name} at {temp} C: hand {hand:.3f} %, simulated {row['simulated']:.3f} %")
+    assert row["slope"] == pytest.approx(slope, rel=0.005)
+    assert row["sigma_vt"] == pytest.approx(sigma_vt, rel=0.005)
+    assert row["hand"] == pytest.approx(hand, rel=0.005)
+    assert 0.7 < row["simulated"] / hand < 1.3
+    assert row["simulated"] <= row["limit"] * 0.8
+
+
+def test_a_doubled_figure_is_caught(kit_text):
+    cell = CELLS["mirror_n"]
+    row = dict(sigma_rows(DATASHEET.read_text())[("mirror_n", 27)])
+    _, _, hand = hand_sigma(row, kit_coefficient(cell.unit.model, kit_text), cell.unit.gate_area)
+    for wrong in (2 * row["simulated"], row["simulated"] / 2):
+        assert not 0.7 < wrong / hand < 1.3
+
+
+def test_cold_and_warm_rows_are_not_swapped():
+    rows = sigma_rows(DATASHEET.read_text())
+    for name in CELLS:
+        assert rows[(name, -40)]["decade"] < rows[(name, 27)]["decade"]
+        assert rows[(name, -40)]["simulated"] > rows[(name, 27)]["simulated"]
+
+
+def test_missing_or_garbled_table_fails(kit_text):
+    text = DATASHEET.read_text()
+    with pytest.raises(ValueError):
+        sigma_rows(text.replace("   mirror_p      -40", "   gone          -40"))
+    with pytest.raises(ValueError):
+        sigma_rows(text.replace("128.11     1.797", "128.11"))
+    with pytest.raises(ValueError):
+        kit_coefficient("sky130_fd_pr__nfet_nokit", kit_text)

@@ -1,0 +1,67 @@
+"""Committed netlists: kit devices only, sizes from the parameter set, no m= on own subcircuits."""
+
+import re
+from pathlib import Path
+
+import pytest
+
+from remna.cells import CELLS
+
+NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
+
+
+def statements(text):
+    """Join SPICE continuation lines and drop comments."""
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line.strip() and not line.startswith("*"):
+            joined.append(line)
+    return [" ".join(s.split()) for s in joined]
+
+
+def instances(text):
+    """Instances as (subcircuit, name, model, parameters)."""
+    found, current = [], None
+    for line in statements(text):
+        words = line.split()
+        if words[0].upper() == ".SUBCKT":
+            current = words[1]
+        elif words[0][0] in "xX":
+            params = dict(re.findall(r"(\w+)\s*=\s*'?([^'\s]+)'?", line))
+            model = [w for w in words[1:] if "=" not in w][-1]
+            found.append((current, words[0], model, params))
+    return found
+
+
+def multiplied_own_instances(text):
+    own = {line.split()[1] for line in statements(text) if line.upper().startswith(".SUBCKT")}
+    return [name for _, name, model, params in instances(text) if model in own and "m" in params]
+
+
+def test_finder_flags_m_on_an_own_subcircuit():
+    text = ".subckt leaf a b\nr1 a b 1k\n.ends\n.subckt top a b\nxa a b leaf m=2\n.ends\n"
+    assert multiplied_own_instances(text) == ["xa"]
+    assert multiplied_own_instances(text.replace(" m=2", "")) == []
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_no_m_on_own_subcircuits(name):
+    assert multiplied_own_instances((NETLISTS / f"{name}.spice").read_text()) == []
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_devices_follow_the_parameter_set(name):
+    cell = CELLS[name]
+    found = instances((NETLISTS / f"{name}.spice").read_text())
+    legs = cell.legs()
+    active = sum(1 for _, role in legs if role != "dummy")
+    dummies = len(legs) - active
+    assert len(found) == active * cell.unit.series + dummies
+    for subckt, _, model, params in found:
+        assert subckt == name
+        assert model == cell.unit.model
+        assert float(params["w"]) == pytest.approx(cell.unit.w)
+        assert float(params["l"]) == pytest.approx(cell.unit.l)
+        assert params.get("m", "1") == "1"

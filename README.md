@@ -1,0 +1,68 @@
+# REMNA
+
+REMNA is a Python library of subthreshold layout primitives on the SkyWater 130 nm process (sky130A), drawn with the thick-oxide devices `sky130_fd_pr__nfet_g5v0d10v5` and `sky130_fd_pr__pfet_g5v0d10v5` for a 3.3 V supply. Each primitive is one parameter set that drives both its schematic (an Hdl21 generator) and its layout (klayout.db), so a change of size reaches both views.
+
+| Primitive | What it draws |
+|---|---|
+| `UnitMos` | One thick-oxide device of W (per finger), L (per series gate), fingers and series count. Sizes outside the kit's model bins (L from 0.5 um to 20 um, W from 0.42 um) or off the 5 nm grid raise a `ValueError` before anything is drawn. |
+| `GuardRing` | A closed ring of tap with licon, li1, mcon and met1 all the way round: p tap on VSS, or n tap in its own n-well. |
+| `CurrentMirror` | Interdigitated legs in one row, pairs of legs in ABBA order, a dummy at each end, gates on a shared poly strap, optional series units. |
+
+The common-centroid differential pair, the capacitor array and the antibump squaring cell are not built yet. They are listed in `signoff/pending`.
+
+## Setting up on a fresh machine
+
+You need the tools of the `chip` machine on your PATH: Python 3.11, ngspice, Magic, Netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
+
+```sh
+make        # builds the virtual environments, every netlist, layout and LEF, and signs them off
+make test   # runs the tests, then the sign-off, then prints the pending list
+```
+
+`make setup` alone builds the two virtual environments:
+
+| Environment | Packages |
+|---|---|
+| `.venv` | remna, klayout 0.30.12, numpy, matplotlib, pytest |
+| `.venv-hdl21` | remna, hdl21 7.0.0, sky130-hdl21 7.0.0 |
+
+Every package was served at these versions, so none is replaced by a neighbour. Hdl21 builds every netlist of this release, and no cell falls back to a plain SPICE template.
+
+## Sign-off
+
+`signoff` is a tool that the project needs. It judges what the project built (DRC in Magic and KLayout, LVS, extraction, LEF, and the specification over corners and mismatch after extraction) and builds nothing itself. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`, which holds every figure not yet met and every part not built yet.
+
+```sh
+make signoff                                  # guard-ring check, then every configuration whole
+signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
+```
+
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `signoff/primitives.toml` adds the cells, benches, committed views and planted faults.
+
+`remna.checks.guard_ring` is the project's own layout check. Extraction cannot see a missing guard ring, so this check reads each GDS and fails unless every device is enclosed by a closed loop on tap, li1 and met1, contacted all the way round:
+
+```sh
+.venv/bin/python -m remna.checks.guard_ring build/gds/mirror_n.gds build/gds/mirror_p.gds
+```
+
+## Views
+
+| View | Built by | Committed as |
+|---|---|---|
+| Netlist | `make netlists` (Hdl21) | `netlist/CELL.spice` |
+| Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
+| LEF | `make lefs` (Magic `lef write`) | `lef/CELL.lef` |
+
+The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size.
+
+## Using a primitive
+
+```python
+from remna import CurrentMirror, UnitMos
+from remna.layout import draw_mirror
+
+mirror = CurrentMirror("my_mirror", UnitMos("n", w=5.0, l=8.0, fingers=4, series=2))
+draw_mirror(mirror).write("my_mirror.gds")
+```
+
+The netlist comes from `remna.netlist.write(mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, and `doc/design_review.rst` tracks every finding of the design review.
