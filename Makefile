@@ -3,7 +3,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 HDL := .venv-hdl21
-CELLS := mirror_n mirror_p
+CELLS := unit_n unit_p mirror_n mirror_p
 CONFIGS := primitives
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)

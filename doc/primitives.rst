@@ -8,6 +8,18 @@ Unit device
 
 ``UnitMos(kind, w, l, fingers, series)`` is one device made of ``fingers`` parallel legs, each a chain of ``series`` gates of width ``w`` and length ``l`` (um). A long channel is built from series gates because the kit's models stop at L = 20 um per device. The gates of a chain share one diffusion with a 0.29 um uncontacted gap between them, and the legs meet at contacted columns of licon, li1, mcon and met1. The generator raises a ``ValueError`` for a W below 0.42 um or above 1000 um, an L below 0.5 um or above 20 um, a size off the 5 nm grid, or a count that is not a whole number of at least 1.
 
+``draw_unit`` draws one unit alone inside its guard ring, with source and drain columns alternating along the row. All gates join a poly strap above the row.
+
+====================  =============  ====================================
+Port                  Layer          Place
+====================  =============  ====================================
+``D``                 met2           bus above the gate strap
+``G``                 met1           bus above ``D``
+``S``                 met1           bus below the row
+``B``                 met1           left side of the guard ring
+``VSS`` (pFET only)   met1           left side of the outer p ring
+====================  =============  ====================================
+
 Guard ring
 ----------
 
@@ -29,6 +41,8 @@ Net                   Layer          Place
 
 Test instances
 --------------
+
+``unit_n`` and ``unit_p`` are one device of each kind, 2 fingers of 4 um, each of 2 series gates of 8 um (64 um2 of gate), each inside its ring. They are judged by DRC, LVS, extraction and LEF only.
 
 Both test mirrors are 1:1, fed with ``ibias`` = 10 nA, with the output held at ``vout`` = 1.65 V. They are sized at -40 C, where the copy error per mV of threshold difference is largest, for 0.8 of the 2 % sigma limit.
 

@@ -51,20 +51,6 @@ def cut_row(start, stop, size, space, margin):
     return [first + i * pitch for i in range(count)]
 
 
-def via_stack(canvas, x, y, top="met1"):
-    """Square contact from li1 up to met1 or met2, centred on (x, y)."""
-    half = R["mcon"] / 2
-    canvas.box("mcon", x - half, y - half, x + half, y + half)
-    pad = half + R["met_via"]
-    canvas.box("met1", x - pad, y - pad, x + pad, y + pad)
-    if top == "met2":
-        half = R["via"] / 2
-        pad = half + R["met_via"]
-        canvas.box("via", x - half, y - half, x + half, y + half)
-        canvas.box("met1", x - pad, y - pad, x + pad, y + pad)
-        canvas.box("met2", x - pad, y - pad, x + pad, y + pad)
-
-
 def via1(canvas, x, y):
     half = R["via"] / 2
     pad = half + R["met_via"]
@@ -215,56 +201,81 @@ def mirror_items(mirror):
     return items
 
 
+def gate_strap(canvas, strip, gates):
+    """Join gates to one poly strap above the row and return the strap's lower and upper edge."""
+    top = strip.top
+    strap_y0 = top + 0.3
+    strap_y1 = strap_y0 + R["licon"] + 2 * R["poly_licon"] + 0.02
+    for gx0, gx1, _ in gates:
+        canvas.box("poly", gx0, top, gx1, strap_y1)
+    canvas.box("poly", gates[0][0], strap_y0, gates[-1][1], strap_y1)
+    return strap_y0, strap_y1
+
+
+def met2_bus(canvas, strip, xs, y, net):
+    """Lift columns to a met2 bus at height y and mark it as a port."""
+    pad = R["via"] / 2 + R["met_via"]
+    for x in xs:
+        strip.metal_column(x, (strip.y0 + strip.top) / 2, y)
+        via1(canvas, x, y)
+    canvas.box("met2", xs[0] - pad, y - pad, xs[-1] + pad, y + pad)
+    canvas.pin("met2", net, xs[0] - pad, y - pad, xs[-1] + pad, y + pad)
+
+
+def met1_bus(canvas, strip, xs, y0, y1, net, risers=()):
+    """Run columns, and risers from points below, to a met1 bus between y0 and y1."""
+    m1 = R["mcon"] / 2 + R["met1_mcon"]
+    middle = (strip.y0 + strip.top) / 2
+    for x in xs:
+        strip.metal_column(x, min(middle, y0), max(middle, y1))
+    for x, y in risers:
+        canvas.box("met1", x - m1, min(y, y0), x + m1, max(y, y1))
+    ends = list(xs) + [x for x, _ in risers]
+    left, right = min(ends) - m1, max(ends) + m1
+    canvas.box("met1", left, y0, right, y1)
+    canvas.pin("met1", net, left, y0, right, y1)
+
+
+def enclose(canvas, kind, rail, box, outer_net="VSS"):
+    """Draw the guard rings of a device group and the HV marker over all.
+
+    An nFET group gets a p ring on its rail. A pFET group gets an n ring on
+    its rail, inside a p ring on outer_net.
+    """
+    ring = GuardRing("p" if kind == "n" else "n", rail)
+    outer = guard_ring(canvas, ring, *box)
+    if kind == "p":
+        gap = R["nwell_diff"] + R["nwell_ptap"]
+        outer = guard_ring(canvas, GuardRing("p", outer_net),
+                           outer[0] - gap, outer[1] - gap, outer[2] + gap, outer[3] + gap)
+    h = R["hvi"]
+    canvas.box("hvi", outer[0] - h, outer[1] - h, outer[2] + h, outer[3] + h)
+    return ring
+
+
 def draw_mirror(mirror, canvas=None):
     """Draw a current mirror inside its guard ring, or two rings for a pFET mirror."""
     canvas = canvas or Canvas(mirror.name)
     unit, nets = mirror.unit, mirror.nets
     strip = Strip(canvas, unit.kind, unit.w, mirror_items(mirror))
-    top = strip.top
     m1 = R["mcon"] / 2 + R["met1_mcon"]
-
-    # Gate strap over the active gates
     active = [g for g in strip.gates if g[2] == "gate"]
-    strap_y0 = top + 0.3
-    strap_y1 = strap_y0 + R["licon"] + 2 * R["poly_licon"] + 0.02
-    for gx0, gx1, _ in active:
-        canvas.box("poly", gx0, top, gx1, strap_y1)
-    canvas.box("poly", active[0][0], strap_y0, active[-1][1], strap_y1)
+    strap_y0, strap_y1 = gate_strap(canvas, strip, active)
 
-    # Buses: output on met2, input on met1 above it
+    # Output bus on met2, then the input bus on met1 with the diode's gate contact
     out_y = strap_y1 + 0.45
     in_y0 = out_y + 0.55
     in_y1 = in_y0 + 0.3
-    pad = R["via"] / 2 + R["met_via"]
-    outs = [x for x, net in strip.columns if net == nets["out"]]
-    ins = [x for x, net in strip.columns if net == nets["in"]]
-    for x in outs:
-        strip.metal_column(x, (strip.y0 + top) / 2, out_y)
-        via1(canvas, x, out_y)
-    canvas.box("met2", outs[0] - pad, out_y - pad, outs[-1] + pad, out_y + pad)
-    canvas.pin("met2", nets["out"], outs[0] - pad, out_y - pad, outs[-1] + pad, out_y + pad)
-
-    # Diode connection from the strap to the input bus
-    first = active[0]
-    xg = (first[0] + first[1]) / 2
-    yg = (strap_y0 + strap_y1) / 2
+    met2_bus(canvas, strip, [x for x, net in strip.columns if net == nets["out"]], out_y, nets["out"])
+    xg, yg = (active[0][0] + active[0][1]) / 2, (strap_y0 + strap_y1) / 2
     poly_contact(canvas, xg, yg)
-    canvas.box("met1", xg - m1, yg, xg + m1, in_y1)
-    for x in ins:
-        strip.metal_column(x, (strip.y0 + top) / 2, in_y1)
-    left = min(ins + [xg]) - m1
-    right = max(ins + [xg]) + m1
-    canvas.box("met1", left, in_y0, right, in_y1)
-    canvas.pin("met1", nets["in"], left, in_y0, right, in_y1)
-
-    # Guard ring just around the row
-    gap = R["diff_tap"]
-    bottom = strip.y0 - 1.3
-    box = (strip.x0 - gap, bottom, strip.x1 + gap, in_y1 + gap)
-    ring = GuardRing("p" if unit.kind == "n" else "n", nets["rail"])
+    met1_bus(canvas, strip, [x for x, net in strip.columns if net == nets["in"]], in_y0, in_y1,
+             nets["in"], risers=[(xg, yg)])
 
     # Dummies and sources down into the ring
-    ring_mid = bottom - ring.width / 2
+    gap = R["diff_tap"]
+    bottom = strip.y0 - 1.3
+    ring_mid = bottom - R["ring_tap"] / 2
     for gx0, gx1, net in strip.gates:
         if net == "dummy":
             xd = (gx0 + gx1) / 2
@@ -274,13 +285,40 @@ def draw_mirror(mirror, canvas=None):
             canvas.box("met1", xd - m1, ring_mid, xd + m1, yd)
     for x, net in strip.columns:
         if net == nets["rail"]:
-            strip.metal_column(x, ring_mid, (strip.y0 + top) / 2)
+            strip.metal_column(x, ring_mid, (strip.y0 + strip.top) / 2)
 
-    outer = guard_ring(canvas, ring, *box)
-    if unit.kind == "p":
-        gap = R["nwell_diff"] + R["nwell_ptap"]
-        outer = guard_ring(canvas, GuardRing("p", "VSS"),
-                           outer[0] - gap, outer[1] - gap, outer[2] + gap, outer[3] + gap)
-    h = R["hvi"]
-    canvas.box("hvi", outer[0] - h, outer[1] - h, outer[2] + h, outer[3] + h)
+    enclose(canvas, unit.kind, nets["rail"], (strip.x0 - gap, bottom, strip.x1 + gap, in_y1 + gap))
+    return canvas
+
+
+def unit_items(unit):
+    """Columns and gates of a lone unit device: source and drain columns alternate."""
+    leg = [("gate", "gate", unit.l)] * unit.series
+    items = [("col", "S")]
+    for finger in range(unit.fingers):
+        items += leg + [("col", "D" if finger % 2 == 0 else "S")]
+    return items
+
+
+def draw_unit(name, unit, canvas=None):
+    """Draw one unit device inside its guard ring, with ports D, G, S and B."""
+    canvas = canvas or Canvas(name)
+    strip = Strip(canvas, unit.kind, unit.w, unit_items(unit))
+    strap_y0, strap_y1 = gate_strap(canvas, strip, strip.gates)
+
+    # Drain on met2, gate on met1 above it, source on met1 below the row
+    drain_y = strap_y1 + 0.45
+    gate_y0 = drain_y + 0.55
+    gate_y1 = gate_y0 + 0.3
+    met2_bus(canvas, strip, [x for x, net in strip.columns if net == "D"], drain_y, "D")
+    first = strip.gates[0]
+    xg, yg = (first[0] + first[1]) / 2, (strap_y0 + strap_y1) / 2
+    poly_contact(canvas, xg, yg)
+    met1_bus(canvas, strip, [], gate_y0, gate_y1, "G", risers=[(xg, yg)])
+    source_y1 = strip.y0 - 0.45
+    met1_bus(canvas, strip, [x for x, net in strip.columns if net == "S"], source_y1 - 0.3, source_y1, "S")
+
+    gap = R["diff_tap"]
+    bottom = source_y1 - 0.3 - gap
+    enclose(canvas, unit.kind, "B", (strip.x0 - gap, bottom, strip.x1 + gap, gate_y1 + gap))
     return canvas

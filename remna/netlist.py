@@ -61,8 +61,30 @@ def current_mirror(params: MirrorParams) -> h.Module:
     return module
 
 
-def write(cell, dest=sys.stdout):
-    """Write a cell's schematic as a SPICE subcircuit named after the cell."""
-    module = current_mirror(MirrorParams(mirror=cell))
-    module.name = cell.name
+@h.paramclass
+class UnitParams:
+    unit = h.Param(dtype=UnitMos, desc="the unit device's parameter set")
+
+
+@h.generator
+def unit_mos(params: UnitParams) -> h.Module:
+    unit = params.unit
+    module = h.Module()
+    ports = {name: module.add(h.Port(name=name)) for name in ("D", "G", "S", "B")}
+    if unit.kind == "p":
+        module.add(h.Port(name="VSS"))
+
+    # Fingers, each a chain of series gates
+    for finger in range(unit.fingers):
+        add_leg(module, unit, f"f{finger}", ports["D"], ports["G"], ports["S"], ports["B"])
+    return module
+
+
+def write(name, cell, dest=sys.stdout):
+    """Write a cell's schematic as a SPICE subcircuit of the given name."""
+    if isinstance(cell, UnitMos):
+        module = unit_mos(UnitParams(unit=cell))
+    else:
+        module = current_mirror(MirrorParams(mirror=cell))
+    module.name = name
     h.netlist(module, dest, fmt="spice")

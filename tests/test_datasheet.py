@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from remna.cells import CELLS
+from remna.cells import MIRRORS as CELLS
 
 DATASHEET = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"
 COEFFICIENTS = "libs.tech/combined/continuous/models_global.spice"

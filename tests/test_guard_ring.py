@@ -12,10 +12,10 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from remna.cells import MIRROR_N, MIRROR_P
+from remna.cells import MIRROR_N, MIRROR_P, UNITS
 from remna.checks import guard_ring as check
 from remna.kit import LAYERS, RULES
-from remna.layout import Canvas, Strip, draw_mirror, guard_ring
+from remna.layout import Canvas, Strip, draw_mirror, draw_unit, guard_ring
 from remna.primitives import GuardRing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -100,10 +100,15 @@ def test_test_cells_pass(tmp_path):
     for mirror in (MIRROR_N, MIRROR_P):
         paths.append(tmp_path / f"{mirror.name}.gds")
         draw_mirror(mirror).write(str(paths[-1]))
+    for name, unit in UNITS.items():
+        paths.append(tmp_path / f"{name}.gds")
+        draw_unit(name, unit).write(str(paths[-1]))
     result = run_command(*paths)
     assert result.returncode == 0, result.stdout + result.stderr
     assert "mirror_n.gds: 1 ring, 18 devices" in result.stdout
     assert "mirror_p.gds: 2 rings, 34 devices" in result.stdout
+    assert "unit_n.gds: 1 ring, 4 devices" in result.stdout
+    assert "unit_p.gds: 2 rings, 4 devices" in result.stdout
     assert "guard_ring: PASS" in result.stdout
 
 

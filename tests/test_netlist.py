@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from remna.cells import CELLS
+from remna.cells import CELLS, UNITS
 
 NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 
@@ -55,13 +55,17 @@ def test_no_m_on_own_subcircuits(name):
 def test_devices_follow_the_parameter_set(name):
     cell = CELLS[name]
     found = instances((NETLISTS / f"{name}.spice").read_text())
-    legs = cell.legs()
-    active = sum(1 for _, role in legs if role != "dummy")
-    dummies = len(legs) - active
-    assert len(found) == active * cell.unit.series + dummies
+    if name in UNITS:
+        unit, expected = cell, cell.devices
+    else:
+        unit = cell.unit
+        legs = cell.legs()
+        active = sum(1 for _, role in legs if role != "dummy")
+        expected = active * unit.series + len(legs) - active
+    assert len(found) == expected
     for subckt, _, model, params in found:
         assert subckt == name
-        assert model == cell.unit.model
-        assert float(params["w"]) == pytest.approx(cell.unit.w)
-        assert float(params["l"]) == pytest.approx(cell.unit.l)
+        assert model == unit.model
+        assert float(params["w"]) == pytest.approx(unit.w)
+        assert float(params["l"]) == pytest.approx(unit.l)
         assert params.get("m", "1") == "1"

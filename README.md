@@ -8,7 +8,7 @@ REMNA is a Python library of subthreshold layout primitives on the SkyWater 130 
 | `GuardRing` | A closed ring of tap with licon, li1, mcon and met1 all the way round: p tap on VSS, or n tap in its own n-well. |
 | `CurrentMirror` | Interdigitated legs in one row, pairs of legs in ABBA order, a dummy at each end, gates on a shared poly strap, optional series units. |
 
-The common-centroid differential pair, the capacitor array and the antibump squaring cell are not built yet. They are listed in `signoff/pending`.
+The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring) and the 1:1 mirrors `mirror_n` and `mirror_p`. The common-centroid differential pair, the capacitor array and the antibump squaring cell are not built yet. They are listed in `signoff/pending`.
 
 ## Setting up on a fresh machine
 
@@ -42,7 +42,7 @@ The specification lives in `signoff/*.limits.toml`. These files are copies of th
 `remna.checks.guard_ring` is the project's own layout check. Extraction cannot see a missing guard ring, so this check reads each GDS and fails unless every device is enclosed by a closed loop on tap, li1 and met1, contacted all the way round:
 
 ```sh
-.venv/bin/python -m remna.checks.guard_ring build/gds/mirror_n.gds build/gds/mirror_p.gds
+.venv/bin/python -m remna.checks.guard_ring build/gds/*.gds
 ```
 
 ## Views
@@ -59,10 +59,11 @@ The committed netlists and LEFs are generated files. Sign-off fails when one dif
 
 ```python
 from remna import CurrentMirror, UnitMos
-from remna.layout import draw_mirror
+from remna.layout import draw_mirror, draw_unit
 
-mirror = CurrentMirror("my_mirror", UnitMos("n", w=5.0, l=8.0, fingers=4, series=2))
-draw_mirror(mirror).write("my_mirror.gds")
+unit = UnitMos("n", w=5.0, l=8.0, fingers=4, series=2)
+draw_unit("my_device", unit).write("my_device.gds")
+draw_mirror(CurrentMirror("my_mirror", unit)).write("my_mirror.gds")
 ```
 
-The netlist comes from `remna.netlist.write(mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, and `doc/design_review.rst` tracks every finding of the design review.
+The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, and `doc/design_review.rst` tracks every finding of the design review.
