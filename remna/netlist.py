@@ -48,7 +48,7 @@ def current_mirror(params: MirrorParams) -> h.Module:
     for role in ("rail", "in", "out"):
         ports[role] = module.add(h.Port(name=nets[role]))
     if mirror.unit.kind == "p":
-        ports["sub"] = module.add(h.Port(name="VSS"))
+        module.add(h.Port(name="VSS"))
     rail = ports["rail"]
 
     # Legs
