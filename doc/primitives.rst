@@ -88,7 +88,7 @@ The copy-error sigma is measured over 100 mismatch samples with fixed seeds at t
    mirror_p      -40    92.88      2.479     0.588        1.459      1.452       2
    ============  =====  =========  ========  ===========  =========  ==========  =====
 
-The hand calculation and the samples agree within 6 %. The decade steps give slope factors of 0.465 (nFET) and 0.511 (pFET) at 27 C, and 0.435 and 0.498 at -40 C. A unit test (``tests/test_datasheet.py``) recomputes the hand column from the kit's coefficient and the instance sizes and holds the simulated column within 30 % of it.
+The hand calculation and the samples agree within 6 %. The decade steps give slope factors of 0.465 (nFET) and 0.511 (pFET) at 27 C, and 0.435 and 0.498 at -40 C. A unit test (``tests/test_datasheet.py``) recomputes the hand column from the kit's coefficient and the instance sizes and holds the simulated column within 30 % of it. It also holds each decade step to the slope factor of a 4/8 device at 27 C (0.46 for the nFET and 0.50 for the pFET) within 15 %.
 
 Not built yet
 -------------

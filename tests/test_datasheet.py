@@ -91,3 +91,28 @@ def test_missing_or_garbled_table_fails(kit_text):
         sigma_rows(text.replace("128.11     1.797", "128.11"))
     with pytest.raises(ValueError):
         kit_coefficient("sky130_fd_pr__nfet_nokit", kit_text)
+
+
+def slope_factor(decade_mv, temp_c):
+    """Subthreshold slope factor from the gate step for a decade of current."""
+    thermal_mv = 1000 * 8.617333e-5 * (273.15 + temp_c)
+    return thermal_mv * math.log(10) / decade_mv
+
+
+@pytest.mark.parametrize("name, kappa", [("mirror_n", 0.46), ("mirror_p", 0.50)])
+def test_decade_steps_match_the_slope_factor_by_hand(name, kappa):
+    # Expected kappa of a 4/8 device at 1 to 10 nA, tt, 27 C
+    rows = sigma_rows(DATASHEET.read_text())
+    warm, cold = rows[(name, 27)]["decade"], rows[(name, -40)]["decade"]
+    print(f"{name}: kappa {slope_factor(warm, 27):.3f} at 27 C, {slope_factor(cold, -40):.3f} at -40 C")
+    assert slope_factor(warm, 27) == pytest.approx(kappa, rel=0.15)
+    assert slope_factor(cold, -40) == pytest.approx(kappa, rel=0.15)
+
+    # The step shrinks with UT, 233/300 of the warm one for an unchanged kappa
+    assert 0.7 < cold / warm < 0.9
+
+
+def test_slope_factor_catches_a_doubled_or_swapped_step():
+    assert slope_factor(128.11, 27) == pytest.approx(0.465, abs=0.002)
+    assert not 0.39 < slope_factor(2 * 128.11, 27) < 0.53
+    assert not 0.7 < 128.11 / 106.29 < 0.9
