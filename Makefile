@@ -3,8 +3,13 @@
 PYTHON ?= python3.11
 VENV := .venv
 HDL := .venv-hdl21
-CELLS := unit_n unit_p mirror_n mirror_p
 CONFIGS := primitives
+
+# Test instances and the size grid, from remna/cells.py
+CELLS := $(shell $(PYTHON) -c 'from remna.cells import CELLS; print(*CELLS)')
+ifeq ($(strip $(CELLS)),)
+$(error cannot read the cell list from remna/cells.py with $(PYTHON))
+endif
 
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)

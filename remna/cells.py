@@ -1,5 +1,6 @@
-"""Test instances of the primitives."""
+"""Test instances and size cells of the primitives."""
 
+from .kit import FINGERS_MAX, L_MAX, L_MIN, SERIES_MAX, W_DRAWN, W_MIN
 from .primitives import CurrentMirror, UnitMos
 
 # One device of each kind, each inside its guard ring
@@ -13,4 +14,38 @@ MIRROR_N = CurrentMirror("mirror_n", UnitMos("n", w=5.0, l=8.0, fingers=4, serie
 MIRROR_P = CurrentMirror("mirror_p", UnitMos("p", w=6.5, l=8.0, fingers=4, series=4))
 MIRRORS = {cell.name: cell for cell in (MIRROR_N, MIRROR_P)}
 
-CELLS = {**UNITS, **MIRRORS}
+# Size grid: least, middle and greatest W and L, fingers at 2 and at the most, series at 1 and the most
+W_MID = 4.0
+L_MID = 4.0
+GRID = [
+    # w, l, fingers, series, ratio
+    (W_MIN, L_MIN, 2, 1, 1),
+    (W_MIN, L_MAX, 2, SERIES_MAX, 1),
+    (W_DRAWN, L_MIN, FINGERS_MAX, 1, 1),
+    (W_DRAWN, L_MAX, 2, 1, 1),
+    (W_MID, L_MID, 2, SERIES_MAX, 1),
+]
+UNIT_GRID = GRID + [(W_MIN, L_MIN, 1, 1, 1)]
+MIRROR_GRID = GRID + [(W_MID, L_MID, 2, 1, 3)]
+
+
+def size_name(prefix, kind, w, l, fingers, series, ratio=1):
+    """Cell name from its size, such as mirror_n_w0p42_l0p5_f2_s1."""
+    name = f"{prefix}_{kind}_w{w:g}_l{l:g}_f{fingers}_s{series}".replace(".", "p")
+    return name + (f"_r{ratio}" if ratio > 1 else "")
+
+
+def size_cells():
+    """Units and mirrors of the size grid, both kinds, keyed by name."""
+    units, mirrors = {}, {}
+    for kind in ("n", "p"):
+        for w, l, fingers, series, ratio in UNIT_GRID:
+            units[size_name("unit", kind, w, l, fingers, series)] = UnitMos(kind, w, l, fingers, series)
+        for w, l, fingers, series, ratio in MIRROR_GRID:
+            name = size_name("mirror", kind, w, l, fingers, series, ratio)
+            mirrors[name] = CurrentMirror(name, UnitMos(kind, w, l, fingers, series), ratio=ratio)
+    return units, mirrors
+
+
+SIZE_UNITS, SIZE_MIRRORS = size_cells()
+CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS}

@@ -39,7 +39,17 @@ DEVICES = {
 L_MIN = 0.5
 L_MAX = 20.0
 W_MIN = 0.42
-W_MAX = 1000.0
+
+# Widest finger that a row inside its ring draws clean, far below the bins' 1000 um.
+# Magic's latch-up rules (LU.2, LU.3) need every diffusion within 15 um of a tap
+# contact, and the ring's contacts lie 1.56 um below the row and 2.76 um above it,
+# so a 26 um finger fails.
+W_DRAWN = 25.0
+
+# Greatest counts, each the largest in the size grid of signoff/primitives.toml
+FINGERS_MAX = 64
+SERIES_MAX = 4
+ROW_LEGS_MAX = 128
 
 # Layout rules in um, from the kit's Magic and KLayout decks (names in parentheses)
 RULES = {

@@ -71,8 +71,8 @@ def poly_contact(canvas, x, y):
     canvas.box("li1", x - li, y - li, x + li, y + li)
     mc = R["mcon"] / 2
     canvas.box("mcon", x - mc, y - mc, x + mc, y + mc)
-    m1 = mc + R["met1_mcon_end"]
-    canvas.box("met1", x - m1, y - m1, x + m1, y + m1)
+    side, end = mc + R["met1_mcon"], mc + R["met1_mcon_end"]
+    canvas.box("met1", x - side, y - end, x + side, y + end)
 
 
 class Strip:
@@ -129,7 +129,7 @@ class Strip:
         li0, li1 = cuts[0] - half - R["li_licon"], cuts[-1] + half + R["li_licon"]
         c.box("li1", xc - half, li0, xc + half, li1)
         mc = R["mcon"] / 2
-        for y in cut_row(li0, li1, R["mcon"], R["mcon_space"], R["met1_mcon_end"] - R["met1_mcon"]):
+        for y in cut_row(li0, li1, R["mcon"], R["mcon_space"], R["met1_mcon_end"]):
             c.box("mcon", xc - mc, y - mc, xc + mc, y + mc)
         m1 = mc + R["met1_mcon"]
         c.box("met1", xc - m1, li0, xc + m1, li1)
@@ -201,15 +201,44 @@ def mirror_items(mirror):
     return items
 
 
+# Heights of the buses above a row and of the ring below it, in um
+STRAP_GAP = 0.3
+STRAP = R["licon"] + 2 * R["poly_licon"] + 0.02
+DRAIN_GAP = 0.45
+GATE_GAP = 0.55
+BUS = 0.3
+BELOW = 1.35
+
+
+def bus_heights(strip):
+    """Strap edges, drain bus centre and gate bus edges above a row."""
+    strap_y0 = strip.top + STRAP_GAP
+    strap_y1 = strap_y0 + STRAP
+    drain_y = strap_y1 + DRAIN_GAP
+    gate_y0 = drain_y + GATE_GAP
+    return strap_y0, strap_y1, drain_y, gate_y0, gate_y0 + BUS
+
+
 def gate_strap(canvas, strip, gates):
     """Join gates to one poly strap above the row and return the strap's lower and upper edge."""
-    top = strip.top
-    strap_y0 = top + 0.3
-    strap_y1 = strap_y0 + R["licon"] + 2 * R["poly_licon"] + 0.02
+    strap_y0, strap_y1 = bus_heights(strip)[:2]
     for gx0, gx1, _ in gates:
-        canvas.box("poly", gx0, top, gx1, strap_y1)
+        canvas.box("poly", gx0, strip.top, gx1, strap_y1)
     canvas.box("poly", gates[0][0], strap_y0, gates[-1][1], strap_y1)
     return strap_y0, strap_y1
+
+
+def gate_contact(canvas, gate, strap_y1, y):
+    """Run a poly tab from the strap up to a poly contact at height y, over the gate's centre.
+
+    The contact sits inside the gate bus, so that no met1 riser passes the drain
+    columns' vias, which are too close at the shortest gates.
+    """
+    xg = (gate[0] + gate[1]) / 2
+    half = R["licon"] / 2 + R["poly_licon"]
+    canvas.box("poly", xg - half, strap_y1 - 0.01, xg + half, y)
+    poly_contact(canvas, xg, y)
+    return xg
 
 
 def met2_bus(canvas, strip, xs, y, net):
@@ -260,21 +289,19 @@ def draw_mirror(mirror, canvas=None):
     strip = Strip(canvas, unit.kind, unit.w, mirror_items(mirror))
     m1 = R["mcon"] / 2 + R["met1_mcon"]
     active = [g for g in strip.gates if g[2] == "gate"]
-    strap_y0, strap_y1 = gate_strap(canvas, strip, active)
+    _, strap_y1, out_y, in_y0, in_y1 = bus_heights(strip)
+    gate_strap(canvas, strip, active)
 
-    # Output bus on met2, then the input bus on met1 with the diode's gate contact
-    out_y = strap_y1 + 0.45
-    in_y0 = out_y + 0.55
-    in_y1 = in_y0 + 0.3
+    # Output bus on met2, then the input bus on met1 with the diode's gate contact in it
     met2_bus(canvas, strip, [x for x, net in strip.columns if net == nets["out"]], out_y, nets["out"])
-    xg, yg = (active[0][0] + active[0][1]) / 2, (strap_y0 + strap_y1) / 2
-    poly_contact(canvas, xg, yg)
+    yg = (in_y0 + in_y1) / 2
+    xg = gate_contact(canvas, active[0], strap_y1, yg)
     met1_bus(canvas, strip, [x for x, net in strip.columns if net == nets["in"]], in_y0, in_y1,
              nets["in"], risers=[(xg, yg)])
 
     # Dummies and sources down into the ring
     gap = R["diff_tap"]
-    bottom = strip.y0 - 1.3
+    bottom = strip.y0 - BELOW
     ring_mid = bottom - R["ring_tap"] / 2
     for gx0, gx1, net in strip.gates:
         if net == "dummy":
@@ -304,21 +331,19 @@ def draw_unit(name, unit, canvas=None):
     """Draw one unit device inside its guard ring, with ports D, G, S and B."""
     canvas = canvas or Canvas(name)
     strip = Strip(canvas, unit.kind, unit.w, unit_items(unit))
-    strap_y0, strap_y1 = gate_strap(canvas, strip, strip.gates)
+    _, strap_y1, drain_y, gate_y0, gate_y1 = bus_heights(strip)
+    gate_strap(canvas, strip, strip.gates)
 
-    # Drain on met2, gate on met1 above it, source on met1 below the row
-    drain_y = strap_y1 + 0.45
-    gate_y0 = drain_y + 0.55
-    gate_y1 = gate_y0 + 0.3
+    # Drain on met2, gate on met1 above it over the whole row, source on met1 below the row
     met2_bus(canvas, strip, [x for x, net in strip.columns if net == "D"], drain_y, "D")
-    first = strip.gates[0]
-    xg, yg = (first[0] + first[1]) / 2, (strap_y0 + strap_y1) / 2
-    poly_contact(canvas, xg, yg)
-    met1_bus(canvas, strip, [], gate_y0, gate_y1, "G", risers=[(xg, yg)])
+    yg = (gate_y0 + gate_y1) / 2
+    xg = gate_contact(canvas, strip.gates[0], strap_y1, yg)
+    met1_bus(canvas, strip, [], gate_y0, gate_y1, "G",
+             risers=[(xg, yg), (strip.gates[-1][1], yg)])
     source_y1 = strip.y0 - 0.45
-    met1_bus(canvas, strip, [x for x, net in strip.columns if net == "S"], source_y1 - 0.3, source_y1, "S")
+    met1_bus(canvas, strip, [x for x, net in strip.columns if net == "S"], source_y1 - BUS, source_y1, "S")
 
     gap = R["diff_tap"]
-    bottom = source_y1 - 0.3 - gap
+    bottom = strip.y0 - BELOW
     enclose(canvas, unit.kind, "B", (strip.x0 - gap, bottom, strip.x1 + gap, gate_y1 + gap))
     return canvas

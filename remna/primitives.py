@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .kit import DEVICES, L_MAX, L_MIN, W_MAX, W_MIN, RULES, snap
+from .kit import DEVICES, FINGERS_MAX, L_MAX, L_MIN, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN, RULES, snap
 
 
 def _on_grid(name, value):
@@ -32,14 +32,24 @@ class UnitMos:
     def __post_init__(self):
         if self.kind not in DEVICES:
             raise ValueError(f"kind must be 'n' or 'p', not {self.kind!r}")
-        if not W_MIN <= self.w <= W_MAX:
-            raise ValueError(f"W = {self.w} um is outside the model bins ({W_MIN} to {W_MAX} um)")
+        if self.w < W_MIN:
+            raise ValueError(f"W = {self.w} um is below the model bins, which start at {W_MIN} um")
         if not L_MIN <= self.l <= L_MAX:
             raise ValueError(f"L = {self.l} um is outside the model bins ({L_MIN} to {L_MAX} um)")
+        if self.w > W_DRAWN:
+            raise ValueError(f"W = {self.w} um is wider than the {W_DRAWN:g} um a finger that is drawn clean: "
+                             f"the middle of a wider finger lies over 15 um from the ring's tap contacts "
+                             f"(LU.2, LU.3), so use {W_DRAWN:g} um or less and more fingers")
         _on_grid("W", self.w)
         _on_grid("L", self.l)
         _whole("fingers", self.fingers)
         _whole("series", self.series)
+        if self.fingers > FINGERS_MAX:
+            raise ValueError(f"fingers = {self.fingers} is more than {FINGERS_MAX}, the most that the size grid "
+                             f"signs off in one row, so use {FINGERS_MAX} or fewer wider fingers")
+        if self.series > SERIES_MAX:
+            raise ValueError(f"series = {self.series} is more than {SERIES_MAX}, the most that the size grid "
+                             f"signs off, so use {SERIES_MAX} or fewer longer gates")
 
     @property
     def model(self):
@@ -98,6 +108,11 @@ class CurrentMirror:
             raise ValueError("cascode mirrors are not built yet")
         if self.unit.fingers % 2:
             raise ValueError("fingers must be even, so that each pair of legs shares its drain")
+        legs = self.unit.fingers * (1 + self.ratio)
+        if legs > ROW_LEGS_MAX:
+            most = ROW_LEGS_MAX // (1 + self.ratio) // 2 * 2
+            raise ValueError(f"{legs} legs in one row is more than {ROW_LEGS_MAX}, the most that the size grid "
+                             f"signs off, so use at most {most} fingers at ratio {self.ratio}")
 
     @property
     def rail(self):

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from remna.cells import CELLS, UNITS
+from remna.cells import CELLS
+from remna.primitives import UnitMos
 
 NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 
@@ -55,7 +56,7 @@ def test_no_m_on_own_subcircuits(name):
 def test_devices_follow_the_parameter_set(name):
     cell = CELLS[name]
     found = instances((NETLISTS / f"{name}.spice").read_text())
-    if name in UNITS:
+    if isinstance(cell, UnitMos):
         unit, expected = cell, cell.devices
     else:
         unit = cell.unit

@@ -9,7 +9,7 @@ from remna.kit import check_kit
 
 # Sizes just inside and just past each model-bin and rule limit
 @pytest.mark.parametrize("kind", ["n", "p"])
-@pytest.mark.parametrize("w, l", [(0.42, 0.5), (1000.0, 20.0), (5.0, 8.0)])
+@pytest.mark.parametrize("w, l", [(0.42, 0.5), (25.0, 20.0), (5.0, 8.0)])
 def test_unit_accepts_sizes_inside_the_bins(kind, w, l):
     unit = UnitMos(kind, w=w, l=l)
     assert unit.gate_area == pytest.approx(w * l)
@@ -17,6 +17,7 @@ def test_unit_accepts_sizes_inside_the_bins(kind, w, l):
 
 @pytest.mark.parametrize("w, l", [
     (0.415, 8.0),
+    (25.005, 8.0),
     (1000.005, 8.0),
     (5.0, 0.495),
     (5.0, 20.005),

@@ -1,0 +1,129 @@
+"""Size limits of the generators and the size grid that sign-off judges."""
+
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from remna import CurrentMirror, UnitMos
+from remna.cells import CELLS, MIRROR_GRID, SIZE_MIRRORS, SIZE_UNITS, UNIT_GRID, W_MID, L_MID, size_name
+from remna.kit import FINGERS_MAX, L_MAX, L_MIN, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN
+from remna.layout import draw_mirror, draw_unit
+
+ROOT = Path(__file__).resolve().parents[1]
+PORTS = {
+    ("unit", "n"): "D G S B",
+    ("unit", "p"): "D G S B VSS",
+    ("mirror", "n"): "VSS IBIAS IOUT",
+    ("mirror", "p"): "VDD IBIAS IOUT VSS",
+}
+
+
+def drawn(canvas):
+    """Count the shapes of a drawn cell, so that an empty drawing fails."""
+    count = sum(canvas.cell.shapes(layer).size() for layer in canvas.layout.layer_indexes())
+    assert count > 0
+    return count
+
+
+# Each limit with a size just inside, which is drawn
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("w, l, fingers, series", [
+    (W_MIN, L_MIN, 1, 1),
+    (W_DRAWN, L_MAX, 1, 1),
+    (1.0, 1.0, FINGERS_MAX, 1),
+    (1.0, 1.0, 1, SERIES_MAX),
+])
+def test_unit_just_inside_each_limit_is_drawn(kind, w, l, fingers, series):
+    unit = UnitMos(kind, w, l, fingers, series)
+    print(f"drawing {kind} unit {w}/{l}, {fingers} fingers of {series} gates")
+    drawn(draw_unit("inside", unit))
+
+
+# Each limit with a size just outside, which is refused with the rule that it breaks
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("w, l, fingers, series, words", [
+    (W_MIN - 0.005, L_MIN, 1, 1, "model bins"),
+    (W_DRAWN + 0.005, 1.0, 1, 1, "LU.2, LU.3"),
+    (1.0, L_MIN - 0.005, 1, 1, "model bins"),
+    (1.0, L_MAX + 0.005, 1, 1, "model bins"),
+    (1.0, 1.0, FINGERS_MAX + 1, 1, f"more than {FINGERS_MAX}"),
+    (1.0, 1.0, 1, SERIES_MAX + 1, f"more than {SERIES_MAX}"),
+    (1.0, 1.0, 0, 1, "at least 1"),
+    (1.0, 1.0, 1, 0, "at least 1"),
+])
+def test_unit_just_outside_each_limit_is_refused(kind, w, l, fingers, series, words):
+    with pytest.raises(ValueError, match=words.replace(".", r"\.")):
+        UnitMos(kind, w, l, fingers, series)
+
+
+def test_refusals_name_the_size_that_works():
+    with pytest.raises(ValueError, match=f"use {W_DRAWN:g} um or less"):
+        UnitMos("n", W_DRAWN + 0.005, 1.0)
+    with pytest.raises(ValueError, match=f"use {FINGERS_MAX} or fewer"):
+        UnitMos("p", 1.0, 1.0, fingers=FINGERS_MAX + 1)
+    with pytest.raises(ValueError, match=f"starts? at {W_MIN}"):
+        UnitMos("p", W_MIN - 0.005, 1.0)
+
+
+@pytest.mark.parametrize("kind", ["n", "p"])
+@pytest.mark.parametrize("fingers, ratio", [(FINGERS_MAX, 1), (ROW_LEGS_MAX // 4, 3), (2, ROW_LEGS_MAX // 2 - 1)])
+def test_mirror_with_a_full_row_is_drawn(kind, fingers, ratio):
+    mirror = CurrentMirror("full", UnitMos(kind, W_MIN, L_MIN, fingers=fingers), ratio=ratio)
+    legs = [role for _, role in mirror.legs() if role != "dummy"]
+    assert len(legs) == ROW_LEGS_MAX
+    print(f"drawing {kind} mirror of {fingers} fingers at ratio {ratio}")
+    drawn(draw_mirror(mirror))
+
+
+@pytest.mark.parametrize("fingers, ratio", [(ROW_LEGS_MAX // 4 + 2, 3), (2, ROW_LEGS_MAX // 2)])
+def test_mirror_past_a_full_row_is_refused(fingers, ratio):
+    with pytest.raises(ValueError, match=f"more than {ROW_LEGS_MAX}"):
+        CurrentMirror("long", UnitMos("n", 1.0, 1.0, fingers=fingers), ratio=ratio)
+
+
+def test_size_names():
+    assert size_name("mirror", "n", 0.42, 0.5, 2, 1) == "mirror_n_w0p42_l0p5_f2_s1"
+    assert size_name("unit", "p", 25.0, 20.0, 64, 4) == "unit_p_w25_l20_f64_s4"
+    assert size_name("mirror", "p", 4.0, 4.0, 2, 1, ratio=3) == "mirror_p_w4_l4_f2_s1_r3"
+
+
+def sizes(cells, kind):
+    units = [cell if isinstance(cell, UnitMos) else cell.unit for cell in cells.values()]
+    return [(u.w, u.l, u.fingers, u.series) for u in units if u.kind == kind]
+
+
+@pytest.mark.parametrize("cells", [SIZE_UNITS, SIZE_MIRRORS], ids=["units", "mirrors"])
+@pytest.mark.parametrize("kind", ["n", "p"])
+def test_grid_covers_every_value_with_both_kinds(cells, kind):
+    grid = sizes(cells, kind)
+    assert {w for w, _, _, _ in grid} >= {W_MIN, W_MID, W_DRAWN}
+    assert {l for _, l, _, _ in grid} >= {L_MIN, L_MID, L_MAX}
+    assert {f for _, _, f, _ in grid} >= {2, FINGERS_MAX}
+    assert {s for _, _, _, s in grid} >= {1, SERIES_MAX}
+    corners = {(w, l) for w, l, _, _ in grid}
+    assert corners >= {(W_MIN, L_MIN), (W_MIN, L_MAX), (W_DRAWN, L_MIN), (W_DRAWN, L_MAX)}
+
+
+def test_grid_reaches_each_count_limit():
+    assert any(f == 1 for _, _, f, _, _ in UNIT_GRID)
+    assert any(f * (1 + r) == ROW_LEGS_MAX for _, _, f, _, r in MIRROR_GRID)
+    assert any(r > 1 for _, _, _, _, r in MIRROR_GRID)
+
+
+def test_signoff_judges_every_cell_with_its_ports():
+    config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
+    assert sorted(config["library"]["cells"]) == sorted(CELLS)
+    ports = {entry["name"]: entry["ports"] for entry in config["cell"]}
+    assert set(ports) == set(CELLS)
+    for name, cell in CELLS.items():
+        kind = cell.kind if isinstance(cell, UnitMos) else cell.unit.kind
+        primitive = "unit" if isinstance(cell, UnitMos) else "mirror"
+        assert ports[name] == PORTS[(primitive, kind)], name
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_every_cell_has_committed_views(name):
+    for path in (ROOT / "netlist" / f"{name}.spice", ROOT / "lef" / f"{name}.lef"):
+        assert path.is_file(), path
+        assert "generated by" in path.read_text().splitlines()[0]
