@@ -26,7 +26,7 @@ GRID = [
     (W_MID, L_MID, 2, SERIES_MAX, 1),
 ]
 UNIT_GRID = GRID + [(W_MIN, L_MIN, 1, 1, 1)]
-MIRROR_GRID = GRID + [(W_MID, L_MID, 2, 1, 3)]
+MIRROR_GRID = GRID + [(W_MID, L_MID, 2, 1, 3), (2.0, L_MAX, 2, 1, 1)]
 
 
 def size_name(prefix, kind, w, l, fingers, series, ratio=1):

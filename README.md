@@ -4,9 +4,31 @@ REMNA is a Python library of subthreshold layout primitives on the SkyWater 130 
 
 | Primitive | What it draws |
 |---|---|
-| `UnitMos` | One thick-oxide device of W (per finger), L (per series gate), fingers and series count. Sizes outside the kit's model bins (L from 0.5 um to 20 um, W from 0.42 um) or off the 5 nm grid raise a `ValueError` before anything is drawn. |
+| `UnitMos` | One thick-oxide device of W (per finger), L (per series gate), fingers and series count. |
 | `GuardRing` | A closed ring of tap with licon, li1, mcon and met1 all the way round: p tap on VSS, or n tap in its own n-well. |
-| `CurrentMirror` | Interdigitated legs in one row, pairs of legs in ABBA order, a dummy at each end, gates on a shared poly strap, optional series units. |
+| `CurrentMirror` | Interdigitated legs in one row, pairs of legs in ABBA order, a dummy at each end, gates on a shared poly strap, optional series units and a whole-number ratio. |
+
+The generators accept the sizes in the table below. A size outside it raises a `ValueError` that names the limit and the size that works, before anything is drawn.
+
+| Parameter | Least | Greatest | Set by |
+|---|---|---|---|
+| W of one finger | 0.42 um | 25 um | least by the model bins, greatest by the latch-up rules LU.2 and LU.3, which want every diffusion within 15 um of a tap contact of the ring (26 um fails) |
+| L of one series gate | 0.5 um | 20 um | the model bins |
+| W and L | | | the 5 nm manufacturing grid |
+| Fingers | 1 (2 in a mirror, always even) | 64 | the size grid |
+| Series gates | 1 | 4 | the size grid |
+| Legs in one mirror row, fingers times (1 + ratio) | | 128 | the size grid |
+
+The size grid is a fixed set of cells in `signoff/primitives.toml`, so `signoff` judges the ends of the range in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF on every run, and not only the test instances. For both kinds it holds a unit and a mirror at each of these sizes, named by size (for example `mirror_n_w0p42_l0p5_f2_s1`):
+
+| W (um) | L (um) | Fingers | Series | Also |
+|---|---|---|---|---|
+| 0.42 | 0.5 | 2 | 1 | a unit of 1 finger |
+| 0.42 | 20 | 2 | 4 | |
+| 25 | 0.5 | 64 | 1 | |
+| 25 | 20 | 2 | 1 | |
+| 4 | 4 | 2 | 4 | a 1:3 mirror of 2 fingers and 1 gate |
+| 2 | 20 | 2 | 1 | mirrors only, a size whose column contacts once broke m1.5 |
 
 The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring) and the 1:1 mirrors `mirror_n` and `mirror_p`. The common-centroid differential pair, the capacitor array and the antibump squaring cell are not built yet. They are listed in `signoff/pending`.
 
@@ -53,7 +75,7 @@ The specification lives in `signoff/*.limits.toml`. These files are copies of th
 | Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
 | LEF | `make lefs` (Magic `lef write`) | `lef/CELL.lef` |
 
-The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size.
+The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size or drawing. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them.
 
 ## Using a primitive
 
