@@ -62,7 +62,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 (
      - low
      - A pFET drawn alone reports nwell.4 and LU.3, and its well has no body port for LVS.
      - Every test instance is drawn inside its guard ring, and its body is a port in the layout and the netlist.
-     - ``drc`` and ``lvs`` of the lone devices ``unit_n`` and ``unit_p`` and of both mirrors, and ``remna.checks.guard_ring`` in ``make signoff``.
+     - ``drc`` and ``lvs`` of the lone devices ``unit_n`` and ``unit_p``, of both mirrors and of the size grid's twelve lone units and fourteen mirrors (``doc/primitives.rst``, Size range), and ``remna.checks.guard_ring`` on all of them in ``make signoff``.
    * - 9
      - The squaring collapses at the top of the speech band.
      - high

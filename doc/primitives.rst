@@ -6,15 +6,15 @@ The primitives are drawn on the sky130A thick-oxide devices ``sky130_fd_pr__nfet
 Unit device
 -----------
 
-``UnitMos(kind, w, l, fingers, series)`` is one device made of ``fingers`` parallel legs, each a chain of ``series`` gates of width ``w`` and length ``l`` (um). A long channel is built from series gates because the kit's models stop at L = 20 um per device. The gates of a chain share one diffusion with a 0.29 um uncontacted gap between them, and the legs meet at contacted columns of licon, li1, mcon and met1. The generator raises a ``ValueError`` for a W below 0.42 um or above 1000 um, an L below 0.5 um or above 20 um, a size off the 5 nm grid, or a count that is not a whole number of at least 1.
+``UnitMos(kind, w, l, fingers, series)`` is one device made of ``fingers`` parallel legs, each a chain of ``series`` gates of width ``w`` and length ``l`` (um). A long channel is built from series gates because the kit's models stop at L = 20 um per device. The gates of a chain share one diffusion with a 0.29 um uncontacted gap between them, and the legs meet at contacted columns of licon, li1, mcon and met1. The sizes that the generator accepts are given under Size range below. Any other size raises a ``ValueError`` that names the limit.
 
-``draw_unit`` draws one unit alone inside its guard ring, with source and drain columns alternating along the row. All gates join a poly strap above the row.
+``draw_unit`` draws one unit alone inside its guard ring, with source and drain columns alternating along the row. All gates join a poly strap above the row, and a poly tab carries the strap up to a contact that sits inside the ``G`` bus. No met1 riser passes the drain vias, so the shortest gates are drawn clean.
 
 ====================  =============  ====================================
 Port                  Layer          Place
 ====================  =============  ====================================
 ``D``                 met2           bus above the gate strap
-``G``                 met1           bus above ``D``
+``G``                 met1           bus above ``D``, over the gates
 ``S``                 met1           bus below the row
 ``B``                 met1           left side of the guard ring
 ``VSS`` (pFET only)   met1           left side of the outer p ring
@@ -28,7 +28,7 @@ Guard ring
 Current mirror
 --------------
 
-``CurrentMirror(name, unit)`` draws the input (diode) and output devices as legs on one diffusion row. Legs come in pairs that share a drain column, and the pairs are placed in ABBA order, so that both devices have the same centroid. A dummy gate of the unit's length, tied to the source rail, closes each end of the row. Every active gate joins one poly strap above the row, and one poly contact ties the strap to the input bus.
+``CurrentMirror(name, unit)`` draws the input (diode) and output devices as legs on one diffusion row. Legs come in pairs that share a drain column, and the pairs are placed in ABBA order, so that both devices have the same centroid. A dummy gate of the unit's length, tied to the source rail, closes each end of the row. Every active gate joins one poly strap above the row, and a poly tab carries the strap up to one contact inside the input bus. A ratio other than 1:1 spreads the input pairs evenly among the output pairs.
 
 ====================  =============  ====================================
 Net                   Layer          Place
@@ -49,8 +49,8 @@ Both test mirrors are 1:1, fed with ``ibias`` = 10 nA, with the output held at `
 ============  ====  ==================  ======================  ==================  =========
 Instance      Kind  Legs per device     Leg                     Gate area / device  Cell area
 ============  ====  ==================  ======================  ==================  =========
-``mirror_n``  n     4                   5 um, 2 gates of 8 um   320 um2             1525 um2
-``mirror_p``  p     4                   6.5 um, 4 gates of 8 um 832 um2             4024 um2
+``mirror_n``  n     4                   5 um, 2 gates of 8 um   320 um2             1533 um2
+``mirror_p``  p     4                   6.5 um, 4 gates of 8 um 832 um2             4038 um2
 ============  ====  ==================  ======================  ==================  =========
 
 ``mirror_n`` sits inside a p ring on VSS. ``mirror_p`` sits inside an n ring on VDD in its own n-well, and that ring inside a p ring on VSS.
@@ -58,7 +58,7 @@ Instance      Kind  Legs per device     Leg                     Gate area / devi
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF OPEN``, with only the pair and capacitor-array rows open.
+The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 at commit ``e41f774`` (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF OPEN``, with only the pair and capacitor-array rows open. The cell areas above are ``CELL.area_um2`` of the same run.
 
 ============================  ======  ======  ======  ======  ======  ======  ======
 Copy error (%)                tt      ss      fs      ff      ff      sf      Limit
@@ -90,7 +90,43 @@ The copy-error sigma is measured over 100 mismatch samples with fixed seeds at t
 
 The hand calculation and the samples agree within 6 %. The decade steps give slope factors of 0.465 (nFET) and 0.511 (pFET) at 27 C, and 0.435 and 0.498 at -40 C. A unit test (``tests/test_datasheet.py``) recomputes the hand column from the kit's coefficient and the instance sizes and holds the simulated column within 30 % of it. It also holds each decade step to the slope factor of a 4/8 device at 27 C (0.46 for the nFET and 0.50 for the pFET) within 15 %.
 
+Size range
+----------
+
+Every size in the table below is accepted. A size outside it raises a ``ValueError`` that names the limit and the size that works, before anything is drawn.
+
+========================  ============  ==========  =====================================================
+Parameter                 Least         Greatest    Set by
+========================  ============  ==========  =====================================================
+W of one finger           0.42 um       25 um       model bins; latch-up rules LU.2 and LU.3
+L of one series gate      0.5 um        20 um       model bins
+Fingers                   1, mirror 2   64          size grid; a mirror needs an even count
+Series gates              1             4           size grid
+Legs in one mirror row                  128         size grid; fingers times (1 + ratio)
+========================  ============  ==========  =====================================================
+
+W and L must lie on the 5 nm grid. The widest finger is set by latch-up. Magic's rules LU.2 and LU.3 want every diffusion within 15 um of a tap contact. The ring's contacts lie 1.56 um below the row and 2.76 um above it, so a finger of up to 25.7 um reaches. On a row of 64 fingers of 0.5 um, where the side rings are too far to help, 25.5 um passed Magic's full rules and 26 um failed LU.2 and LU.3. The library keeps 0.5 um below that. For a wider device, you use more fingers. ``tests/test_sizes.py`` measures both distances on drawn units and mirrors of both kinds and holds the 25 um limit, and the 26 um that fails, to the 15 um reach.
+
+The counts have no rule of their own. Each greatest count is the largest that the size grid holds, so that every accepted count lies inside a judged one.
+
+The size grid below is listed in ``signoff/primitives.toml``, so ``signoff`` judges its cells in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF on every run. Each cell is named by its size, ``unit`` or ``mirror``, kind, W, L, fingers, series and a ratio other than 1. The areas are ``CELL.area_um2`` of the run named under Measured figures, where every cell passed all four checks.
+
+=====  =====  =======  ======  =========  ==================  ==================  ====================  ====================
+W      L      Fingers  Series  Ratio      ``unit_n`` (um2)    ``unit_p`` (um2)    ``mirror_n`` (um2)    ``mirror_p`` (um2)
+=====  =====  =======  ======  =========  ==================  ==================  ====================  ====================
+0.42   0.5    1        1                  19.1                47.5
+0.42   0.5    2        1       1          23.5                53.9                40.9                  79.1
+0.42   20     2        4       1          909.2               1338.2              2027.1                2959.3
+25     0.5    64       1       1          1602.0              1814.8              3170.9                3513.0
+25     20     2        1       1          1301.7              1489.8              3743.8                4133.1
+4      4      2        4       1          336.3               456.8               726.3                 953.1
+4      4      2        1       3                                                  414.3                 556.1
+2      20     2        1       1                                                  882.1                 1214.4
+=====  =====  =======  ======  =========  ==================  ==================  ====================  ====================
+
+The W = 2 um mirrors are the size at which the column contacts once left m1.5 short. Two planted faults in ``signoff/primitives.toml`` show that the grid catches what the test instances miss. ``column_mcon_margin`` halves the end enclosure of the column contacts and fails only the W = 2 um mirrors. ``square_contact_pad`` draws square contact pads and fails only the mirrors at L = 0.5 um. Both are caught in the run named above.
+
 Not built yet
 -------------
 
-Cascoded mirrors and ratios other than 1:1 are refused or untested in this release. The common-centroid pair, the capacitor array and the antibump cell are on ``signoff/pending``.
+Cascoded mirrors are refused in this release, and ratios other than 1:1 are judged in DRC, LVS and LEF but have no bench. The common-centroid pair, the capacitor array and the antibump cell are on ``signoff/pending``.
