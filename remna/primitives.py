@@ -111,8 +111,10 @@ class CurrentMirror:
         legs = self.unit.fingers * (1 + self.ratio)
         if legs > ROW_LEGS_MAX:
             most = ROW_LEGS_MAX // (1 + self.ratio) // 2 * 2
+            fix = (f"at most {most} fingers at ratio {self.ratio}" if most >= 2
+                   else f"a ratio of at most {ROW_LEGS_MAX // 2 - 1}")
             raise ValueError(f"{legs} legs in one row is more than {ROW_LEGS_MAX}, the most that the size grid "
-                             f"signs off, so use at most {most} fingers at ratio {self.ratio}")
+                             f"signs off, so use {fix}")
 
     @property
     def rail(self):

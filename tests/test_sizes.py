@@ -78,9 +78,12 @@ def test_mirror_with_a_full_row_is_drawn(kind, fingers, ratio):
     drawn(draw_mirror(mirror))
 
 
-@pytest.mark.parametrize("fingers, ratio", [(ROW_LEGS_MAX // 4 + 2, 3), (2, ROW_LEGS_MAX // 2)])
-def test_mirror_past_a_full_row_is_refused(fingers, ratio):
-    with pytest.raises(ValueError, match=f"more than {ROW_LEGS_MAX}"):
+@pytest.mark.parametrize("fingers, ratio, fix", [
+    (ROW_LEGS_MAX // 4 + 2, 3, f"at most {ROW_LEGS_MAX // 4} fingers at ratio 3"),
+    (2, ROW_LEGS_MAX // 2, f"a ratio of at most {ROW_LEGS_MAX // 2 - 1}"),
+])
+def test_mirror_past_a_full_row_is_refused(fingers, ratio, fix):
+    with pytest.raises(ValueError, match=f"more than {ROW_LEGS_MAX}.*use {fix}"):
         CurrentMirror("long", UnitMos("n", 1.0, 1.0, fingers=fingers), ratio=ratio)
 
 
