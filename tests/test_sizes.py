@@ -10,15 +10,10 @@ from remna import CurrentMirror, UnitMos
 from remna.cells import CELLS, MIRROR_GRID, SIZE_MIRRORS, SIZE_UNITS, UNIT_GRID, W_MID, L_MID, size_name
 from remna.kit import FINGERS_MAX, L_MAX, L_MIN, LAYERS, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN
 from remna.layout import Canvas, draw_mirror, draw_unit
+from test_netlist import statements
 
 ROOT = Path(__file__).resolve().parents[1]
 LATCH_UP_REACH = 15.0
-PORTS = {
-    ("unit", "n"): "D G S B",
-    ("unit", "p"): "D G S B VSS",
-    ("mirror", "n"): "VSS IBIAS IOUT",
-    ("mirror", "p"): "VDD IBIAS IOUT VSS",
-}
 
 
 def drawn(canvas):
@@ -116,15 +111,31 @@ def test_grid_reaches_each_count_limit():
     assert any(r > 1 for _, _, _, _, r in MIRROR_GRID)
 
 
-def test_signoff_judges_every_cell_with_its_ports():
+def netlist_ports(name, folder=ROOT / "netlist"):
+    """Ports of a committed netlist's subcircuit, in order."""
+    for line in statements((folder / f"{name}.spice").read_text()):
+        words = line.split()
+        if words[0].upper() == ".SUBCKT" and words[1] == name:
+            return " ".join(words[2:])
+    raise ValueError(f"{folder / name}.spice has no subcircuit {name}")
+
+
+def test_signoff_judges_every_cell_with_its_netlist_ports():
     config = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())
     assert sorted(config["library"]["cells"]) == sorted(CELLS)
     ports = {entry["name"]: entry["ports"] for entry in config["cell"]}
     assert set(ports) == set(CELLS)
-    for name, cell in CELLS.items():
-        kind = cell.kind if isinstance(cell, UnitMos) else cell.unit.kind
-        primitive = "unit" if isinstance(cell, UnitMos) else "mirror"
-        assert ports[name] == PORTS[(primitive, kind)], name
+    for name in CELLS:
+        assert ports[name] == netlist_ports(name), name
+
+
+def test_netlist_ports_fail_on_a_missing_or_garbled_netlist(tmp_path):
+    assert netlist_ports("mirror_p") == "VDD IBIAS IOUT VSS"
+    with pytest.raises(FileNotFoundError):
+        netlist_ports("nokit_cell")
+    (tmp_path / "mirror_p.spice").write_text("* mirror_p\n.SUBCKT other VDD\n.ENDS\n")
+    with pytest.raises(ValueError):
+        netlist_ports("mirror_p", tmp_path)
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
