@@ -4,7 +4,6 @@ import argparse
 from pathlib import Path
 
 from .cells import CELLS
-from .primitives import UnitMos
 
 
 def netlists(folder):
@@ -19,10 +18,10 @@ def netlists(folder):
 
 
 def layouts(folder):
-    from .layout import draw_mirror, draw_unit
+    from .layout import draw
 
     for name, cell in CELLS.items():
-        canvas = draw_unit(name, cell) if isinstance(cell, UnitMos) else draw_mirror(cell)
+        canvas = draw(name, cell)
         canvas.write(folder / f"{name}.gds")
         print(f"wrote {folder / name}.gds")
 

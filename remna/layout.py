@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from .kit import LAYERS, RULES, snap
-from .primitives import GuardRing
+from .primitives import CurrentMirror, GuardRing, UnitMos
 
 R = RULES
 
@@ -347,3 +347,12 @@ def draw_unit(name, unit, canvas=None):
     bottom = strip.y0 - BELOW
     enclose(canvas, unit.kind, "B", (strip.x0 - gap, bottom, strip.x1 + gap, gate_y1 + gap))
     return canvas
+
+
+def draw(name, cell):
+    """Draw a cell of any primitive from its parameter set."""
+    if isinstance(cell, UnitMos):
+        return draw_unit(name, cell)
+    if isinstance(cell, CurrentMirror):
+        return draw_mirror(cell)
+    raise TypeError(f"no drawing for {type(cell).__name__}")

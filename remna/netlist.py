@@ -84,7 +84,9 @@ def write(name, cell, dest=sys.stdout):
     """Write a cell's schematic as a SPICE subcircuit of the given name."""
     if isinstance(cell, UnitMos):
         module = unit_mos(UnitParams(unit=cell))
-    else:
+    elif isinstance(cell, CurrentMirror):
         module = current_mirror(MirrorParams(mirror=cell))
+    else:
+        raise TypeError(f"no netlist for {type(cell).__name__}")
     module.name = name
     h.netlist(module, dest, fmt="spice")
