@@ -51,6 +51,11 @@ FINGERS_MAX = 64
 SERIES_MAX = 4
 ROW_LEGS_MAX = 128
 
+# Widest finger of a differential pair in one row and in a two-row quad, set like W_DRAWN.
+# The buses keep the ring 2.8 um below a row and 3.66 um above it, and a quad has no
+# ring between its rows, so 24 um and 12.5 um fail LU.3.
+PAIR_W_MAX = {1: 23.0, 2: 12.0}
+
 # Layout rules in um, from the kit's Magic and KLayout decks (names in parentheses)
 RULES = {
     "grid": 0.005,

@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from .kit import LAYERS, RULES, snap
-from .primitives import CurrentMirror, GuardRing, UnitMos
+from .primitives import CurrentMirror, DiffPair, GuardRing, UnitMos
 
 R = RULES
 
@@ -355,4 +355,161 @@ def draw(name, cell):
         return draw_unit(name, cell)
     if isinstance(cell, CurrentMirror):
         return draw_mirror(cell)
+    if isinstance(cell, DiffPair):
+        return draw_pair(cell)
     raise TypeError(f"no drawing for {type(cell).__name__}")
+
+
+# A pair's gate straps pass the other side's gate ends, so they keep poly.2 from the endcaps
+PAIR_STRAP_GAP = R["poly_endcap"] + R["poly_space"] + 0.01
+
+
+def pair_items(pair, order):
+    """Columns and gates of one row of a pair, in x order."""
+    unit = pair.unit
+    drains = {"A": "DP", "B": "DN"}
+    items = [("col", "TAIL"), ("gate", "dummy", unit.l)] if pair.dummies else []
+    for side in order:
+        leg = [("gate", side, unit.l)] * unit.series
+        for _ in range(unit.fingers // 2):
+            items += [("col", "TAIL")] + leg + [("col", drains[side])] + leg
+    items.append(("col", "TAIL"))
+    if pair.dummies:
+        items += [("gate", "dummy", unit.l), ("col", "TAIL")]
+    return items
+
+
+def pair_heights(width):
+    """Heights in a pair row's cell: its buses above (side A) and below (side B) a row at y = 0."""
+    strap = PAIR_STRAP_GAP + STRAP
+    drain = strap + DRAIN_GAP
+    gate = drain + GATE_GAP
+    return {
+        "strap_a": (width + PAIR_STRAP_GAP, width + strap),
+        "strap_b": (-strap, -PAIR_STRAP_GAP),
+        "DP": width + drain,
+        "DN": -drain,
+        "TAIL": (width + gate, width + gate + BUS),
+        "INP": (width + gate + BUS + GATE_GAP, width + gate + 2 * BUS + GATE_GAP),
+        "INN": (-gate - BUS, -gate),
+    }
+
+
+def draw_pair_row(pair, order, canvas):
+    """Draw one row of a pair with its buses, side A's above the row and side B's below."""
+    strip = Strip(canvas, pair.unit.kind, pair.unit.w, pair_items(pair, order))
+    heights = pair_heights(pair.unit.w)
+    pad = R["via"] / 2 + R["met_via"]
+    middle = strip.width / 2
+    columns = {net: [x for x, name in strip.columns if name == net] for net in ("TAIL", "DP", "DN")}
+
+    # Gate straps, side A above the row and side B below it
+    for side, (y0, y1) in (("A", heights["strap_a"]), ("B", heights["strap_b"])):
+        gates = [gate for gate in strip.gates if gate[2] == side]
+        for gx0, gx1, _ in gates:
+            canvas.box("poly", gx0, min(y0, 0), gx1, max(y1, strip.width))
+        canvas.box("poly", gates[0][0], y0, gates[-1][1], y1)
+
+    # Drains to their met2 buses, DP above and DN below
+    for net in ("DP", "DN"):
+        y = heights[net]
+        for x in columns[net]:
+            strip.metal_column(x, middle, y)
+            via1(canvas, x, y)
+        canvas.box("met2", columns[net][0] - pad, y - pad, columns[net][-1] + pad, y + pad)
+
+    # Sources and dummy gates to the tail bus on met1
+    tail_y0, tail_y1 = heights["TAIL"]
+    for x in columns["TAIL"]:
+        strip.metal_column(x, middle, tail_y1)
+    for gx0, gx1, net in strip.gates:
+        if net == "dummy":
+            xd = (gx0 + gx1) / 2
+            half = R["licon"] / 2 + R["poly_licon"]
+            canvas.box("poly", xd - half, strip.width, xd + half, (tail_y0 + tail_y1) / 2)
+            poly_contact(canvas, xd, (tail_y0 + tail_y1) / 2)
+    canvas.box("met1", strip.x0, tail_y0, strip.x1, tail_y1)
+
+    # Gate contacts inside the input buses, over the first gate of each side
+    m1 = R["mcon"] / 2 + R["met1_mcon"]
+    for side, net, strap in (("A", "INP", heights["strap_a"][1]), ("B", "INN", heights["strap_b"][0])):
+        y0, y1 = heights[net]
+        gate = next(g for g in strip.gates if g[2] == side)
+        xg = (gate[0] + gate[1]) / 2
+        half = R["licon"] / 2 + R["poly_licon"]
+        canvas.box("poly", xg - half, strap, xg + half, (y0 + y1) / 2)
+        poly_contact(canvas, xg, (y0 + y1) / 2)
+        canvas.box("met1", strip.x0, y0, strip.x1, y1)
+    return strip
+
+
+def draw_pair(pair, canvas=None):
+    """Draw a differential pair inside its guard rings: one row, or two rows as a quad."""
+    canvas = canvas or Canvas(pair.name)
+    heights = pair_heights(pair.unit.w)
+    orders = pair.row_orders()
+    rows = []
+    for index, order in enumerate(orders):
+        row = Canvas(f"{pair.name}_row{index}", canvas.layout)
+        rows.append((row, draw_pair_row(pair, order, row)))
+
+    # Second row mirrored onto the first row's input bus
+    strip = rows[0][1]
+    canvas.cell.insert(db.DCellInstArray(rows[0][0].cell.cell_index(), db.DTrans()))
+    y_flip = sum(heights["INP"])
+    if len(rows) == 2:
+        canvas.cell.insert(db.DCellInstArray(rows[1][0].cell.cell_index(), db.DTrans(db.DTrans.M0, 0, y_flip)))
+    canvas.cell.flatten(-1, True)
+
+    def mirrored(y):
+        return y_flip - y
+
+    # Buses of the row, or of both rows joined by met2 risers past the row's right end
+    pad = R["via"] / 2 + R["met_via"]
+    spans = {"INP": [heights["INP"]], "TAIL": [heights["TAIL"]], "INN": [heights["INN"]]}
+    drains = {"DP": [heights["DP"]], "DN": [heights["DN"]]}
+    right = strip.x1 + R["diff_tap"]
+    if len(rows) == 2:
+        spans["TAIL"].append(tuple(sorted(map(mirrored, heights["TAIL"]))))
+        spans["INN"].append(tuple(sorted(map(mirrored, heights["INN"]))))
+        drains["DP"].append(mirrored(heights["DP"]))
+        drains["DN"].append(mirrored(heights["DN"]))
+        pitch = 2 * pad + R["met_space"]
+        x = strip.x1 + pad + R["met_space"]
+        for net in ("DP", "TAIL", "DN", "INN"):
+            if net in drains:
+                ys = drains[net]
+                for y in ys:
+                    canvas.box("met2", strip.x0, y - pad, x + pad, y + pad)
+            else:
+                ys = [(y0 + y1) / 2 for y0, y1 in spans[net]]
+                for (y0, y1), y in zip(spans[net], ys):
+                    canvas.box("met1", strip.x0, y0, x + pad, y1)
+                    via1(canvas, x, y)
+            canvas.box("met2", x - pad, min(ys) - pad, x + pad, max(ys) + pad)
+            x += pitch
+        right = x - pitch + pad + R["diff_tap"]
+
+    # Ports on the first row's buses
+    first = columns_of(strip, "DP")[0] - pad, columns_of(strip, "DP")[-1] + pad
+    canvas.pin("met2", "DP", first[0], heights["DP"] - pad, first[1], heights["DP"] + pad)
+    first = columns_of(strip, "DN")[0] - pad, columns_of(strip, "DN")[-1] + pad
+    canvas.pin("met2", "DN", first[0], heights["DN"] - pad, first[1], heights["DN"] + pad)
+    for net in ("INP", "INN"):
+        canvas.pin("met1", net, strip.x0, *heights[net][:1], strip.x1, heights[net][1])
+
+    # Tail bus to the n ring of a pFET pair, which holds the well on the common source
+    left = strip.x0 - R["diff_tap"]
+    if pair.unit.kind == "p":
+        for y0, y1 in spans["TAIL"]:
+            canvas.box("met1", left, y0, right, y1)
+    canvas.pin("met1", "TAIL", strip.x0, *heights["TAIL"][:1], strip.x1, heights["TAIL"][1])
+
+    top = mirrored(heights["INN"][0]) if len(rows) == 2 else heights["INP"][1]
+    bottom = heights["INN"][0]
+    enclose(canvas, pair.unit.kind, pair.body, (left, bottom - R["diff_tap"], right, top + R["diff_tap"]))
+    return canvas
+
+
+def columns_of(strip, net):
+    return [x for x, name in strip.columns if name == net]

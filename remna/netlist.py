@@ -6,7 +6,7 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
-from .primitives import CurrentMirror, UnitMos
+from .primitives import CurrentMirror, DiffPair, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
 
@@ -80,12 +80,42 @@ def unit_mos(params: UnitParams) -> h.Module:
     return module
 
 
+@h.paramclass
+class PairParams:
+    pair = h.Param(dtype=DiffPair, desc="the pair's parameter set")
+
+
+@h.generator
+def diff_pair(params: PairParams) -> h.Module:
+    pair = params.pair
+    module = h.Module(name=pair.name)
+    ports = {name: module.add(h.Port(name=name)) for name in ("TAIL", "INP", "INN", "DP", "DN", "VSS")}
+    body = ports[pair.body]
+    sides = {"A": (ports["DP"], ports["INP"]), "B": (ports["DN"], ports["INN"])}
+    dummy = UnitMos(pair.unit.kind, pair.unit.w, pair.unit.l)
+
+    # Rows in drawing order, each a dummy, the units' legs and a dummy
+    tail = ports["TAIL"]
+    for row, order in enumerate(pair.row_orders()):
+        if pair.dummies:
+            add_leg(module, dummy, f"r{row}_dummy_left", tail, tail, tail, body)
+        for index, side in enumerate(order):
+            drain, gate = sides[side]
+            for leg in range(pair.unit.fingers):
+                add_leg(module, pair.unit, f"r{row}_u{index}{side.lower()}_l{leg}", drain, gate, tail, body)
+        if pair.dummies:
+            add_leg(module, dummy, f"r{row}_dummy_right", tail, tail, tail, body)
+    return module
+
+
 def write(name, cell, dest=sys.stdout):
     """Write a cell's schematic as a SPICE subcircuit of the given name."""
     if isinstance(cell, UnitMos):
         module = unit_mos(UnitParams(unit=cell))
     elif isinstance(cell, CurrentMirror):
         module = current_mirror(MirrorParams(mirror=cell))
+    elif isinstance(cell, DiffPair):
+        module = diff_pair(PairParams(pair=cell))
     else:
         raise TypeError(f"no netlist for {type(cell).__name__}")
     module.name = name

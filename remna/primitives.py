@@ -3,7 +3,8 @@
 import math
 from dataclasses import dataclass
 
-from .kit import DEVICES, FINGERS_MAX, L_MAX, L_MIN, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN, RULES, snap
+from .kit import (DEVICES, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN,
+                  RULES, snap)
 
 
 def _on_grid(name, value):
@@ -150,3 +151,58 @@ class CurrentMirror:
         if self.dummies:
             legs.append(("dummy_right", "dummy"))
         return legs
+
+
+@dataclass(frozen=True)
+class DiffPair:
+    """Common-centroid differential pair: rows of units in ABBA order, a dummy at each row end.
+
+    Side A has its gates on INP and its drains on DP, side B on INN and DN, and both
+    sources on TAIL. Each side is `units` copies of `unit`, and each copy is unit.fingers
+    legs in pairs that share a drain. One row holds ABBA groups; two rows form a
+    cross-coupled quad, the second row the complement of the first.
+    """
+
+    name: str
+    unit: UnitMos
+    units: int = 2
+    rows: int = 1
+    dummies: bool = True
+
+    def __post_init__(self):
+        _whole("units", self.units)
+        if self.rows not in (1, 2):
+            raise ValueError(f"rows must be 1, or 2 for a cross-coupled quad, not {self.rows!r}")
+        if self.unit.fingers % 2:
+            raise ValueError("fingers must be even, so that each pair of legs shares its drain")
+        if self.units % 2:
+            raise ValueError(f"{self.units} units per side cannot share one centroid with the other side, "
+                             f"so use an even count")
+        legs = 2 * self.units * self.unit.fingers // self.rows
+        if legs > ROW_LEGS_MAX:
+            most = ROW_LEGS_MAX * self.rows // (2 * self.unit.fingers)
+            raise ValueError(f"{legs} legs in one row is more than {ROW_LEGS_MAX}, the most that the size grid "
+                             f"signs off, so use at most {most} units per side")
+        if self.unit.w > PAIR_W_MAX[self.rows]:
+            raise ValueError(f"W = {self.unit.w} um is wider than the {PAIR_W_MAX[self.rows]:g} um that a "
+                             f"{'quad' if self.rows == 2 else 'row'} of this pair draws clean: a wider finger "
+                             f"lies over 15 um from the ring's tap contacts (LU.2, LU.3), so use "
+                             f"{PAIR_W_MAX[self.rows]:g} um or less and more units")
+
+    @property
+    def body(self):
+        return "TAIL" if self.unit.kind == "p" else "VSS"
+
+    @property
+    def area(self):
+        """Gate area of one side in um2."""
+        return self.unit.gate_area * self.units
+
+    def row_orders(self):
+        """Order of units along each row, 'A' or 'B', from the bottom row up."""
+        per_row = self.units * 2 // self.rows
+        quarter = ["A", "B", "B", "A"]
+        first = [quarter[index % 4] for index in range(per_row)]
+        if self.rows == 1:
+            return [first]
+        return [first, ["B" if side == "A" else "A" for side in first]]
