@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from remna.cells import CELLS
-from remna.primitives import UnitMos
+from remna.primitives import DiffPair, UnitMos
 
 NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 
@@ -58,6 +58,9 @@ def test_devices_follow_the_parameter_set(name):
     found = instances((NETLISTS / f"{name}.spice").read_text())
     if isinstance(cell, UnitMos):
         unit, expected = cell, cell.devices
+    elif isinstance(cell, DiffPair):
+        unit = cell.unit
+        expected = 2 * cell.units * unit.devices + (2 * cell.rows if cell.dummies else 0)
     else:
         unit = cell.unit
         legs = cell.legs()
