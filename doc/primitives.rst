@@ -39,6 +39,26 @@ Net                   Layer          Place
 ``VSS`` (pFET only)   met1           left side of the outer p ring
 ====================  =============  ====================================
 
+Differential pair
+-----------------
+
+``DiffPair(name, unit, units, rows)`` draws two matched devices, side A and side B, each made of ``units`` copies of ``unit``. Each copy is ``unit.fingers`` legs in pairs that share a drain column, and every source column is on the common source ``TAIL``. In one row (``rows=1``) the copies are placed in ABBA order, so that both sides have the same centroid. Two rows (``rows=2``) form a cross-coupled quad: the second row holds the complement of the first (BAAB over ABBA, or BA over AB for two units a side), and it is mirrored onto the first row's ``INP`` bus, which both rows share. A dummy gate of the unit's length closes each end of every row, with its gate, source and drain on ``TAIL``.
+
+The routing is the same for both sides, mirrored about the row. Side A's gates join a poly strap above the row and side B's a strap below it, and each strap runs a poly tab to one contact inside its input bus. Side A's drains rise to the ``DP`` bus and side B's fall to the ``DN`` bus, at the same distance from the row. The straps keep 0.22 um from the other side's gate ends (poly.2). In a quad, met2 risers beyond the right end of the rows join the buses of the second row to those of the first.
+
+A pFET pair sits in its own n-well inside an n ring on ``TAIL``, so that the well follows the common source, and that ring sits inside a p ring on ``VSS``. The tail bus runs into the n ring at both ends. An nFET pair sits inside a p ring on ``VSS``.
+
+====================  =============  ====================================
+Port                  Layer          Place
+====================  =============  ====================================
+``INP``               met1           top bus, side A's gates
+``INN``               met1           bottom bus, side B's gates
+``DP``                met2           bus above the row, side A's drains
+``DN``                met2           bus below the row, side B's drains
+``TAIL``              met1           bus between ``DP`` and ``INP``
+``VSS``               met1           left side of the outer p ring
+====================  =============  ====================================
+
 Test instances
 --------------
 
@@ -89,6 +109,17 @@ The copy-error sigma is measured over 100 mismatch samples with fixed seeds at t
    ============  =====  =========  ========  ===========  =========  ==========  =====
 
 The hand calculation and the samples agree within 6 %. The decade steps give slope factors of 0.465 (nFET) and 0.511 (pFET) at 27 C, and 0.435 and 0.498 at -40 C. A unit test (``tests/test_datasheet.py``) recomputes the hand column from the kit's coefficient and the instance sizes and holds the simulated column within 30 % of it. It also holds each decade step to the slope factor of a 4/8 device at 27 C (0.46 for the nFET and 0.50 for the pFET) within 15 %.
+
+The pair's offset is the threshold difference of its two sides, so its hand sigma is ``A sqrt(2) / sqrt(WL)`` with the gate area of one side. Both sides carry the same current at the same drain voltage, so no slope enters.
+
+.. table:: Offset sigma, hand calculation against 100 samples
+
+   ========  ======  ===========  =========  ==========  =====
+   Instance  A       Gate area    Hand       Simulated   Limit
+             (mV um) (um2)        (mV)       (mV)        (mV)
+   ========  ======  ===========  =========  ==========  =====
+   pair      12      128          1.500      1.520       2
+   ========  ======  ===========  =========  ==========  =====
 
 Size range
 ----------

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from remna.cells import MIRRORS as CELLS
+from remna.cells import PAIRS
 
 DATASHEET = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"
 COEFFICIENTS = "libs.tech/combined/continuous/models_global.spice"
@@ -116,3 +117,50 @@ def test_slope_factor_catches_a_doubled_or_swapped_step():
     assert slope_factor(128.11, 27) == pytest.approx(0.465, abs=0.002)
     assert not 0.39 < slope_factor(2 * 128.11, 27) < 0.53
     assert not 0.7 < 128.11 / 106.29 < 0.9
+
+
+def offset_rows(text):
+    """Rows of the datasheet's offset-sigma table as dicts of floats, keyed by instance."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in PAIRS:
+            if len(words) != 6:
+                raise ValueError(f"garbled offset row: {line.strip()}")
+            rows[words[0]] = dict(zip(["coefficient", "area", "hand", "simulated", "limit"], map(float, words[1:])))
+    if set(rows) != set(PAIRS):
+        raise ValueError(f"offset table lacks {sorted(set(PAIRS) - set(rows))}")
+    return rows
+
+
+def hand_offset(coefficient, area):
+    return coefficient * math.sqrt(2) / math.sqrt(area)
+
+
+@pytest.mark.parametrize("name", sorted(PAIRS))
+def test_offset_sigma_matches_the_hand_calculation(kit_text, name):
+    pair = PAIRS[name]
+    row = offset_rows(DATASHEET.read_text())[name]
+    coefficient = kit_coefficient(pair.unit.model, kit_text)
+    hand = hand_offset(coefficient, pair.area)
+    print(f"{name}: hand {hand:.3f} mV, simulated {row['simulated']:.3f} mV")
+    assert row["coefficient"] == pytest.approx(coefficient)
+    assert row["area"] == pytest.approx(pair.area)
+    assert row["hand"] == pytest.approx(hand, rel=0.005)
+    assert 0.7 < row["simulated"] / hand < 1.3
+    assert row["simulated"] <= row["limit"] * 0.8
+
+
+def test_offset_hand_calculation_catches_a_factor_of_two():
+    hand = hand_offset(12.0, 128.0)
+    assert hand == pytest.approx(1.5, abs=0.001)
+    for wrong in (2 * hand, hand / 2):
+        assert not 0.7 < wrong / hand < 1.3
+
+
+def test_missing_or_garbled_offset_table_fails():
+    text = DATASHEET.read_text()
+    with pytest.raises(ValueError):
+        offset_rows(text.replace("   pair      ", "   gone      "))
+    with pytest.raises(ValueError):
+        offset_rows(text.replace("1.500      1.520", "1.500"))
