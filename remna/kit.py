@@ -22,6 +22,14 @@ LAYERS = {
     "met2": (69, 20),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
+    "met3": (70, 20),
+    "met3_label": (70, 5),
+    "met3_pin": (70, 16),
+    "via3": (70, 44),
+    "met4": (71, 20),
+    "met4_label": (71, 5),
+    "met4_pin": (71, 16),
+    "capm": (89, 44),
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "npc": (95, 20),
@@ -34,6 +42,14 @@ DEVICES = {
     "n": "sky130_fd_pr__nfet_g5v0d10v5",
     "p": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+# Side of one MIM unit in um, the range of the kit's own device (Magic's wmin, lmin, wmax, lmax)
+CAP_MIN = 2.0
+CAP_MAX = 30.0
+
+# Greatest units per group of a capacitor array, the largest in the size grid
+CAP_UNITS_MAX = 32
 
 # Model bins of both thick-oxide devices, in um (W is per finger)
 L_MIN = 0.5
@@ -84,6 +100,12 @@ RULES = {
     "ring_tap": 0.41,
     "ring_metal": 0.41,
     "met_space": 0.3,
+    "via3": 0.2,                # via3.1
+    "via3_space": 0.2,          # via3.2
+    "met4_via3": 0.065,         # m4.3
+    "capm_via3": 0.14,          # capm.4 and capm.5
+    "capm_space": 1.2,          # capm.2a is 0.84, kept at capm.2b's 1.2
+    "met4_space": 0.3,          # m4.2
 }
 
 

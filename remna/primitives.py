@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .kit import DEVICES, FINGERS_MAX, L_MAX, L_MIN, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN, RULES, snap
+from .kit import CAP_MAX, CAP_MIN, CAP_UNITS_MAX, DEVICES, FINGERS_MAX, L_MAX, L_MIN, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN, RULES, snap
 
 
 def _on_grid(name, value):
@@ -150,3 +150,98 @@ class CurrentMirror:
         if self.dummies:
             legs.append(("dummy_right", "dummy"))
         return legs
+
+
+@dataclass(frozen=True)
+class CapArray:
+    """MIM units in a common-centroid grid, two groups of equal size, with a ring of dummy units.
+
+    w and l are the sides of one unit in um. Every active column belongs to one
+    group, in blocks of four columns that alternate ABBA and BAAB. Turning the
+    array by 180 degrees swaps the groups, so both centroids lie at the centre
+    and both groups see the same wiring.
+    """
+
+    name: str
+    w: float
+    l: float
+    units: int = 4
+    groups: int = 2
+    dummies: bool = True
+
+    def __post_init__(self):
+        for side, value in (("W", self.w), ("L", self.l)):
+            if not CAP_MIN <= value <= CAP_MAX:
+                fix = f"{CAP_MIN:g} um or more" if value < CAP_MIN else f"{CAP_MAX:g} um or less and more units"
+                raise ValueError(f"{side} = {value} um is outside the kit's MIM range ({CAP_MIN:g} to {CAP_MAX:g} um, "
+                                 f"Magic's wmin/lmin and wmax/lmax), so use {fix}")
+            _on_grid(side, value)
+        _whole("units", self.units, least=4)
+        if self.units % 4:
+            below = self.units // 4 * 4
+            raise ValueError(f"units = {self.units} is not a multiple of 4: the columns come in blocks of ABBA "
+                             f"and BAAB, so that turning the array by 180 degrees swaps A and B, so use "
+                             f"{below} or {below + 4}")
+        if self.units > CAP_UNITS_MAX:
+            raise ValueError(f"units = {self.units} is more than {CAP_UNITS_MAX}, the most that the size grid "
+                             f"signs off, so use {CAP_UNITS_MAX} or fewer larger units")
+        _whole("groups", self.groups, least=2)
+        if self.groups > 2:
+            raise ValueError(f"groups = {self.groups} is more than 2, the most whose top plates are joined on met4 "
+                             f"alone by wiring of equal length, so use 2 groups")
+        if not isinstance(self.dummies, bool):
+            raise ValueError(f"dummies must be True or False, not {self.dummies!r}")
+
+    @property
+    def ports(self):
+        """Top-plate ports in group order."""
+        return [chr(ord("A") + group) for group in range(self.groups)]
+
+    @property
+    def unit_area(self):
+        return self.w * self.l
+
+    @property
+    def group_area(self):
+        """Drawn MIM area of one group in um2."""
+        return self.unit_area * self.units
+
+    def shape(self):
+        """Active columns and rows, the pair closest to square on the drawn pitch.
+
+        Columns come in an even number of blocks of four, so units = 2 * blocks * rows.
+        """
+        quarter = self.units // 4
+        pitch_x, pitch_y = self.w + RULES["capm_space"], self.l + RULES["capm_space"]
+        options = [(2 * half, quarter // half) for half in range(1, quarter + 1) if quarter % half == 0]
+        blocks, rows = min(options, key=lambda o: (abs(math.log(4 * o[0] * pitch_x / (o[1] * pitch_y))), o[0]))
+        return 4 * blocks, rows
+
+    def column_groups(self):
+        """Group index of each active column, left to right, in blocks of ABBA and BAAB."""
+        columns, _ = self.shape()
+        blocks = [(0, 1, 1, 0), (1, 0, 0, 1)]
+        return [blocks[column // 4 % 2][column % 4] for column in range(columns)]
+
+    def placement(self):
+        """Every unit as (name, group, column, row) on the whole grid, group None for a dummy.
+
+        Column and row count from the lower left unit, dummies included.
+        """
+        columns, rows = self.shape()
+        ring = 1 if self.dummies else 0
+        groups = self.column_groups()
+        count = [0] * self.groups
+        dummies = 0
+        found = []
+        for column in range(columns + 2 * ring):
+            for row in range(rows + 2 * ring):
+                inside = ring <= column < columns + ring and ring <= row < rows + ring
+                if inside:
+                    group = groups[column - ring]
+                    found.append((f"{self.ports[group].lower()}{count[group]}", group, column, row))
+                    count[group] += 1
+                else:
+                    found.append((f"dummy{dummies}", None, column, row))
+                    dummies += 1
+        return found
