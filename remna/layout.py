@@ -5,7 +5,7 @@ import math
 import klayout.db as db
 
 from .kit import LAYERS, RULES, snap
-from .primitives import CurrentMirror, GuardRing, UnitMos
+from .primitives import CapArray, CurrentMirror, GuardRing, UnitMos
 
 R = RULES
 
@@ -349,10 +349,105 @@ def draw_unit(name, unit, canvas=None):
     return canvas
 
 
+# Capacitor array, in um
+CAP_MARGIN = 1.2        # met3 plate beyond the outermost units
+CAP_LEAD = 0.5          # column lead out to a bus
+CAP_BUS = 1.0
+CAP_BUS_GAP = 0.6       # met3 plate to bus
+CAP_RING_GAP = 1.0      # plate and buses to the guard ring
+VIA3_PITCH = 1.0
+
+
+def via3(canvas, x, y):
+    half = R["via3"] / 2
+    canvas.box("via3", x - half, y - half, x + half, y + half)
+
+
+def via3_row(start, stop):
+    """Centres of via3 cuts at VIA3_PITCH between start and stop, 0.14 inside both."""
+    return cut_row(start, stop, R["via3"], VIA3_PITCH - R["via3"], R["capm_via3"])
+
+
+def cap_pitch(array):
+    space = R["capm_space"]
+    return array.w + space, array.l + space
+
+
+def cap_dummy(canvas, array, x, y, left):
+    """Tie a dummy's top plate to the met3 plate: via3 inside the unit and beside it, joined on met4.
+
+    The vias sit on the unit's outer side (left or right), so that a column lead can cross the unit.
+    """
+    edge = R["capm_via3"] + R["via3"] / 2
+    outside = R["capm_space"] / 2
+    inner, outer = (x + edge, x - outside) if left else (x + array.w - edge, x + array.w + outside)
+    rows = via3_row(y, y + array.l)
+    for yc in rows:
+        via3(canvas, inner, yc)
+        via3(canvas, outer, yc)
+    pad = R["via3"] / 2 + R["met4_via3"]
+    canvas.box("met4", min(inner, outer) - pad, rows[0] - pad, max(inner, outer) + pad, rows[-1] + pad)
+
+
+def draw_caparray(array, canvas=None):
+    """Draw a capacitor array inside a p-tap ring on VSS, with ports BOT, A, B and VSS."""
+    canvas = canvas or Canvas(array.name)
+    pitch_x, pitch_y = cap_pitch(array)
+    columns, rows = array.shape()
+    ring = 1 if array.dummies else 0
+    total_x, total_y = columns + 2 * ring, rows + 2 * ring
+
+    # Units, every active one filled with via3 to its top plate
+    for _, group, column, row in array.placement():
+        x, y = column * pitch_x, row * pitch_y
+        canvas.box("capm", x, y, x + array.w, y + array.l)
+        if group is None:
+            cap_dummy(canvas, array, x, y, left=2 * column < total_x)
+            continue
+        for xc in via3_row(x, x + array.w):
+            for yc in via3_row(y, y + array.l):
+                via3(canvas, xc, yc)
+
+    # Common bottom plate
+    margin = CAP_MARGIN
+    plate = (-margin, -margin, (total_x - 1) * pitch_x + array.w + margin, (total_y - 1) * pitch_y + array.l + margin)
+    canvas.box("met3", *plate)
+    canvas.pin("met3", "BOT", plate[0], plate[1], plate[0] + 0.4, plate[3])
+
+    # Buses from each group's first to last column, A above the plate and B below it
+    above = plate[3] + CAP_BUS_GAP
+    below = plate[1] - CAP_BUS_GAP
+    buses = [(above, above + CAP_BUS), (below - CAP_BUS, below)]
+    groups = array.column_groups()
+    for group, (name, (y0, y1)) in enumerate(zip(array.ports, buses)):
+        owned = [index for index, owner in enumerate(groups) if owner == group]
+        x0 = (owned[0] + ring) * pitch_x + array.w / 2 - CAP_LEAD / 2
+        x1 = (owned[-1] + ring) * pitch_x + array.w / 2 + CAP_LEAD / 2
+        canvas.box("met4", x0, y0, x1, y1)
+        canvas.pin("met4", name, x0, y0, x1, y1)
+
+    # Top plates of each column on met4, with one lead out to its group's bus
+    low, high = ring * pitch_y, (ring + rows - 1) * pitch_y + array.l
+    for index, group in enumerate(groups):
+        x = (index + ring) * pitch_x
+        canvas.box("met4", x, low, x + array.w, high)
+        xc = x + array.w / 2
+        if group == 0:
+            canvas.box("met4", xc - CAP_LEAD / 2, high - CAP_LEAD, xc + CAP_LEAD / 2, buses[0][1])
+        else:
+            canvas.box("met4", xc - CAP_LEAD / 2, buses[1][0], xc + CAP_LEAD / 2, low + CAP_LEAD)
+
+    gap = CAP_RING_GAP
+    guard_ring(canvas, GuardRing("p", "VSS"), plate[0] - gap, buses[1][0] - gap, plate[2] + gap, buses[0][1] + gap)
+    return canvas
+
+
 def draw(name, cell):
     """Draw a cell of any primitive from its parameter set."""
     if isinstance(cell, UnitMos):
         return draw_unit(name, cell)
     if isinstance(cell, CurrentMirror):
         return draw_mirror(cell)
+    if isinstance(cell, CapArray):
+        return draw_caparray(cell)
     raise TypeError(f"no drawing for {type(cell).__name__}")
