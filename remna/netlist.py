@@ -6,7 +6,7 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
-from .primitives import CurrentMirror, UnitMos
+from .primitives import CapArray, CurrentMirror, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
 
@@ -80,12 +80,35 @@ def unit_mos(params: UnitParams) -> h.Module:
     return module
 
 
+@h.paramclass
+class CapArrayParams:
+    array = h.Param(dtype=CapArray, desc="the array's parameter set")
+
+
+@h.generator
+def cap_array(params: CapArrayParams) -> h.Module:
+    array = params.array
+    module = h.Module(name=array.name)
+    bottom = module.add(h.Port(name="BOT"))
+    tops = [module.add(h.Port(name=name)) for name in array.ports]
+    module.add(h.Port(name="VSS"))
+
+    # Units in placement order, top plate first; a dummy has both plates on BOT
+    mim = kit.MIM_M3(sky130.Sky130MimParams(w=array.w, l=array.l, mf=1))
+    for name, group, _, _ in array.placement():
+        top = bottom if group is None else tops[group]
+        module.add(mim(p=top, n=bottom), name=name)
+    return module
+
+
 def write(name, cell, dest=sys.stdout):
     """Write a cell's schematic as a SPICE subcircuit of the given name."""
     if isinstance(cell, UnitMos):
         module = unit_mos(UnitParams(unit=cell))
     elif isinstance(cell, CurrentMirror):
         module = current_mirror(MirrorParams(mirror=cell))
+    elif isinstance(cell, CapArray):
+        module = cap_array(CapArrayParams(array=cell))
     else:
         raise TypeError(f"no netlist for {type(cell).__name__}")
     module.name = name
