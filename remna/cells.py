@@ -1,7 +1,7 @@
 """Test instances and size cells of the primitives."""
 
-from .kit import FINGERS_MAX, L_MAX, L_MIN, SERIES_MAX, W_DRAWN, W_MIN
-from .primitives import CurrentMirror, UnitMos
+from .kit import CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, SERIES_MAX, W_DRAWN, W_MIN
+from .primitives import CapArray, CurrentMirror, UnitMos
 
 # One device of each kind, each inside its guard ring
 UNITS = {
@@ -13,6 +13,9 @@ UNITS = {
 MIRROR_N = CurrentMirror("mirror_n", UnitMos("n", w=5.0, l=8.0, fingers=4, series=2))
 MIRROR_P = CurrentMirror("mirror_p", UnitMos("p", w=6.5, l=8.0, fingers=4, series=4))
 MIRRORS = {cell.name: cell for cell in (MIRROR_N, MIRROR_P)}
+
+# Two halves of 2500 um2, for a ratio sigma of 0.079 % by the MIM model of libs.ref (limit 0.1 %)
+CAPARRAY = CapArray("caparray", w=12.5, l=12.5, units=16, groups=2)
 
 # Size grid: least, middle and greatest W and L, fingers at 2 and at the most, series at 1 and the most
 W_MID = 4.0
@@ -27,6 +30,18 @@ GRID = [
 ]
 UNIT_GRID = GRID + [(W_MIN, L_MIN, 1, 1, 1)]
 MIRROR_GRID = GRID + [(W_MID, L_MID, 2, 1, 3), (2.0, L_MAX, 2, 1, 1)]
+
+
+# Capacitor arrays: least, middle and greatest sides combined, units at 4 and the most, one without dummies
+CAP_MID = 10.0
+CAP_GRID = [
+    # w, l, units, groups, dummies
+    (CAP_MIN, CAP_MIN, 4, 2, True),
+    (CAP_MIN, CAP_MAX, CAP_UNITS_MAX, 2, True),
+    (CAP_MAX, CAP_MIN, 4, 2, True),
+    (CAP_MAX, CAP_MAX, CAP_UNITS_MAX, 2, True),
+    (CAP_MID, CAP_MID, 8, 2, False),
+]
 
 
 def size_name(prefix, kind, w, l, fingers, series, ratio=1):
@@ -47,5 +62,22 @@ def size_cells():
     return units, mirrors
 
 
+def cap_name(w, l, units, groups, dummies=True):
+    """Cell name of a capacitor array from its size, such as caparray_w2_l2_u4_g2."""
+    name = f"caparray_w{w:g}_l{l:g}_u{units}_g{groups}".replace(".", "p")
+    return name + ("" if dummies else "_nd")
+
+
+def cap_cells():
+    """Capacitor arrays of the size grid, keyed by name."""
+    cells = {}
+    for w, l, units, groups, dummies in CAP_GRID:
+        name = cap_name(w, l, units, groups, dummies)
+        cells[name] = CapArray(name, w, l, units, groups, dummies)
+    return cells
+
+
 SIZE_UNITS, SIZE_MIRRORS = size_cells()
-CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS}
+SIZE_CAPARRAYS = cap_cells()
+CAPARRAYS = {CAPARRAY.name: CAPARRAY, **SIZE_CAPARRAYS}
+CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **CAPARRAYS}

@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from remna.cells import CELLS
-from remna.primitives import UnitMos
+from remna.kit import MIM
+from remna.primitives import CapArray, UnitMos
 
 NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 
@@ -56,6 +57,9 @@ def test_no_m_on_own_subcircuits(name):
 def test_devices_follow_the_parameter_set(name):
     cell = CELLS[name]
     found = instances((NETLISTS / f"{name}.spice").read_text())
+    if isinstance(cell, CapArray):
+        check_cap_array(cell, found)
+        return
     if isinstance(cell, UnitMos):
         unit, expected = cell, cell.devices
     else:
@@ -70,3 +74,24 @@ def test_devices_follow_the_parameter_set(name):
         assert float(params["w"]) == pytest.approx(unit.w)
         assert float(params["l"]) == pytest.approx(unit.l)
         assert params.get("m", "1") == "1"
+
+
+def check_cap_array(array, found):
+    """Every unit is the kit's MIM of the array's size, each group's top plate first, dummies on BOT."""
+    placed = array.placement()
+    assert len(found) == len(placed)
+    tops = {}
+    for subckt, name, model, params in found:
+        assert subckt == array.name
+        assert model == MIM
+        assert float(params["w"]) == pytest.approx(array.w)
+        assert float(params["l"]) == pytest.approx(array.l)
+        tops[name] = params
+    text = (NETLISTS / f"{array.name}.spice").read_text()
+    nodes = {line.split()[0]: line.split()[1:3] for line in statements(text) if line[0] in "xX"}
+    for name, group, _, _ in placed:
+        top = "BOT" if group is None else array.ports[group]
+        assert nodes[f"x{name}"] == [top, "BOT"], name
+    counts = {port: sum(1 for top, _ in nodes.values() if top == port) for port in array.ports}
+    print(f"{array.name}: {counts}, {len(placed) - sum(counts.values())} dummies")
+    assert set(counts.values()) == {array.units}
