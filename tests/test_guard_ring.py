@@ -15,8 +15,8 @@ import pytest
 from remna.cells import MIRROR_N, MIRROR_P, UNITS
 from remna.checks import guard_ring as check
 from remna.kit import LAYERS, RULES
-from remna.layout import Canvas, Strip, draw_mirror, draw_unit, guard_ring
-from remna.primitives import GuardRing
+from remna.layout import Canvas, Strip, draw_caparray, draw_mirror, draw_unit, guard_ring
+from remna.primitives import CapArray, GuardRing
 
 ROOT = Path(__file__).resolve().parents[1]
 PATCH = ROOT / "tests" / "faults" / "guard_ring_gap.patch"
@@ -245,3 +245,51 @@ def test_planted_fault_is_caught(tmp_path):
     line = next(line for line in result.stdout.splitlines() if ": tap: ring" in line)
     ring, gap = boxes(line)[:2]
     assert near(gap, (ring[2] - WIDTH, gap[1], ring[2], gap[1] + 1.2))
+
+
+def draw_caparray_ring(path):
+    """Write the least capacitor array and return its ring's outer box in um."""
+    canvas = draw_caparray(CapArray("ring_cap", 2.0, 2.0, units=4))
+    canvas.write(path)
+    box = canvas.bbox("tap")
+    return box.left, box.bottom, box.right, box.top
+
+
+def test_caparray_in_its_ring_passes(tmp_path):
+    path = tmp_path / "ring_cap.gds"
+    draw_caparray_ring(path)
+    code, text = run(path)
+    print(text)
+    assert code == 0, text
+    assert "1 ring, 30 devices enclosed" in text
+
+
+def test_caparray_with_a_gap_in_its_ring_fails(tmp_path):
+    path = tmp_path / "ring_cap.gds"
+    outer = draw_caparray_ring(path)
+    middle = (outer[1] + outer[3]) / 2
+    cut(path, ["tap", "li1", "met1", "licon", "mcon"], right_gap(outer, middle))
+    code, text = run(path)
+    print(text)
+    assert code == 1, text
+    opened = [line for line in text.splitlines() if "is open around 30 devices" in line]
+    assert len(opened) == 3, text
+    for line in opened:
+        assert near(boxes(line.split("gap at")[1])[0], (outer[2] - WIDTH, middle, outer[2], middle + 0.1))
+    assert "guard_ring: FAIL" in text
+
+
+def test_mim_unit_outside_the_ring_fails(tmp_path):
+    path = tmp_path / "ring_cap.gds"
+    outer = draw_caparray_ring(path)
+    layout, cell = read(path)
+    unit = db.DBox(outer[2] + 2.0, 0.0, outer[2] + 4.0, 2.0)
+    cell.shapes(layout.layer(*LAYERS["capm"])).insert(unit)
+    cell.shapes(layout.layer(*LAYERS["met3"])).insert(unit.enlarged(0.14, 0.14))
+    layout.write(str(path))
+    code, text = run(path)
+    print(text)
+    assert code == 1, text
+    for name in ("tap", "li1", "met1"):
+        line = next(line for line in text.splitlines() if f": {name}: no ring around 1 device" in line)
+        assert near(boxes(line)[0], (unit.left, unit.bottom, unit.right, unit.top))

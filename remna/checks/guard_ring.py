@@ -99,8 +99,8 @@ def hull(polygon):
     return db.Region(db.Polygon(list(polygon.each_point_hull())))
 
 
-def encloses(region, gate):
-    return (db.Region(gate) - region).is_empty()
+def encloses(region, device):
+    return (db.Region(device) - region).is_empty()
 
 
 def stretches(cuts, side, name):
@@ -131,9 +131,10 @@ def check_file(path):
             return db.Region()
         return db.Region(top.begin_shapes_rec(index)).merged()
 
-    gates = list((shapes("poly") & shapes("diff")).merged().each())
-    if not gates:
-        raise CheckError("no devices (poly over diff) in the layout")
+    # Take each gate (poly over diff) and each MIM unit (capm) as a device
+    devices = list((shapes("poly") & shapes("diff")).merged().each()) + list(shapes("capm").each())
+    if not devices:
+        raise CheckError("no devices (poly over diff, or capm) in the layout")
 
     findings = []
     tap = shapes("tap")
@@ -144,7 +145,7 @@ def check_file(path):
         # Take polygons around devices as rings, on li1 and met1 only those over tap
         candidates = []
         for polygon in layer.each():
-            held = [gate for gate in gates if gate.bbox().inside(polygon.bbox())]
+            held = [device for device in devices if device.bbox().inside(polygon.bbox())]
             if held and (name == "tap" or not (db.Region(polygon) & tap).is_empty()):
                 candidates.append((polygon, hull(polygon), held))
         if name == "tap":
@@ -153,10 +154,10 @@ def check_file(path):
         # Report open rings with the part of their frame left out
         reported = set()
         for polygon, outline, held in candidates:
-            lost = [gate for gate in held if not encloses(outline, gate)]
+            lost = [device for device in held if not encloses(outline, device)]
             if not lost:
                 continue
-            reported.update(id(gate) for gate in lost)
+            reported.update(id(device) for device in lost)
             sides = db.Region()
             for side in frame(polygon).values():
                 sides.insert(side)
@@ -166,12 +167,12 @@ def check_file(path):
                             f"{plural(len(lost), 'device')}, gap at {place}")
 
         # Report devices with no ring on this layer
-        bare = [gate for gate in gates if id(gate) not in reported
-                and not any(encloses(outline, gate) for _, outline, _ in candidates)]
+        bare = [device for device in devices if id(device) not in reported
+                and not any(encloses(outline, device) for _, outline, _ in candidates)]
         if bare:
             place = db.Box()
-            for gate in bare:
-                place += gate.bbox()
+            for device in bare:
+                place += device.bbox()
             findings.append(f"{name}: no ring around {plural(len(bare), 'device')} at {um(layout, place)}")
 
     # Check contacts all the way round each ring
@@ -189,7 +190,7 @@ def check_file(path):
                             f"{length * layout.dbu:.3f} um without {cut} at {um(layout, piece)}, "
                             f"over the {MAX_STRETCH} um allowed between contacts")
 
-    summary = f"{plural(len(rings), 'ring')}, {plural(len(gates), 'device')} enclosed on tap, li1 and met1"
+    summary = f"{plural(len(rings), 'ring')}, {plural(len(devices), 'device')} enclosed on tap, li1 and met1"
     return findings, summary
 
 
