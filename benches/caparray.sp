@@ -1,10 +1,10 @@
 * caparray ratio of the two halves
-* BOT is driven with 1 V AC while A and B are held at AC ground through 0 V sources, so each
-* half's capacitance is the current through its source over 2 pi f. At 1 kHz the series
-* resistance of the MIM units and their wiring is negligible.
+* BOT sits at the corner's supply and is driven with 1 V AC, while A and B are held at ground
+* through 0 V sources, so each half's capacitance is the current through its source over 2 pi f.
+* At 1 kHz the series resistance of the MIM units and their wiring is negligible.
 
 xdut bot a b vss caparray
-vbot bot 0 dc 0 ac 1
+vbot bot 0 dc {vdd} ac 1
 va a 0 0
 vb b 0 0
 vss vss 0 0

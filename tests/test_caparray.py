@@ -231,7 +231,7 @@ def run_bench(tmp_path, setup):
     """Run the bench in plain ngspice, with setup lines after its title, and return its figures."""
     title, rest = BENCH.read_text().split("\n", 1)
     deck = tmp_path / "bench.sp"
-    deck.write_text("\n".join([title, *setup, rest]))
+    deck.write_text("\n".join([title, ".param vdd=3.3", *setup, rest]))
     environment = dict(os.environ, OMP_NUM_THREADS="1")
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=300,
                           cwd=tmp_path, env=environment)
