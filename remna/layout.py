@@ -364,8 +364,16 @@ def via3(canvas, x, y):
 
 
 def via3_row(start, stop):
-    """Centres of via3 cuts at VIA3_PITCH between start and stop, 0.14 inside both."""
-    return cut_row(start, stop, R["via3"], VIA3_PITCH - R["via3"], R["capm_via3"])
+    """Centres of via3 cuts at VIA3_PITCH between start and stop, at least 0.14 inside both.
+
+    The row is centred to the grid step below, so that every cut keeps its size on the grid.
+    """
+    size, margin = R["via3"], R["capm_via3"]
+    room = stop - start - 2 * margin
+    count = max(1, int(math.floor((room - size) / VIA3_PITCH + 1e-9)) + 1)
+    slack = (room - size - (count - 1) * VIA3_PITCH) / 2
+    first = start + margin + size / 2 + math.floor(slack / R["grid"] + 1e-9) * R["grid"]
+    return [snap(first + index * VIA3_PITCH) for index in range(count)]
 
 
 def cap_pitch(array):
@@ -437,8 +445,12 @@ def draw_caparray(array, canvas=None):
         else:
             canvas.box("met4", xc - CAP_LEAD / 2, buses[1][0], xc + CAP_LEAD / 2, low + CAP_LEAD)
 
-    gap = CAP_RING_GAP
-    guard_ring(canvas, GuardRing("p", "VSS"), plate[0] - gap, buses[1][0] - gap, plate[2] + gap, buses[0][1] + gap)
+    # Ring with sides of whole 10 nm steps, so that its contact rows centre on the grid
+    gap, step = CAP_RING_GAP, 2 * R["grid"]
+    x0, y0 = plate[0] - gap, buses[1][0] - gap
+    x1 = x0 + math.ceil((plate[2] + gap - x0) / step - 1e-9) * step
+    y1 = y0 + math.ceil((buses[0][1] + gap - y0) / step - 1e-9) * step
+    guard_ring(canvas, GuardRing("p", "VSS"), x0, y0, x1, y1)
     return canvas
 
 
