@@ -32,7 +32,8 @@ UNIT_GRID = GRID + [(W_MIN, L_MIN, 1, 1, 1)]
 MIRROR_GRID = GRID + [(W_MID, L_MID, 2, 1, 3), (2.0, L_MAX, 2, 1, 1)]
 
 
-# Capacitor arrays: least, middle and greatest sides combined, units at 4 and the most, one without dummies
+# Capacitor arrays: least, middle and greatest sides combined, units at 4 and the most, one without
+# dummies, and sides off the 10 nm grid, where the ring's contacts once left the grid
 CAP_MID = 10.0
 CAP_GRID = [
     # w, l, units, groups, dummies
@@ -41,6 +42,7 @@ CAP_GRID = [
     (CAP_MAX, CAP_MIN, 4, 2, True),
     (CAP_MAX, CAP_MAX, CAP_UNITS_MAX, 2, True),
     (CAP_MID, CAP_MID, 8, 2, False),
+    (2.005, 29.995, 4, 2, True),
 ]
 
 

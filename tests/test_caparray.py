@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from remna.cells import CAPARRAY
+from remna.cells import CAP_GRID, CAP_MID, CAPARRAY, SIZE_CAPARRAYS, cap_name
 from remna.kit import CAP_MAX, CAP_MIN, CAP_UNITS_MAX, LAYERS
 from remna.layout import draw_caparray
 from remna.primitives import CapArray
@@ -67,6 +67,23 @@ def test_refusals_name_the_size_that_works():
         CapArray("many", 10.0, 10.0, units=CAP_UNITS_MAX + 4)
     with pytest.raises(ValueError):
         CapArray("flag", 10.0, 10.0, dummies="yes")
+
+
+def test_grid_covers_every_value():
+    sizes = [(a.w, a.l, a.units, a.groups, a.dummies) for a in SIZE_CAPARRAYS.values()]
+    assert {w for w, *_ in sizes} >= {CAP_MIN, CAP_MID, CAP_MAX}
+    assert {l for _, l, *_ in sizes} >= {CAP_MIN, CAP_MID, CAP_MAX}
+    assert {(w, l) for w, l, *_ in sizes} >= {(CAP_MIN, CAP_MIN), (CAP_MIN, CAP_MAX), (CAP_MAX, CAP_MIN), (CAP_MAX, CAP_MAX)}
+    assert {units for _, _, units, _, _ in sizes} >= {4, CAP_UNITS_MAX}
+    assert {groups for *_, groups, _ in sizes} == {2}
+    assert {dummies for *_, dummies in sizes} == {True, False}
+    assert len(sizes) == len(CAP_GRID)
+
+
+def test_size_names():
+    assert cap_name(2.0, 2.0, 4, 2) == "caparray_w2_l2_u4_g2"
+    assert cap_name(2.005, 29.995, 4, 2) == "caparray_w2p005_l29p995_u4_g2"
+    assert cap_name(10.0, 10.0, 8, 2, dummies=False) == "caparray_w10_l10_u8_g2_nd"
 
 
 def measure(path):
