@@ -447,10 +447,10 @@ def draw_caparray(array, canvas=None):
 
     # Ring with sides of whole 10 nm steps, so that its contact rows centre on the grid
     gap, step = CAP_RING_GAP, 2 * R["grid"]
-    x0, y0 = plate[0] - gap, buses[1][0] - gap
-    x1 = x0 + math.ceil((plate[2] + gap - x0) / step - 1e-9) * step
-    y1 = y0 + math.ceil((buses[0][1] + gap - y0) / step - 1e-9) * step
-    guard_ring(canvas, GuardRing("p", "VSS"), x0, y0, x1, y1)
+    left, bottom = plate[0] - gap, buses[1][0] - gap
+    right = left + math.ceil((plate[2] + gap - left) / step - 1e-9) * step
+    top = bottom + math.ceil((buses[0][1] + gap - bottom) / step - 1e-9) * step
+    guard_ring(canvas, GuardRing("p", "VSS"), left, bottom, right, top)
     return canvas
 
 

@@ -177,6 +177,56 @@ def test_dummy_ring_is_complete_on_the_drawn_gds(drawn):
     assert len(dummies) == 2 * (columns + rows) + 4
 
 
+def turned(path, stub=None):
+    """Shapes of a drawn array and the same turned by 180 degrees about the met3 plate's centre.
+
+    Returns {layer: (region, turned region)}, with met4 split into the nets A, B and the rest.
+    stub adds a box in um to net A's met4 first.
+    """
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+
+    def region(name):
+        return db.Region(top.begin_shapes_rec(layout.layer(*LAYERS[name]))).merged()
+
+    if stub is not None:
+        top.shapes(layout.layer(*LAYERS["met4"])).insert(db.DBox(*stub))
+    centre = region("met3").bbox().center()
+    turn = db.Trans(db.Trans.R180, 2 * centre.x, 2 * centre.y)
+    found = {name: region(name) for name in ("capm", "via3", "met3", "tap", "li1", "met1", "licon", "mcon", "psdm")}
+    met4 = region("met4")
+    for shape in top.shapes(layout.layer(*LAYERS["met4_label"])).each():
+        if shape.is_text():
+            found[shape.text.string] = met4.interacting(db.Region(db.Box(shape.text.x, shape.text.y,
+                                                                         shape.text.x + 1, shape.text.y + 1)))
+    found["met4 rest"] = met4 - found["A"] - found["B"]
+    return {name: (shapes, shapes.transformed(turn)) for name, shapes in found.items()}
+
+
+@pytest.mark.parametrize("dummies", [True, False])
+def test_turning_the_array_swaps_a_and_b(tmp_path, dummies):
+    path = tmp_path / "turn.gds"
+    draw_caparray(CapArray("turn", CAPARRAY.w, CAPARRAY.l, CAPARRAY.units, dummies=dummies)).write(str(path))
+    shapes = turned(path)
+    for name in ("capm", "via3", "met3", "tap", "li1", "met1", "licon", "mcon", "psdm", "met4 rest"):
+        print(f"{name}: {shapes[name][0].count()} shapes, turned onto themselves")
+        assert (shapes[name][0] ^ shapes[name][1]).is_empty(), name
+    a, b = shapes["A"][0], shapes["B"][0]
+    assert (shapes["A"][1] ^ b).is_empty()
+    assert a.area() == b.area() and a.perimeter() == b.perimeter()
+    beside = (a & shapes["met3"][0]) - shapes["capm"][0]
+    print(f"A and B: met4 {a.area() / 1e6:.2f} um2 each, {beside.area() / 1e6:.2f} um2 of it over met3 beside the units")
+
+
+def test_an_extra_stub_on_a_is_not_matched(tmp_path, drawn):
+    path = tmp_path / "stub.gds"
+    path.write_bytes(drawn.read_bytes())
+    bus = turned(path)["A"][0].bbox().to_dtype(0.001)
+    shapes = turned(path, stub=(bus.left, bus.bottom - 1.0, bus.left + 0.5, bus.bottom))
+    assert not (shapes["A"][1] ^ shapes["B"][0]).is_empty()
+
+
 def drop(path, name, index):
     """Remove one shape of a layer from a flat layout, the index-th from the lower left."""
     layout = db.Layout()
