@@ -1,5 +1,5 @@
 """REMNA: subthreshold layout primitives on sky130A thick-oxide devices."""
 
-from .primitives import CurrentMirror, GuardRing, UnitMos
+from .primitives import CapArray, CurrentMirror, GuardRing, UnitMos
 
-__all__ = ["CurrentMirror", "GuardRing", "UnitMos"]
+__all__ = ["CapArray", "CurrentMirror", "GuardRing", "UnitMos"]

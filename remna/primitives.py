@@ -179,9 +179,9 @@ class CapArray:
         _whole("units", self.units, least=4)
         if self.units % 4:
             below = self.units // 4 * 4
+            fix = " or ".join(str(n) for n in (below, below + 4) if 4 <= n <= CAP_UNITS_MAX)
             raise ValueError(f"units = {self.units} is not a multiple of 4: the columns come in blocks of ABBA "
-                             f"and BAAB, so that turning the array by 180 degrees swaps A and B, so use "
-                             f"{below} or {below + 4}")
+                             f"and BAAB, so that turning the array by 180 degrees swaps A and B, so use {fix}")
         if self.units > CAP_UNITS_MAX:
             raise ValueError(f"units = {self.units} is more than {CAP_UNITS_MAX}, the most that the size grid "
                              f"signs off, so use {CAP_UNITS_MAX} or fewer larger units")
@@ -198,13 +198,9 @@ class CapArray:
         return [chr(ord("A") + group) for group in range(self.groups)]
 
     @property
-    def unit_area(self):
-        return self.w * self.l
-
-    @property
     def group_area(self):
         """Drawn MIM area of one group in um2."""
-        return self.unit_area * self.units
+        return self.w * self.l * self.units
 
     def shape(self):
         """Active columns and rows, the pair closest to square on the drawn pitch.

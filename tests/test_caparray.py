@@ -63,6 +63,8 @@ def test_refusals_name_the_size_that_works():
         CapArray("large", 10.0, 30.005)
     with pytest.raises(ValueError, match="use 4 or 8"):
         CapArray("odd", 10.0, 10.0, units=6)
+    with pytest.raises(ValueError, match=f"so use {CAP_UNITS_MAX}$"):
+        CapArray("odd", 10.0, 10.0, units=CAP_UNITS_MAX + 2)
     with pytest.raises(ValueError, match=f"use {CAP_UNITS_MAX} or fewer"):
         CapArray("many", 10.0, 10.0, units=CAP_UNITS_MAX + 4)
     with pytest.raises(ValueError):
@@ -358,8 +360,8 @@ def kit_density(name):
 
 def hand_half_pf(array):
     """One group's capacitance from the kit's area and perimeter densities, in pF."""
-    unit = kit_density("camimc") * array.w * array.l + kit_density("cpmimc") * 2 * (array.w + array.l)
-    return array.units * unit / 1000
+    perimeter = 2 * (array.w + array.l) * array.units
+    return (kit_density("camimc") * array.group_area + kit_density("cpmimc") * perimeter) / 1000
 
 
 def schematic_bench(tmp_path, netlist):
