@@ -14,7 +14,8 @@ MIRROR_N = CurrentMirror("mirror_n", UnitMos("n", w=5.0, l=8.0, fingers=4, serie
 MIRROR_P = CurrentMirror("mirror_p", UnitMos("p", w=6.5, l=8.0, fingers=4, series=4))
 MIRRORS = {cell.name: cell for cell in (MIRROR_N, MIRROR_P)}
 
-# Two halves of 2500 um2, for a ratio sigma of 0.079 % by the MIM model of libs.ref (limit 0.1 %)
+# Two halves of 2500 um2: ratio sigma 0.079 % by the 2.8 % um of libs.ref's MIM model, near 0.8 of
+# the 0.1 % limit. The combined model that sign-off simulates has 0.47 % um and gives 0.013 %.
 CAPARRAY = CapArray("caparray", w=12.5, l=12.5, units=16, groups=2)
 
 # Size grid: least, middle and greatest W and L, fingers at 2 and at the most, series at 1 and the most

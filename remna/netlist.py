@@ -93,7 +93,7 @@ def cap_array(params: CapArrayParams) -> h.Module:
     tops = [module.add(h.Port(name=name)) for name in array.ports]
     module.add(h.Port(name="VSS"))
 
-    # Units in placement order, top plate first; a dummy has both plates on BOT
+    # Units in placement order, top plate first, and dummies with both plates on BOT
     mim = kit.MIM_M3(sky130.Sky130MimParams(w=array.w, l=array.l, mf=1))
     for name, group, _, _ in array.placement():
         top = bottom if group is None else tops[group]
