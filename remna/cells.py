@@ -1,7 +1,8 @@
 """Test instances and size cells of the primitives."""
 
-from .kit import FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN
-from .primitives import CurrentMirror, DiffPair, UnitMos
+from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX,
+                  W_DRAWN, W_MIN)
+from .primitives import CapArray, CurrentMirror, DiffPair, UnitMos
 
 # One device of each kind, each inside its guard ring
 UNITS = {
@@ -17,6 +18,10 @@ MIRRORS = {cell.name: cell for cell in (MIRROR_N, MIRROR_P)}
 # 128 um2 a side, for 0.75 of the 2 mV offset sigma (doc/primitives.rst)
 PAIR = DiffPair("pair", UnitMos("p", w=4.0, l=8.0, fingers=2), units=2)
 PAIRS = {PAIR.name: PAIR}
+
+# Two halves of 2500 um2: ratio sigma 0.079 % by the 2.8 % um of libs.ref's MIM model, near 0.8 of
+# the 0.1 % limit. The combined model that sign-off simulates has 0.47 % um and gives 0.013 %.
+CAPARRAY = CapArray("caparray", w=12.5, l=12.5, units=16, groups=2)
 
 # Size grid: least, middle and greatest W and L, fingers at 2 and at the most, series at 1 and the most
 W_MID = 4.0
@@ -47,6 +52,20 @@ PAIR_GRID = [
 ]
 
 
+# Capacitor arrays: least, middle and greatest sides combined, units at 4 and the most, one without
+# dummies, and sides off the 10 nm grid, where the ring's contacts once left the grid
+CAP_MID = 10.0
+CAP_GRID = [
+    # w, l, units, groups, dummies
+    (CAP_MIN, CAP_MIN, 4, 2, True),
+    (CAP_MIN, CAP_MAX, CAP_UNITS_MAX, 2, True),
+    (CAP_MAX, CAP_MIN, 4, 2, True),
+    (CAP_MAX, CAP_MAX, CAP_UNITS_MAX, 2, True),
+    (CAP_MID, CAP_MID, 8, 2, False),
+    (2.005, 29.995, 4, 2, True),
+]
+
+
 def size_name(prefix, kind, w, l, fingers, series, ratio=1):
     """Cell name from its size, such as mirror_n_w0p42_l0p5_f2_s1."""
     name = f"{prefix}_{kind}_w{w:g}_l{l:g}_f{fingers}_s{series}".replace(".", "p")
@@ -73,5 +92,22 @@ def size_cells():
     return units, mirrors, pairs
 
 
+def cap_name(w, l, units, groups, dummies=True):
+    """Cell name of a capacitor array from its size, such as caparray_w2_l2_u4_g2."""
+    name = f"caparray_w{w:g}_l{l:g}_u{units}_g{groups}".replace(".", "p")
+    return name + ("" if dummies else "_nd")
+
+
+def cap_cells():
+    """Capacitor arrays of the size grid, keyed by name."""
+    cells = {}
+    for w, l, units, groups, dummies in CAP_GRID:
+        name = cap_name(w, l, units, groups, dummies)
+        cells[name] = CapArray(name, w, l, units, groups, dummies)
+    return cells
+
+
 SIZE_UNITS, SIZE_MIRRORS, SIZE_PAIRS = size_cells()
-CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **PAIRS, **SIZE_PAIRS}
+SIZE_CAPARRAYS = cap_cells()
+CAPARRAYS = {CAPARRAY.name: CAPARRAY, **SIZE_CAPARRAYS}
+CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **PAIRS, **SIZE_PAIRS, **CAPARRAYS}
