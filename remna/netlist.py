@@ -105,6 +105,7 @@ def diff_pair(params: PairParams) -> h.Module:
                 add_leg(module, pair.unit, f"r{row}_u{index}{side.lower()}_l{leg}", drain, gate, tail, body)
         if pair.dummies:
             add_leg(module, dummy, f"r{row}_dummy_right", tail, tail, tail, body)
+    return module
 
 
 @h.paramclass
