@@ -26,6 +26,10 @@ CAPARRAY = CapArray("caparray", w=12.5, l=12.5, units=16, groups=2)
 # Size grid: least, middle and greatest W and L, fingers at 2 and at the most, series at 1 and the most
 W_MID = 4.0
 L_MID = 4.0
+
+# Sizes whose contact centres fall between grid points, which once drew 5 nm narrow cuts
+W_ODD = 4.005
+L_ODD = 8.005
 GRID = [
     # w, l, fingers, series, ratio
     (W_MIN, L_MIN, 2, 1, 1),
@@ -33,6 +37,7 @@ GRID = [
     (W_DRAWN, L_MIN, FINGERS_MAX, 1, 1),
     (W_DRAWN, L_MAX, 2, 1, 1),
     (W_MID, L_MID, 2, SERIES_MAX, 1),
+    (W_ODD, L_ODD, 2, 2, 1),
 ]
 UNIT_GRID = GRID + [(W_MIN, L_MIN, 1, 1, 1)]
 MIRROR_GRID = GRID + [(W_MID, L_MID, 2, 1, 3), (2.0, L_MAX, 2, 1, 1)]
@@ -49,6 +54,7 @@ PAIR_GRID = [
     (W_MID, L_MID, 2, SERIES_MAX, 2, 2),
     (PAIR_W_MAX[2], L_MIN, 2 * ROW_FINGERS_MAX, 1, 2, 2),
     (PAIR_W_MAX[2], L_MAX, 2, 1, 2, 2),
+    (W_ODD, L_ODD, 2, 2, 2, 1),
 ]
 
 

@@ -43,15 +43,25 @@ class Canvas:
 
 
 def cut_row(start, stop, size, space, margin):
-    """Centres of the most cuts of one size that fit between start and stop."""
+    """Centres of the most cuts of one size that fit between start and stop, on the grid.
+
+    A centre off the grid would be drawn as a cut 5 nm too narrow, so each centre is
+    snapped, and a cut is dropped where the snapped row would eat into a margin.
+    """
     room = stop - start - 2 * margin
     count = max(1, int(math.floor((room + space) / (size + space) + 1e-9)))
     pitch = size + space
-    first = (start + stop) / 2 - (count - 1) * pitch / 2
-    return [first + i * pitch for i in range(count)]
+    while True:
+        first = snap((start + stop) / 2 - (count - 1) * pitch / 2)
+        cuts = [snap(first + i * pitch) for i in range(count)]
+        inside = cuts[0] - size / 2 >= start + margin - 1e-9 and cuts[-1] + size / 2 <= stop - margin + 1e-9
+        if inside or count == 1:
+            return cuts
+        count -= 1
 
 
 def via1(canvas, x, y):
+    x, y = snap(x), snap(y)
     half = R["via"] / 2
     pad = half + R["met_via"]
     canvas.box("via", x - half, y - half, x + half, y + half)
@@ -61,6 +71,7 @@ def via1(canvas, x, y):
 
 def poly_contact(canvas, x, y):
     """Licon on poly with its nitride cut, li1 pad and mcon, centred on (x, y)."""
+    x, y = snap(x), snap(y)
     half = R["licon"] / 2
     canvas.box("licon", x - half, y - half, x + half, y + half)
     poly = half + R["poly_licon"]
@@ -234,7 +245,7 @@ def gate_contact(canvas, gate, strap_y1, y):
     The contact sits inside the gate bus, so that no met1 riser passes the drain
     columns' vias, which are too close at the shortest gates.
     """
-    xg = (gate[0] + gate[1]) / 2
+    xg = snap((gate[0] + gate[1]) / 2)
     half = R["licon"] / 2 + R["poly_licon"]
     canvas.box("poly", xg - half, strap_y1 - 0.01, xg + half, y)
     poly_contact(canvas, xg, y)
@@ -305,7 +316,7 @@ def draw_mirror(mirror, canvas=None):
     ring_mid = bottom - R["ring_tap"] / 2
     for gx0, gx1, net in strip.gates:
         if net == "dummy":
-            xd = (gx0 + gx1) / 2
+            xd = snap((gx0 + gx1) / 2)
             yd = strip.y0 - 0.3 - (R["licon"] / 2 + R["poly_licon"] + 0.01)
             canvas.box("poly", gx0, yd, gx1, strip.y0)
             poly_contact(canvas, xd, yd)
@@ -531,7 +542,7 @@ def draw_pair_row(pair, order, canvas):
         strip.metal_column(x, middle, tail_y1)
     for gx0, gx1, net in strip.gates:
         if net == "dummy":
-            xd = (gx0 + gx1) / 2
+            xd = snap((gx0 + gx1) / 2)
             half = R["licon"] / 2 + R["poly_licon"]
             canvas.box("poly", xd - half, strip.width, xd + half, (tail_y0 + tail_y1) / 2)
             poly_contact(canvas, xd, (tail_y0 + tail_y1) / 2)
@@ -542,7 +553,7 @@ def draw_pair_row(pair, order, canvas):
     for side, net, strap in (("A", "INP", heights["strap_a"][1]), ("B", "INN", heights["strap_b"][0])):
         y0, y1 = heights[net]
         gate = next(g for g in strip.gates if g[2] == side)
-        xg = (gate[0] + gate[1]) / 2
+        xg = snap((gate[0] + gate[1]) / 2)
         half = R["licon"] / 2 + R["poly_licon"]
         canvas.box("poly", xg - half, strap, xg + half, (y0 + y1) / 2)
         poly_contact(canvas, xg, (y0 + y1) / 2)
