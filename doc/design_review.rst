@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. Until then, its rows are open under ``antibump:*`` in ``signoff/pending``.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 (``SIGNOFF OPEN``, with only the pair and capacitor-array rows open) and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``{RUN}`` (``SIGNOFF PASS``) and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -43,8 +43,8 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 (
      - The primitive matching rows cannot be met at the first sizes.
      - high
      - Over 100 samples a 4/8 pFET mirror gave 6.27 %, a 4/8 nFET mirror 4.08 % and a 48 um2 pFET pair 2.78 mV.
-     - The mirrors are sized for 0.8 of the limit at -40 C (finding 12). The pair is sized in issue 5.
-     - Rows ``mirror_n_copy_sigma`` (1.10 %) and ``mirror_p_copy_sigma`` (1.18 %), and the hand calculation in ``doc/primitives.rst`` checked by ``tests/test_datasheet.py``. The pair row is open until issue 5.
+     - The mirrors are sized for 0.8 of the limit at -40 C (finding 12). The test pair has 128 um2 of gate a side, for a hand sigma of 1.50 mV, 0.75 of the limit.
+     - Rows ``mirror_n_copy_sigma`` (1.10 %), ``mirror_p_copy_sigma`` (1.18 %) and ``pair_offset_sigma`` (1.52 mV), and the hand calculations in ``doc/primitives.rst`` checked by ``tests/test_datasheet.py``.
    * - 6
      - CI time depends on parallel simulation.
      - medium
@@ -62,7 +62,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 (
      - low
      - A pFET drawn alone reports nwell.4 and LU.3, and its well has no body port for LVS.
      - Every test instance is drawn inside its guard ring, and its body is a port in the layout and the netlist.
-     - ``drc`` and ``lvs`` of the lone devices ``unit_n`` and ``unit_p``, of both mirrors and of the size grid's twelve lone units and fourteen mirrors (``doc/primitives.rst``, Size range), and ``remna.checks.guard_ring`` on all of them in ``make signoff``.
+     - ``drc`` and ``lvs`` of the lone devices ``unit_n`` and ``unit_p``, of the test mirrors, pair and array, and of the size grid's 14 lone units, 16 mirrors, 18 pairs and 6 arrays (``doc/primitives.rst``, Size grid), and ``remna.checks.guard_ring`` on all of them in ``make signoff``.
    * - 9
      - The squaring collapses at the top of the speech band.
      - high
@@ -93,3 +93,8 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 (
      - At fs, -40 C, ``vcm`` = 1.2 V and 100 mV of input the gain pair keeps about 0.13 V, and loads of 2/20 push it out of saturation while every row at 1.5 V still passes.
      - Locked rows ``*_range`` repeat every transfer figure at ``vcm`` of 1.2 V and 1.7 V with ``IOUT`` at 1.2 V and at VDD, at every corner. The transfer bench takes ``{vcm}`` and ``{vout}`` only.
      - Not built yet. The seven ``*_range`` rows are locked in ``signoff/antibump.limits.toml`` and open under ``antibump:*``, first at schematic level (issue 6), then after extraction (issue 7).
+
+Found while building
+--------------------
+
+The plan sizes the capacitor array with a MIM mismatch of 0.47 % um, which is the coefficient of the kit's combined models (``sw_mm_cmim``), the models that sign-off simulates. The older MIM model in ``libs.ref`` has 2.8 % um. The test array was sized so that its ratio sigma stays within 0.8 of the 0.1 % limit by the older model too (0.079 %). Sign-off measured 0.013 % over 100 samples, against 0.013 % by hand from the combined model (``doc/primitives.rst``, Mismatch).

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from remna.cells import MIRRORS as CELLS
-from remna.cells import PAIRS
+from remna.cells import CAPARRAY, PAIRS
 
 DATASHEET = Path(__file__).resolve().parents[1] / "doc" / "primitives.rst"
 COEFFICIENTS = "libs.tech/combined/continuous/models_global.spice"
@@ -164,3 +164,113 @@ def test_missing_or_garbled_offset_table_fails():
         offset_rows(text.replace("   pair      ", "   gone      "))
     with pytest.raises(ValueError):
         offset_rows(text.replace("1.500      1.520", "1.500"))
+
+
+COMBINED = "libs.tech/combined/continuous"
+
+
+def kit_parameter(name, text, corner_factor=1.0):
+    """A parameter of the kit's combined models, as nominal plus corner_factor times its corner shift."""
+    match = re.search(rf"\.param\s+{name}\s*=\s*\{{([-+.\deE]+)(?:\+corner_factor\*([-+.\deE]+))?\}}", text)
+    if not match:
+        match = re.search(rf"\b{name}\s*=\s*([-+.\deE]+)", text)
+        if not match:
+            raise ValueError(f"no parameter {name} in the kit's file")
+        return float(match.group(1))
+    return float(match.group(1)) + corner_factor * float(match.group(2) or 0.0)
+
+
+def kit_file(name):
+    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / COMBINED / name).read_text()
+
+
+def array_rows(text, first, width, keys):
+    """Rows of a datasheet table whose first word is one of first, as dicts of floats."""
+    rows = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in first:
+            if len(words) != width:
+                raise ValueError(f"garbled row: {line.strip()}")
+            rows[words[0]] = dict(zip(keys, map(float, words[1:])))
+    if set(rows) != set(first):
+        raise ValueError(f"table lacks {sorted(set(first) - set(rows))}")
+    return rows
+
+
+def ratio_rows(text):
+    return array_rows(text, ["caparray"], 8, ["coefficient", "units", "side", "unit", "hand", "simulated", "limit"])
+
+
+def capacitance_rows(text):
+    return array_rows(text, ["tt", "ss_cold_low", "ff_hot_low"], 7,
+                      ["density", "bias", "hand", "schematic", "extracted", "wiring"])
+
+
+def hand_half(array, density_ff, bias_um):
+    """Capacitance of one half in pF from the combined model's density and width bias."""
+    return array.units * density_ff * (array.w + bias_um) * (array.l + bias_um) / 1000
+
+
+def hand_ratio_sigma(array, coefficient, bias_um):
+    unit = coefficient / math.sqrt((array.w + bias_um) * (array.l + bias_um))
+    return unit, unit / math.sqrt(array.units) * math.sqrt(2)
+
+
+def test_ratio_sigma_matches_the_hand_calculation():
+    array = CAPARRAY
+    coefficient = kit_parameter("sw_mm_cmim", kit_file("models_global.spice")) * 100
+    bias = kit_parameter("sw_cap_mim_dw", kit_file("parameters_cap_nom.spice")) * 1e6
+    row = ratio_rows(DATASHEET.read_text())["caparray"]
+    unit, hand = hand_ratio_sigma(array, coefficient, bias)
+    print(f"caparray: unit {unit:.5f} %, hand {hand:.5f} %, simulated {row['simulated']:.5f} %")
+    assert row["coefficient"] == pytest.approx(coefficient)
+    assert row["units"] == array.units
+    assert row["side"] == pytest.approx(array.w + bias)
+    assert row["unit"] == pytest.approx(unit, rel=0.005)
+    assert row["hand"] == pytest.approx(hand, rel=0.005)
+    assert 0.7 < row["simulated"] / hand < 1.3
+    assert row["simulated"] <= row["limit"]
+
+
+@pytest.mark.parametrize("corner, capacitors, factor", [
+    ("tt", "nom", 0.0), ("ss_cold_low", "high", 1.0), ("ff_hot_low", "low", 1.0)])
+def test_capacitance_of_a_half_matches_the_hand_calculation(corner, capacitors, factor):
+    array = CAPARRAY
+    text = kit_file(f"parameters_cap_{capacitors}.spice")
+    density = kit_parameter("sw_cap_mim_ca", text, factor) * 1e15
+    bias = kit_parameter("sw_cap_mim_dw", text, factor) * 1e6
+    row = capacitance_rows(DATASHEET.read_text())[corner]
+    hand = hand_half(array, density, bias)
+    print(f"{corner}: hand {hand:.4f} pF, extracted {row['extracted']:.4f} pF")
+    assert row["density"] == pytest.approx(density, abs=0.005)
+    assert row["bias"] == pytest.approx(bias, abs=0.0005)
+    assert row["hand"] == pytest.approx(hand, rel=0.0005)
+    assert row["schematic"] == pytest.approx(hand, rel=0.01)
+
+    # Wiring only adds, and by less than the 6 % of a unit left out
+    assert 1.0 <= row["extracted"] / hand < 1.08
+    assert row["wiring"] == pytest.approx(row["extracted"] - hand, abs=0.001)
+
+
+def test_capacitance_check_catches_a_lost_unit_or_a_factor_of_two():
+    hand = hand_half(CAPARRAY, 2.0, 0.15)
+    assert hand == pytest.approx(5.1207, abs=0.0001)
+    extracted = 5.3903
+    for wrong in (extracted * 15 / 16, 2 * extracted, extracted / 2):
+        assert not 1.0 <= wrong / hand < 1.08
+    _, sigma = hand_ratio_sigma(CAPARRAY, 0.47, 0.15)
+    for wrong in (2 * 0.01288, 0.01288 / 2):
+        assert not 0.7 < wrong / sigma < 1.3
+
+
+def test_missing_or_garbled_array_tables_fail():
+    text = DATASHEET.read_text()
+    with pytest.raises(ValueError):
+        ratio_rows(text.replace("   caparray  0.47", "   gone      0.47"))
+    with pytest.raises(ValueError):
+        capacitance_rows(text.replace("   ss_cold_low  2.23", "   gone         2.23"))
+    with pytest.raises(ValueError):
+        capacitance_rows(text.replace("5.3903      0.270", "5.3903"))
+    with pytest.raises(ValueError):
+        kit_parameter("sw_nokit_ca", kit_file("parameters_cap_nom.spice"))

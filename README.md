@@ -7,6 +7,7 @@ REMNA is a Python library of subthreshold layout primitives on the SkyWater 130 
 | `UnitMos` | One thick-oxide device of W (per finger), L (per series gate), fingers and series count. |
 | `GuardRing` | A closed ring of tap with licon, li1, mcon and met1 all the way round: p tap on VSS, or n tap in its own n-well. |
 | `CurrentMirror` | Interdigitated legs in one row, pairs of legs in ABBA order, a dummy at each end, gates on a shared poly strap, optional series units and a whole-number ratio. |
+| `CapArray` | Two equal groups of MIM units (`sky130_fd_pr__cap_mim_m3_1`) in ABBA BAAB column blocks on one met3 bottom plate, a ring of dummy units, top plates joined on met4 by wiring that turning the array by 180 degrees maps from one group onto the other. |
 | `DiffPair` | Two matched sides of whole units on a common source, in ABBA order in one row or as a cross-coupled quad in two rows, a dummy at each row end, drains routed alike above and below the row, a pFET pair's n-well on its common source. |
 
 The generators accept the sizes in the table below. A size outside it raises a `ValueError` that names the limit and the size that works, before anything is drawn.
@@ -15,12 +16,15 @@ The generators accept the sizes in the table below. A size outside it raises a `
 |---|---|---|---|
 | W of one finger | 0.42 um | 25 um | least by the model bins, greatest by the latch-up rules LU.2 and LU.3, which want every diffusion within 15 um of a tap contact of the ring (26 um fails) |
 | L of one series gate | 0.5 um | 20 um | the model bins |
-| W and L | | | the 5 nm manufacturing grid |
+| W and L | | | the 5 nm manufacturing grid, with every contact centred on it |
 | Fingers | 1 (2 in a mirror, always even) | 64 | the size grid |
 | Series gates | 1 | 4 | the size grid |
 | Legs in one mirror row, fingers times (1 + ratio) | | 128 | the size grid |
 | W of one finger in a pair | 0.42 um | 23 um in one row, 12 um in a quad | the latch-up rules, because the pair's buses lie between its rows and the ring (24 um and 12.5 um fail) |
 | Units a side in a pair | 2 | legs in one row up to 128 | always even, so that both sides share one centroid |
+| Side of a MIM unit | 2 um | 30 um | the kit's MIM device range |
+| Units of a MIM group | 4 | 32 | a multiple of 4, because the columns come in ABBA BAAB blocks; greatest by the size grid |
+| MIM groups | 2 | 2 | the matched met4 wiring |
 
 The size grid is a fixed set of cells in `signoff/primitives.toml`, so `signoff` judges the ends of the range in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF on every run, and not only the test instances. For both kinds it holds a unit and a mirror at each of these sizes, named by size (for example `mirror_n_w0p42_l0p5_f2_s1`):
 
@@ -31,6 +35,7 @@ The size grid is a fixed set of cells in `signoff/primitives.toml`, so `signoff`
 | 25 | 0.5 | 64 | 1 | |
 | 25 | 20 | 2 | 1 | |
 | 4 | 4 | 2 | 4 | a 1:3 mirror of 2 fingers and 1 gate |
+| 4.005 | 8.005 | 2 | 2 | contacts centred between 10 nm points |
 | 2 | 20 | 2 | 1 | mirrors only, a size whose column contacts once broke m1.5 |
 
 For both kinds it also holds a pair at each of these sizes, named by size, units a side and `_quad` for two rows (for example `pair_p_w4_l4_f2_s4_u2_quad`):
@@ -42,11 +47,14 @@ For both kinds it also holds a pair at each of these sizes, named by size, units
 | 23 | 0.5 | 32 | 1 | 2 | 1 |
 | 23 | 20 | 2 | 1 | 2 | 1 |
 | 0.42 | 0.5 | 2 | 1 | 32 | 1 |
+| 4.005 | 8.005 | 2 | 2 | 2 | 1 |
 | 4 | 4 | 2 | 4 | 2 | 2 |
 | 12 | 0.5 | 64 | 1 | 2 | 2 |
 | 12 | 20 | 2 | 1 | 2 | 2 |
 
-The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring), the 1:1 mirrors `mirror_n` and `mirror_p`, and the pFET pair `pair` (two units of 2 fingers of 4/8 a side, 128 um2 of gate a side). The capacitor array and the antibump squaring cell are not built yet. They are listed in `signoff/pending`.
+It also holds six capacitor arrays: units of 2 x 2, 2 x 30, 30 x 2 and 30 x 30 um at the least and greatest unit counts, a 10 x 10 um array without dummies, and units of 2.005 x 29.995 um (for example `caparray_w2_l2_u4_g2`).
+
+The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring), the 1:1 mirrors `mirror_n` and `mirror_p`, the pFET pair `pair` (two units of 2 fingers of 4/8 a side, 128 um2 of gate a side) and the array `caparray` (two halves of 16 MIM units of 12.5 x 12.5 um). The antibump squaring cell is not built yet, and it is listed in `signoff/pending`.
 
 ## Setting up on a fresh machine
 
@@ -96,13 +104,14 @@ The committed netlists and LEFs are generated files. Sign-off fails when one dif
 ## Using a primitive
 
 ```python
-from remna import CurrentMirror, DiffPair, UnitMos
+from remna import CapArray, CurrentMirror, DiffPair, UnitMos
 from remna.layout import draw
 
 unit = UnitMos("n", w=5.0, l=8.0, fingers=4, series=2)
 draw("my_device", unit).write("my_device.gds")
 draw("my_mirror", CurrentMirror("my_mirror", unit)).write("my_mirror.gds")
 draw("my_pair", DiffPair("my_pair", UnitMos("p", w=4.0, l=8.0, fingers=2), units=2)).write("my_pair.gds")
+draw("my_array", CapArray("my_array", w=10.0, l=10.0, units=8)).write("my_array.gds")
 ```
 
 The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, and `doc/design_review.rst` tracks every finding of the design review.
