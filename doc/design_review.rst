@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. Until then, its rows are open under ``antibump:*`` in ``signoff/pending``.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``{RUN}`` (``SIGNOFF PASS``) and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``) and ``make test``.
 
 .. list-table::
    :header-rows: 1

@@ -100,7 +100,7 @@ Instance       Kind  Built of                             Device or half       C
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 at commit ``977176f`` (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF PASS``. The cell areas above are ``CELL.area_um2`` of the same run. Every row holds at all six corners, and every sigma row over 100 samples.
+The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 at commit ``7e06468`` (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF PASS``. The cell areas above are ``CELL.area_um2`` of the same run. Every row holds at all six corners, and every sigma row over 100 samples.
 
 ============================  ======  ======  ======  ======  ======  ======  ======
 Figure                        tt      ss      fs      ff      ff      sf      Limit
