@@ -121,16 +121,7 @@ def test_slope_factor_catches_a_doubled_or_swapped_step():
 
 def offset_rows(text):
     """Rows of the datasheet's offset-sigma table as dicts of floats, keyed by instance."""
-    rows = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words and words[0] in PAIRS:
-            if len(words) != 6:
-                raise ValueError(f"garbled offset row: {line.strip()}")
-            rows[words[0]] = dict(zip(["coefficient", "area", "hand", "simulated", "limit"], map(float, words[1:])))
-    if set(rows) != set(PAIRS):
-        raise ValueError(f"offset table lacks {sorted(set(PAIRS) - set(rows))}")
-    return rows
+    return array_rows(text, list(PAIRS), 6, ["coefficient", "area", "hand", "simulated", "limit"])
 
 
 def hand_offset(coefficient, area):
