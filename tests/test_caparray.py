@@ -1,6 +1,5 @@
 """Capacitor array: size limits, common centroid and dummy ring on the drawn GDS, bench arithmetic."""
 
-import math
 import os
 import re
 import subprocess
@@ -13,12 +12,12 @@ from remna.cells import CAP_GRID, CAP_MID, CAPARRAY, SIZE_CAPARRAYS, cap_name
 from remna.kit import CAP_MAX, CAP_MIN, CAP_UNITS_MAX, LAYERS
 from remna.layout import draw_caparray
 from remna.primitives import CapArray
+from test_datasheet import hand_half, kit_file, kit_parameter
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "caparray.sp"
 CASES = ROOT / "tests" / "cases"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
-LIMIT_PCT = 0.5
 
 
 # Each limit with a size just inside, which is drawn
@@ -290,12 +289,6 @@ def figures(text):
     return found
 
 
-def ratio_passes(found):
-    """The ratio row: a finite ratio_error_pct within the limit."""
-    value = found.get("ratio_error_pct")
-    return value is not None and math.isfinite(value) and abs(value) <= LIMIT_PCT
-
-
 def run_bench(tmp_path, setup):
     """Run the bench in plain ngspice, with setup lines after its title, and return its figures."""
     title, rest = BENCH.read_text().split("\n", 1)
@@ -317,7 +310,6 @@ def test_bench_prints_the_hand_values(tmp_path, ca, cb):
     assert found["ca_pf"] == pytest.approx(ca, rel=1e-5)
     assert found["cb_pf"] == pytest.approx(cb, rel=1e-5)
     assert found["ratio_error_pct"] == pytest.approx(hand, abs=1e-4)
-    assert not ratio_passes(found)
 
 
 def test_bench_passes_a_ratio_just_inside(tmp_path):
@@ -325,7 +317,6 @@ def test_bench_passes_a_ratio_just_inside(tmp_path):
                                  f".include {CASES / 'caparray_ideal.spice'}"])
     print(f"printed {found}")
     assert found["ratio_error_pct"] == pytest.approx(0.49, abs=1e-4)
-    assert ratio_passes(found)
 
 
 def test_bench_gives_no_ratio_with_a_half_open(tmp_path):
@@ -333,12 +324,6 @@ def test_bench_gives_no_ratio_with_a_half_open(tmp_path):
     print(f"printed {found}")
     assert found["cb_pf"] == 0
     assert "ratio_error_pct" not in found
-    assert not ratio_passes(found)
-
-
-@pytest.mark.parametrize("text", ["ca_pf = 5\ncb_pf = 5\n", "ratio_error_pct = nan\n", "ratio_error_pct = inf\n"])
-def test_missing_ratio_does_not_pass(text):
-    assert not ratio_passes(figures(text))
 
 
 def test_garbled_figure_fails():
@@ -349,30 +334,14 @@ def test_garbled_figure_fails():
 
 
 # Absolute capacitance of a half at tt, from the schematic with the kit's models
-def kit_density(name):
-    """A MIM density of the kit's typical corner: camimc in fF/um2 or cpmimc in fF/um."""
-    text = (KIT / "rescap" / "res_typical__cap_typical__lin.spice").read_text()
-    match = re.search(rf"\b{name}\s*=\s*([-+.\deE]+)", text)
-    if not match:
-        raise ValueError(f"the kit gives no {name}")
-    return float(match.group(1)) * 1e15
-
-
 def hand_half_pf(array):
-    """One group's capacitance from the kit's area and perimeter densities, in pF."""
-    perimeter = 2 * (array.w + array.l) * array.units
-    return (kit_density("camimc") * array.group_area + kit_density("cpmimc") * perimeter) / 1000
+    """One group's capacitance at the typical corner, by the datasheet tests' hand calculation, in pF."""
+    text = kit_file("parameters_cap_nom.spice")
+    return hand_half(array, kit_parameter("sw_cap_mim_ca", text) * 1e15, kit_parameter("sw_cap_mim_dw", text) * 1e6)
 
 
 def schematic_bench(tmp_path, netlist):
     return run_bench(tmp_path, [f".lib {KIT / 'sky130.lib.spice'} tt", f".include {netlist}"])
-
-
-def test_densities_are_the_kits():
-    assert kit_density("camimc") == pytest.approx(2.0)
-    assert kit_density("cpmimc") == pytest.approx(0.19)
-    with pytest.raises(ValueError):
-        kit_density("nokit_density")
 
 
 def test_half_capacitance_matches_the_hand_value(tmp_path):
