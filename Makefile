@@ -3,15 +3,16 @@
 PYTHON ?= python3.11
 VENV := .venv
 HDL := .venv-hdl21
-CONFIGS := primitives
+CONFIGS := primitives antibump
 
-# Test instances and the size grid, from remna/cells.py
+# Test instances and the size grid, from remna/cells.py, and the cells drawn as netlists only
 CELLS := $(shell $(PYTHON) -c 'from remna.cells import CELLS; print(*CELLS)')
+SCHEMATICS := $(shell $(PYTHON) -c 'from remna.cells import NETLISTS; print(*NETLISTS)')
 ifeq ($(strip $(CELLS)),)
 $(error cannot read the cell list from remna/cells.py with $(PYTHON))
 endif
 
-NETLISTS := $(CELLS:%=build/netlist/%.spice)
+NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 PDK_ROOT ?= /opt/pdk

@@ -2,6 +2,7 @@
 
 from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX,
                   W_DRAWN, W_MIN)
+from .antibump import Antibump
 from .primitives import CapArray, CurrentMirror, DiffPair, UnitMos
 
 # One device of each kind, each inside its guard ring
@@ -117,3 +118,16 @@ SIZE_UNITS, SIZE_MIRRORS, SIZE_PAIRS = size_cells()
 SIZE_CAPARRAYS = cap_cells()
 CAPARRAYS = {CAPARRAY.name: CAPARRAY, **SIZE_CAPARRAYS}
 CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **PAIRS, **SIZE_PAIRS, **CAPARRAYS}
+
+
+# Antibump squaring cell, at schematic level only until its layout is drawn
+ANTIBUMP = Antibump(
+    "antibump",
+    pair=DiffPair("antibump_pair", UnitMos("p", w=4.0, l=8.0, fingers=2), units=2),
+    load=UnitMos("n", w=2.0, l=8.0),
+    unit=UnitMos("n", w=1.0, l=4.0),
+    copies=32,
+    bias_n=UnitMos("n", w=2.0, l=20.0, fingers=2),
+    bias_p=UnitMos("p", w=2.0, l=20.0, fingers=2),
+)
+NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP}

@@ -6,6 +6,8 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
+from .antibump import Antibump
+from .cells import size_name
 from .primitives import CapArray, CurrentMirror, DiffPair, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
@@ -129,6 +131,59 @@ def cap_array(params: CapArrayParams) -> h.Module:
     return module
 
 
+def named_unit(unit: UnitMos):
+    """The unit's module, named by its size."""
+    module = unit_mos(UnitParams(unit=unit))
+    module.name = size_name("unit", unit.kind, unit.w, unit.l, unit.fingers, unit.series)
+    return module
+
+
+@h.paramclass
+class AntibumpParams:
+    cell = h.Param(dtype=Antibump, desc="the cell's parameter set")
+
+
+@h.generator
+def antibump(params: AntibumpParams) -> h.Module:
+    cell = params.cell
+    module = h.Module(name=cell.name)
+    vdd, vss, inp, inn, ibias, iout = (module.add(h.Port(name=name)) for name in ("VDD", "VSS", "INP", "INN",
+                                                                                 "IBIAS", "IOUT"))
+    nets = {name: module.add(h.Signal(name=name)) for name in ("pgate", "tail", "outp", "outn", "loadp", "loadn",
+                                                                "common", "middle_a", "middle_b")}
+
+    # Biasing
+    bias_n, bias_p = named_unit(cell.bias_n), named_unit(cell.bias_p)
+    module.add(bias_n(D=ibias, G=ibias, S=vss, B=vss), name="bias_diode")
+    module.add(bias_n(D=nets["common"], G=ibias, S=vss, B=vss), name="bias_tail")
+    module.add(bias_n(D=nets["pgate"], G=ibias, S=vss, B=vss), name="bias_feed")
+    module.add(bias_p(D=nets["pgate"], G=nets["pgate"], S=vdd, B=vdd, VSS=vss), name="bias_pdiode")
+    module.add(bias_p(D=nets["tail"], G=nets["pgate"], S=vdd, B=vdd, VSS=vss), name="bias_ptail")
+
+    # Gain stage
+    pair = diff_pair(PairParams(pair=cell.pair))
+    pair.name = cell.pair.name
+    module.add(pair(TAIL=nets["tail"], INP=inp, INN=inn, DP=nets["outp"], DN=nets["outn"], VSS=vss), name="pair")
+    load = named_unit(cell.load)
+    for side in ("p", "n"):
+        out, mid = nets[f"out{side}"], nets[f"load{side}"]
+        module.add(load(D=mid, G=mid, S=vss, B=vss), name=f"load{side}_low")
+        module.add(load(D=out, G=out, S=mid, B=vss), name=f"load{side}_high")
+
+    # Antibump outer legs
+    outer = named_unit(cell.unit)
+    for side in ("p", "n"):
+        module.add(outer(D=iout, G=nets[f"out{side}"], S=nets["common"], B=vss), name=f"outer{side}")
+
+    # Antibump middle halves, gates interchanged
+    for half, lower, upper, device in cell.halves():
+        middle = named_unit(device)
+        node = nets[f"middle_{half}"]
+        module.add(middle(D=node, G=nets[lower], S=nets["common"], B=vss), name=f"middle_{half}_low")
+        module.add(middle(D=vdd, G=nets[upper], S=node, B=vss), name=f"middle_{half}_high")
+    return module
+
+
 def write(name, cell, dest=sys.stdout):
     """Write a cell's schematic as a SPICE subcircuit of the given name."""
     if isinstance(cell, UnitMos):
@@ -139,6 +194,8 @@ def write(name, cell, dest=sys.stdout):
         module = diff_pair(PairParams(pair=cell))
     elif isinstance(cell, CapArray):
         module = cap_array(CapArrayParams(array=cell))
+    elif isinstance(cell, Antibump):
+        module = antibump(AntibumpParams(cell=cell))
     else:
         raise TypeError(f"no netlist for {type(cell).__name__}")
     module.name = name

@@ -1,0 +1,213 @@
+"""Figures of the antibump benches, read back from the sweeps that the decks write."""
+
+import math
+import os
+import sys
+import tomllib
+from pathlib import Path
+
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "antibump.limits.toml"
+
+# Judged inputs in V
+RATIO_POINT = 0.100
+SYMMETRY_POINT = 0.050
+FIT_FIRST = 0.002
+FIT_LAST = 0.030
+FIT_STEP = 0.0005
+
+# Printed in place of an exponent whose fit is undefined, so that the row fails
+NO_EXPONENT = 0.0
+
+
+class BenchError(Exception):
+    """A sweep that cannot be judged."""
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file with vector names, scale first, as lists of floats."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines:
+        raise BenchError(f"{path} is empty")
+    header = lines[0]
+    missing = [name for name in names if name not in header[1:]]
+    if missing:
+        raise BenchError(f"{path} has no column {', '.join(missing)} (header: {' '.join(header)})")
+    columns = {name: [] for name in [header[0], *names]}
+    for number, words in enumerate(lines[1:], start=2):
+        if len(words) != len(header):
+            raise BenchError(f"{path} line {number} has {len(words)} values, not {len(header)}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise BenchError(f"{path} line {number} is garbled: {' '.join(words)}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"{path} line {number} is not finite: {' '.join(words)}")
+        row = dict(zip(header, values))
+        for name in columns:
+            columns[name].append(row[name])
+    scale = columns.pop(header[0])
+    if len(scale) < 5:
+        raise BenchError(f"{path} holds {len(scale)} points, too few to judge")
+    if any(later <= earlier for earlier, later in zip(scale, scale[1:])):
+        raise BenchError(f"{path} does not rise steadily in {header[0]}")
+    return scale, columns
+
+
+def at(xs, ys, x):
+    """y at x by linear interpolation, where x lies at least one step inside both ends of the sweep."""
+    if not xs[1] <= x <= xs[-2]:
+        raise BenchError(f"the judged point {x * 1000:g} mV lies outside the sweep from {xs[0] * 1000:g} mV "
+                         f"to {xs[-1] * 1000:g} mV, or on its first or last step")
+    high = next(index for index, value in enumerate(xs) if value >= x)
+    if xs[high] == x:
+        return ys[high]
+    low = high - 1
+    share = (x - xs[low]) / (xs[high] - xs[low])
+    return ys[low] + share * (ys[high] - ys[low])
+
+
+def minimum_position(xs, ys):
+    """Input at the least output, from a least-squares parabola through the five samples around the least one."""
+    least = min(range(len(ys)), key=lambda index: ys[index])
+    if not 2 <= least <= len(ys) - 3:
+        raise BenchError(f"the least output lies at {xs[least] * 1000:g} mV, on the sweep's end")
+    window = range(least - 2, least + 3)
+    steps = [xs[index + 1] - xs[index] for index in range(least - 2, least + 2)]
+    step = sum(steps) / len(steps)
+    if max(steps) - min(steps) > 1e-6 * step:
+        raise BenchError(f"the sweep's steps around {xs[least] * 1000:g} mV are uneven")
+
+    # Fit y = c + b k + a (k^2 - 2) over k = -2..2, whose terms are orthogonal
+    ks = [-2, -1, 0, 1, 2]
+    slope = sum(k * ys[index] for k, index in zip(ks, window)) / 10
+    curve = sum((k * k - 2) * ys[index] for k, index in zip(ks, window)) / 14
+    if curve <= 0:
+        raise BenchError(f"the output does not curve upwards around {xs[least] * 1000:g} mV")
+    return xs[least] - step * slope / (2 * curve)
+
+
+def exponent(xs, ys, sign):
+    """Least-squares slope of ln(I(v) - I(0)) against ln|v| from 2 mV to 30 mV on one side.
+
+    Returns None where a rise on that side is not positive.
+    """
+    zero = at(xs, ys, 0.0)
+    count = round((FIT_LAST - FIT_FIRST) / FIT_STEP)
+    points = []
+    for index in range(count + 1):
+        magnitude = FIT_FIRST + index * FIT_STEP
+        rise = at(xs, ys, sign * magnitude) - zero
+        if rise <= 0:
+            return None
+        points.append((math.log(magnitude), math.log(rise)))
+    mean_x = sum(x for x, _ in points) / len(points)
+    mean_y = sum(y for _, y in points) / len(points)
+    spread = sum((x - mean_x) ** 2 for x, _ in points)
+    return sum((x - mean_x) * (y - mean_y) for x, y in points) / spread
+
+
+def limits(row):
+    """Bounds of a row of the antibump specification."""
+    rows = {spec["name"]: spec for spec in tomllib.loads(LIMITS.read_text())["spec"]}
+    spec = rows[row]
+    return spec.get("min", -math.inf), spec.get("max", math.inf)
+
+
+def within(value, row):
+    low, high = limits(row)
+    return value is not None and low <= value <= high
+
+
+def transfer(folder):
+    """Figures of the transfer bench as (name, value) pairs."""
+    xs, columns = read_columns(Path(folder) / "transfer.dat", ["iout", "isupply"])
+    current = columns["iout"]
+    zero = at(xs, current, 0.0)
+    if zero <= 0:
+        raise BenchError(f"the output current at 0 mV is {zero:g} A, not positive")
+    ratio_pos = at(xs, current, RATIO_POINT) / zero
+    ratio_neg = at(xs, current, -RATIO_POINT) / zero
+    symmetry = at(xs, current, SYMMETRY_POINT) / at(xs, current, -SYMMETRY_POINT)
+    exponent_pos = exponent(xs, current, 1)
+    exponent_neg = exponent(xs, current, -1)
+    return [
+        ("min_position_mv", 1000 * minimum_position(xs, current)),
+        ("ratio_pos_100mv", ratio_pos),
+        ("ratio_neg_100mv", ratio_neg),
+        ("ratio_pos_neg_50mv", symmetry),
+        ("exponent_pos", NO_EXPONENT if exponent_pos is None else exponent_pos),
+        ("exponent_neg", NO_EXPONENT if exponent_neg is None else exponent_neg),
+        ("supply_current_na", 1e9 * max(columns["isupply"])),
+        ("symmetry_50mv_met", int(within(symmetry, "symmetry_50mv"))),
+        ("exponent_pos_met", int(within(exponent_pos, "exponent_pos"))),
+        ("exponent_neg_met", int(within(exponent_neg, "exponent_neg"))),
+    ]
+
+
+def quasi_static_rise(xs, ys, amplitude, points=720):
+    """Mean rise over I(0) that the DC curve gives for a sine of the amplitude."""
+    zero = at(xs, ys, 0.0)
+    samples = [at(xs, ys, amplitude * math.sin(2 * math.pi * (index + 0.5) / points)) for index in range(points)]
+    return sum(samples) / points - zero
+
+
+def mean_over(times, ys, start, stop):
+    """Time average of y from start to stop, by the trapezoidal rule over the simulator's steps."""
+    if not times[0] <= start < stop <= times[-1] * (1 + 1e-9):
+        raise BenchError(f"the average from {start:g} s to {stop:g} s lies outside the run to {times[-1]:g} s")
+    total = 0.0
+    for index in range(len(times) - 1):
+        left, right = max(times[index], start), min(times[index + 1], stop)
+        if right <= left:
+            continue
+        span = times[index + 1] - times[index]
+        y_left = ys[index] + (ys[index + 1] - ys[index]) * (left - times[index]) / span
+        y_right = ys[index] + (ys[index + 1] - ys[index]) * (right - times[index]) / span
+        total += (y_left + y_right) / 2 * (right - left)
+    return total / (stop - start)
+
+
+def speechband(folder):
+    """Figures of the speech-band bench as (name, value) pairs."""
+    folder = Path(folder)
+    xs, dc = read_columns(folder / "speechband_dc.dat", ["iout"])
+    times, tran = read_columns(folder / "speechband_tran.dat", ["iout", "amplitude_v", "frequency_hz"])
+    amplitude, frequency = tran["amplitude_v"][0], tran["frequency_hz"][0]
+    if amplitude <= 0 or frequency <= 0:
+        raise BenchError(f"the sine's amplitude {amplitude:g} V or frequency {frequency:g} Hz is not positive")
+    period = 1 / frequency
+    largest = max(later - earlier for earlier, later in zip(times, times[1:]))
+    if largest > min(25e-6, period / 100) * (1 + 1e-6):
+        raise BenchError(f"the transient took a step of {largest:g} s, longer than 25 us or a hundredth "
+                         f"of the period")
+    expected = quasi_static_rise(xs, dc["iout"], amplitude)
+    if expected <= 0:
+        raise BenchError(f"the DC curve gives a mean rise of {expected:g} A, not positive")
+    rise = mean_over(times, tran["iout"], 4 * period, 8 * period) - at(xs, dc["iout"], 0.0)
+    return [("square_ratio_2khz", rise / expected)]
+
+
+BENCHES = {"transfer": transfer, "speechband": speechband}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) not in (1, 2) or argv[0] not in BENCHES:
+        print(f"usage: python -m remna.figures {{{','.join(BENCHES)}}} [FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        figures = BENCHES[argv[0]](folder)
+    except BenchError as error:
+        print(f"figures: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
