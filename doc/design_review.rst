@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. Until then, its rows are open under ``antibump:*`` in ``signoff/pending``.
+Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is built at schematic level only, so its rows stay open after extraction under ``antibump:spec:*`` in ``signoff/pending`` until its layout is signed off.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``) and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, ``SIGNOFF OPEN`` for the rows after extraction), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -20,19 +20,19 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - Under mismatch the rise I(v) - I(0) is negative at 2 mV on one side for most samples, and ngspice stops on the logarithm, so the offset sigma cannot be judged.
      - The transfer bench computes an exponent only when every rise on that side is positive, and prints a clearly failing value otherwise.
-     - Not built yet. The transfer bench and its unit case with the minimum at +3 mV come with the antibump at schematic level (issue 6).
+     - ``signoff sim signoff/antibump.toml transfer --schematic --samples 100`` printed exponents of 0 in the sample runs where a side had no positive rise, voided no run, and judged only ``min_position_sigma`` from the samples (2.38 mV in the run at ``331780a``). ``tests/test_figures.py`` holds the fit to 2.00 on a square law and 3.00 on a cube, and a minimum at +3 mV gives no passing exponent on either side.
    * - 2
      - A measure at the end of the sweep fails.
      - medium
      - A sweep to exactly 0.1 V ends a few fV short, so a measure at 0.1 V is out of interval and voids every corner. The sweep's zero is not exactly 0.
      - Sweep to +-120 mV, fail outright when a judged point lies outside the sweep, and find the minimum by a parabola through five points.
-     - Not built yet (issue 6), with a bench test of a sweep that ends exactly at a judged point.
+     - Every corner and range point of ``transfer`` in the run at ``331780a``, none voided. ``tests/test_figures.py`` fails a sweep that ends exactly at 100 mV, finds a vertex at +-0.2 mV and +-0.3 mV within 0.05 mV with the least sample on either side of it, and fails a missing or garbled sweep.
    * - 3
      - The symmetry and exponent rows cannot fail at the corners, while most real parts miss them.
      - medium
      - The cell is exactly symmetric at the corners, but over 12 mismatch samples the 50 mV ratio ranged from 0.56 to 1.68.
      - Limits unchanged. Stretch rows measure the mismatch yield of both rows, and the systematic offset after extraction is held within 0.3 mV.
-     - Not built yet (stretch rows in issue 6, after extraction in issue 7).
+     - Stretch rows ``symmetry_50mv_yield``, ``exponent_pos_yield`` and ``exponent_neg_yield`` in the run at ``331780a``: 0.53, 0.50 and 0.48 of 100 samples on the schematic. The systematic offset after extraction comes with the layout (issue 7).
    * - 4
      - The pFET mirror misses the 3 % copy error when hot at 3.6 V.
      - high
@@ -49,14 +49,14 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - CI time depends on parallel simulation.
      - medium
      - About 530 runs of the antibump at 0.05 mV steps come near the 60-minute limit on 2 cores.
-     - The antibump sweep will use 0.5 mV steps with a parabola at the minimum. ``.ci/run`` prints its wall time.
-     - A ``.ci/run`` timed on 2 cores for the primitives in this release. The antibump's runs are not built yet (issues 6 and 7).
+     - The antibump sweep uses 0.5 mV steps with a parabola at the minimum. ``.ci/run`` prints its wall time.
+     - A ``.ci/run`` timed on 2 cores with both configurations at schematic level for the antibump. The runs after extraction come with the layout (issue 7).
    * - 7
      - Half a middle leg mis-sized passes the ratio row.
      - low
      - One of the two middle halves at one unit keeps the ratio at 6.46 or more, and only ``exponent_neg`` fails, by a little.
      - No design change. Two planted faults, the whole middle leg and one half of it.
-     - Not built yet (issue 6).
+     - Fault ``middle_leg_undersized`` fails ``ratio_pos_100mv`` (1.49 to 1.51 at the six corners) and ``middle_half_undersized`` fails ``min_position_systematic`` (up to 0.53 mV), both at schematic level in the run at ``331780a``.
    * - 8
      - A lone unit device fails Magic's full DRC.
      - low
@@ -68,19 +68,19 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - With middle devices of 64/8 and a 5 nA gain tail, the mean rise for a 15 mV, 2 kHz sine is 0.35 of its 20 Hz value at tt.
      - Row ``square_2khz`` at 0.8 or more at every corner, with shorter units and a gain tail of up to 10 nA.
-     - Not built yet (speech-band bench in issue 6).
+     - Row ``square_2khz`` at schematic level in the run at ``331780a``: 0.964 to 0.977 over the six corners with 1/4 units and a 10 nA gain tail. ``tests/test_antibump.py`` runs the bench at 20 Hz, where the figure must lie within 0.95 to 1.05 (0.9996).
    * - 10
      - Shorter units lose the ratio rows at the hot corners.
      - high
      - Middle devices drawn wider than the outer unit drift at the corners, because the kit's threshold shift has 1/W and 1/L terms. Outer 0.5/2 with middle 16/2 gave a ratio of 5.3 at sf, 85 C, 3.6 V.
      - Every middle device is built of parallel copies of the outer unit, with the same W and L.
-     - Not built yet (generator test and transfer runs in issue 6).
+     - ``tests/test_antibump.py`` holds every middle device of the committed netlist to 32 copies of the outer 1/4 unit with equal W and L, in two equal halves with interchanged gates. ``transfer`` in the run at ``331780a`` gives a ratio of 8.74 at ff_hot_low and sf_hot_high (8.54 at the worst range point).
    * - 11
      - The half-leg fault is no longer caught with 4 um units.
      - low
      - One middle half at one unit leaves ``exponent_neg`` at 2.20 to 2.25 and every other row met, while the minimum moves by 0.5 mV when hot.
      - Binding row ``min_position_systematic``, which this fault fails. The speech-band bench limits its time step to 25 us.
-     - Not built yet (the half-leg fault in issue 6).
+     - Fault ``middle_half_undersized`` in the run at ``331780a``: the minimum moves to +0.50 mV at ss_cold_low, +0.53 mV at fs_cold_low and -0.42 mV at ff_hot_low, outside the 0.3 mV of ``min_position_systematic``.
    * - 12
      - Both test mirrors miss the copy-error sigma at -40 C while the row at 27 C passes.
      - high
@@ -92,9 +92,12 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - At fs, -40 C, ``vcm`` = 1.2 V and 100 mV of input the gain pair keeps about 0.13 V, and loads of 2/20 push it out of saturation while every row at 1.5 V still passes.
      - Locked rows ``*_range`` repeat every transfer figure at ``vcm`` of 1.2 V and 1.7 V with ``IOUT`` at 1.2 V and at VDD, at every corner. The transfer bench takes ``{vcm}`` and ``{vout}`` only.
-     - Not built yet. The seven ``*_range`` rows are locked in ``signoff/antibump.limits.toml`` and open under ``antibump:*``, first at schematic level (issue 6), then after extraction (issue 7).
+     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. They stay open under ``antibump:spec:*`` until they are met after extraction (issue 7).
 
 Found while building
 --------------------
 
 The plan sizes the capacitor array with a MIM mismatch of 0.47 % um, which is the coefficient of the kit's combined models (``sw_mm_cmim``), the models that sign-off simulates. The older MIM model in ``libs.ref`` has 2.8 % um. The test array was sized so that its ratio sigma stays within 0.8 of the 0.1 % limit by the older model too (0.079 %). Sign-off measured 0.013 % over 100 samples, against 0.013 % by hand from the combined model (``doc/primitives.rst``, Mismatch).
+
+Bias stacks and the DC sweep. The first antibump netlist built its bias copies of series units (2 fingers of two 2/8 gates). At 10 nA ngspice then fell back to gmin stepping at nearly every point of the transfer sweep, whatever the tolerances, and one run took 43 s. Raising ``gmin`` to 5e-12 made the run no faster and moved the ratio by 3 %, so the deck keeps the default. The bias devices are now single 2/20 gates, and a run takes about 5 s.
+

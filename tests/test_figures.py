@@ -264,10 +264,14 @@ def test_speechband_of_a_halved_rise(tmp_path):
     assert dict(figures.speechband(tmp_path))["square_ratio_2khz"] == pytest.approx(0.5, abs=0.005)
 
 
-def test_speechband_with_a_long_step_fails(tmp_path):
-    write_speechband(tmp_path, square(), frequency=200.0, step=50e-6)
-    with pytest.raises(BenchError, match="step"):
-        figures.speechband(tmp_path)
+@pytest.mark.parametrize("step, passes", [(25e-6, True), (25.1e-6, False), (50e-6, False)])
+def test_speechband_step_limit(tmp_path, step, passes):
+    write_speechband(tmp_path, square(), frequency=200.0, step=step)
+    if passes:
+        assert dict(figures.speechband(tmp_path))["square_ratio_2khz"] == pytest.approx(1.0, abs=0.01)
+    else:
+        with pytest.raises(BenchError, match="step"):
+            figures.speechband(tmp_path)
 
 
 def test_speechband_too_short_fails(tmp_path):

@@ -54,7 +54,49 @@ For both kinds it also holds a pair at each of these sizes, named by size, units
 
 It also holds six capacitor arrays: units of 2 x 2, 2 x 30, 30 x 2 and 30 x 30 um at the least and greatest unit counts, a 10 x 10 um array without dummies, and units of 2.005 x 29.995 um (for example `caparray_w2_l2_u4_g2`).
 
-The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring), the 1:1 mirrors `mirror_n` and `mirror_p`, the pFET pair `pair` (two units of 2 fingers of 4/8 a side, 128 um2 of gate a side) and the array `caparray` (two halves of 16 MIM units of 12.5 x 12.5 um). The antibump squaring cell is not built yet, and it is listed in `signoff/pending`.
+The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring), the 1:1 mirrors `mirror_n` and `mirror_p`, the pFET pair `pair` (two units of 2 fingers of 4/8 a side, 128 um2 of gate a side) and the array `caparray` (two halves of 16 MIM units of 12.5 x 12.5 um). The antibump squaring cell below is the first block built from them.
+
+## Antibump squaring cell
+
+`antibump` is Delbruck's n-type antibump behind a pFET gain stage, built from the primitives alone (`remna/antibump.py`, with its sizes in `remna/cells.py`). The gain stage amplifies the differential input by about 2.4, because the kit's slope factor of about 0.5 leaves a plain antibump far short of a ratio of 5 at 100 mV. The antibump's outer legs sum into `IOUT`, and its middle current returns to `VDD`. It exists as a netlist only so far: its layout is not drawn, so sign-off holds every row at schematic level and `signoff/pending` keeps the rows open after extraction.
+
+| Stage | Devices | Size |
+|---|---|---|
+| Bias | An nFET diode on `IBIAS`, nFET copies into the antibump tail and into a pFET diode, and one pFET copy into the gain-stage tail | `UnitMos` of 2 fingers of 2/20, one gate each |
+| Gain stage | pFET `DiffPair` `antibump_pair`, its n-well on the tail node | 2 units a side of 2 fingers of 4/8, 128 um2 a side |
+| Loads | Two stacked diode-connected nFETs a side | 2/8 |
+| Outer legs | One unit nFET a side, drains on `IOUT` | 1/4 |
+| Middle leg | Two parallel halves with interchanged gates, each of two series devices | 32 parallel copies of the 1/4 unit a device |
+
+Every middle device is a whole number of copies of the outer unit with the same W and L, because the kit shifts a device's threshold at a corner by terms in 1/W and 1/L. The bias devices are single long gates and not series units: with series stacks at 10 nA, ngspice fell back to gmin stepping at nearly every point of the DC sweep, and one transfer run took 43 s instead of 5 s.
+
+| Port | Direction | Description |
+|---|---|---|
+| `VDD` | supply | 3.0 V to 3.6 V |
+| `VSS` | supply | Ground, the only substrate tie |
+| `INP`, `INN` | input | Differential input, common mode 1.2 V to 1.7 V |
+| `IBIAS` | input | 10 nA reference current flowing into the cell |
+| `IOUT` | output | Antibump current sunk by the cell, from 1.2 V to VDD |
+
+`signoff/antibump.toml` names two benches. `benches/antibump_transfer.sp` sweeps the differential input over +-120 mV in 0.5 mV steps at `{vcm}` with `IOUT` held at `{vout}`, and `benches/antibump_speechband.sp` drives a 15 mV, 2 kHz sine. Each deck writes its sweep, and `python -m remna.figures` reads it back and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run.
+
+`signoff run signoff/antibump.toml` at commit `331780a` met every row on the schematic at all six corners, the `*_range` rows at all four points of each:
+
+| Row | Worst on the schematic | Where | Limit |
+|---|---|---|---|
+| `min_position_sigma` | 2.38 mV | tt, 100 samples | 5 mV at most |
+| `min_position_systematic` and `_range` | 0.00005 mV | ff_hot_low, vcm 1.2 V, IOUT 1.2 V | within +-0.3 mV |
+| `ratio_pos_100mv`, `ratio_neg_100mv` and `_range` | 8.54 | sf_hot_high, vcm 1.2 V, IOUT at VDD | 5 or more |
+| `symmetry_50mv` and `_range` | 1.000 | every corner | 0.9091 to 1.1 |
+| `exponent_pos`, `exponent_neg` and `_range` | 2.036 to 2.079 | 2.079 at fs_cold_low, vcm 1.7 V, IOUT 1.2 V | 1.7 to 2.3 |
+| `supply_current` and `_range` | 41.3 nA | ff_hot_high, vcm 1.2 V, IOUT at VDD | 50 nA at most |
+| `square_2khz` | 0.964 | ff_hot_low | 0.8 or more |
+
+Over the same 100 mismatch samples, 53 % of the parts meet `symmetry_50mv`, 50 % meet `exponent_pos` and 48 % meet `exponent_neg`. These are stretch rows without a limit. Both planted faults were caught: the whole middle leg built of one unit gives a ratio of 1.49 to 1.51, and one half of it built of one unit moves the minimum by up to 0.53 mV.
+
+```sh
+signoff sim signoff/antibump.toml transfer --corner sf_hot_high --schematic --samples 0
+```
 
 ## Setting up on a fresh machine
 
@@ -62,7 +104,7 @@ You need the tools of the `chip` machine on your PATH: Python 3.11, ngspice, Mag
 
 ```sh
 make        # builds the virtual environments, every netlist, layout and LEF, and signs them off
-make test   # runs the tests, then the sign-off, then prints the pending list
+make test   # runs the tests, then the sign-off of the primitives and the antibump, then prints the pending list
 ```
 
 `make setup` alone builds the two virtual environments:
@@ -83,7 +125,7 @@ make signoff                                  # guard-ring check, then every con
 signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
 ```
 
-The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `signoff/primitives.toml` adds the cells, benches, committed views and planted faults.
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `signoff/primitives.toml` and `signoff/antibump.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield.
 
 `remna.checks.guard_ring` is the project's own layout check. Extraction cannot see a missing guard ring, so this check reads each GDS and fails unless every device is enclosed by a closed loop on tap, li1 and met1, contacted all the way round:
 
