@@ -12,6 +12,7 @@ from remna import figures
 from remna.antibump import PORTS, Antibump
 from remna.cells import ANTIBUMP
 from remna.primitives import DiffPair, UnitMos
+from test_netlist import statements
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "antibump.spice"
@@ -22,14 +23,8 @@ KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "
 
 def subcircuits(text):
     """Subcircuits of a SPICE file as {name: (ports, [(instance, nets, cell, parameters)])}."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line)
     found, current = {}, None
-    for line in lines:
+    for line in statements(text):
         words = line.split()
         if words[0].upper() == ".SUBCKT":
             current = words[1]
@@ -37,8 +32,8 @@ def subcircuits(text):
         elif words[0].upper() == ".ENDS":
             current = None
         elif current and words[0].lower().startswith("x"):
-            parameters = dict(re.findall(r"(\w+)='?([^'\s]+)'?", " ".join(w for w in words if "=" in w)))
-            plain = [w for w in words[1:] if "=" not in w]
+            parameters = dict(re.findall(r"(\w+)\s*=\s*'?([^'\s]+)'?", line))
+            plain = [word for word in words[1:] if "=" not in word]
             found[current][1].append((words[0], plain[:-1], plain[-1], parameters))
         elif current:
             raise ValueError(f"unexpected line in {current}: {line}")
@@ -148,12 +143,6 @@ def test_gates_not_interchanged_are_seen(netlist):
     nets = top_instance(netlist, "middle_b_low")[1]
     cells = replaced(netlist, "middle_b_low", nets=["outp" if net == "outn" else net for net in nets])
     assert any("interchanged" in problem for problem in middle_problems(cells))
-
-
-def test_no_multiplier_on_a_device(netlist):
-    for _, (_, instances) in netlist.items():
-        for _, _, cell, parameters in instances:
-            assert parameters.get("m", "1") == "1" and parameters.get("mult", "1") == "1", cell
 
 
 # Parameters

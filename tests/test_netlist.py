@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from remna.cells import CELLS
+from remna.cells import NETLISTS as SCHEMATICS
 from remna.kit import MIM
 from remna.primitives import CapArray, DiffPair, UnitMos
 
@@ -48,7 +49,7 @@ def test_finder_flags_m_on_an_own_subcircuit():
     assert multiplied_own_instances(text.replace(" m=2", "")) == []
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(SCHEMATICS))
 def test_no_m_on_own_subcircuits(name):
     assert multiplied_own_instances((NETLISTS / f"{name}.spice").read_text()) == []
 
