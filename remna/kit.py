@@ -67,6 +67,9 @@ FINGERS_MAX = 64
 SERIES_MAX = 4
 ROW_LEGS_MAX = 128
 
+# A leg row contacts every gate on its own, beside the columns
+LEG_ROW_L_MIN = 1.0
+
 # Widest finger of a differential pair in one row and in a two-row quad, set like W_DRAWN.
 # The buses keep the ring 2.8 um below a row and 3.66 um above it, and a quad has no
 # ring between its rows, so 24 um and 12.5 um fail LU.3.

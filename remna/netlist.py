@@ -8,7 +8,7 @@ from sky130_hdl21 import primitives as kit
 
 from .antibump import Antibump
 from .cells import size_name
-from .primitives import CapArray, CurrentMirror, DiffPair, UnitMos
+from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
 
@@ -131,6 +131,27 @@ def cap_array(params: CapArrayParams) -> h.Module:
     return module
 
 
+@h.paramclass
+class LegRowParams:
+    row = h.Param(dtype=LegRow, desc="the row's parameter set")
+
+
+@h.generator
+def leg_row(params: LegRowParams) -> h.Module:
+    row = params.row
+    module = h.Module(name=row.name)
+    nets = {name: module.add(h.Port(name=name)) for name in row.nets()}
+
+    # Gates in row order, series gates joined by their inner nodes
+    device = kit_device(UnitMos(row.kind, row.w, row.l))
+    for name, drain, gate, source in row.devices():
+        for node in (drain, source):
+            if node not in nets:
+                nets[node] = module.add(h.Signal(name=node))
+        module.add(device(d=nets[drain], g=nets[gate], s=nets[source], b=nets[row.body]), name=name)
+    return module
+
+
 def named_unit(unit: UnitMos):
     """The unit's module, named by its size."""
     module = unit_mos(UnitParams(unit=unit))
@@ -194,6 +215,8 @@ def write(name, cell, dest=sys.stdout):
         module = diff_pair(PairParams(pair=cell))
     elif isinstance(cell, CapArray):
         module = cap_array(CapArrayParams(array=cell))
+    elif isinstance(cell, LegRow):
+        module = leg_row(LegRowParams(row=cell))
     elif isinstance(cell, Antibump):
         module = antibump(AntibumpParams(cell=cell))
     else:

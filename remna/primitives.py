@@ -3,8 +3,8 @@
 import math
 from dataclasses import dataclass
 
-from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, DEVICES, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX,
-                  SERIES_MAX, W_DRAWN, W_MIN, RULES, snap)
+from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, DEVICES, FINGERS_MAX, L_MAX, L_MIN, LEG_ROW_L_MIN, PAIR_W_MAX,
+                  ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN, RULES, snap)
 
 
 def _on_grid(name, value):
@@ -296,4 +296,71 @@ class CapArray:
                 else:
                     found.append((f"dummy{dummies}", None, column, row))
                     dummies += 1
+        return found
+
+
+@dataclass(frozen=True)
+class LegRow:
+    """Gates of one size on one diffusion, each gate and column on its own net, in x order.
+
+    items alternate between contacted columns ("col", net) and gates ("gate", net), and
+    start and end with a column. Gates next to each other are in series and share an
+    uncontacted diffusion. An nFET row sits in a p ring on VSS. A pFET row's n-well sits
+    in an n ring on `well`, inside a p ring on VSS.
+    """
+
+    name: str
+    kind: str
+    w: float
+    l: float
+    items: tuple
+    well: str = "VDD"
+
+    def __post_init__(self):
+        UnitMos(self.kind, self.w, self.l)
+        if self.l < LEG_ROW_L_MIN:
+            raise ValueError(f"L = {self.l} um is shorter than {LEG_ROW_L_MIN:g} um, the least gate whose own "
+                             f"contact keeps met1 spacing from the columns beside it (m1.2)")
+        items = tuple(self.items)
+        if not items or items[0][0] != "col" or items[-1][0] != "col":
+            raise ValueError("a row must start and end with a contacted column")
+        for item in items:
+            if item[0] not in ("col", "gate") or len(item) != 2 or not item[1]:
+                raise ValueError(f"an item must be ('col', net) or ('gate', net), not {item!r}")
+        for left, right in zip(items, items[1:]):
+            if left[0] == right[0] == "col":
+                raise ValueError(f"two columns meet with no gate between them ({left[1]}, {right[1]})")
+        gates = sum(1 for item in items if item[0] == "gate")
+        if gates > ROW_LEGS_MAX:
+            raise ValueError(f"{gates} gates in one row is more than {ROW_LEGS_MAX}, the most that the size grid "
+                             f"signs off, so split the row")
+
+    @property
+    def body(self):
+        return "VSS" if self.kind == "n" else self.well
+
+    def devices(self):
+        """Devices as (name, drain, gate, source), series gates joined by inner nodes named after their row place."""
+        found = []
+        column, chain = None, []
+        for index, item in enumerate(self.items):
+            if item[0] == "gate":
+                chain.append((index, item[1]))
+                continue
+            if chain:
+                nodes = [column] + [f"n{place}" for place, _ in chain[:-1]] + [item[1]]
+                for step, (place, gate) in enumerate(chain):
+                    found.append((f"g{place}", nodes[step + 1], gate, nodes[step]))
+            column, chain = item[1], []
+        return found
+
+    def nets(self):
+        """Nets of the row's columns and gates in order of first use, then its body and VSS."""
+        found = []
+        for _, net in self.items:
+            if net not in found:
+                found.append(net)
+        for net in (self.body, "VSS"):
+            if net not in found:
+                found.append(net)
         return found
