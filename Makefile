@@ -5,7 +5,7 @@ VENV := .venv
 HDL := .venv-hdl21
 CONFIGS := primitives antibump
 
-# Test instances and the size grid, from remna/cells.py, and the cells drawn as netlists only
+# Test instances and the size grid, from remna/cells.py, and the cells built from them
 CELLS := $(shell $(PYTHON) -c 'from remna.cells import CELLS; print(*CELLS)')
 SCHEMATICS := $(shell $(PYTHON) -c 'from remna.cells import NETLISTS; print(*NETLISTS)')
 ifeq ($(strip $(CELLS)),)
@@ -13,7 +13,7 @@ $(error cannot read the cell list from remna/cells.py with $(PYTHON))
 endif
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(SCHEMATICS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef)
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -20,7 +20,7 @@ def netlists(folder):
 def layouts(folder):
     from .layout import draw
 
-    for name, cell in CELLS.items():
+    for name, cell in NETLISTS.items():
         canvas = draw(name, cell)
         canvas.write(folder / f"{name}.gds")
         print(f"wrote {folder / name}.gds")

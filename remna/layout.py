@@ -5,6 +5,7 @@ import math
 import klayout.db as db
 
 from .kit import LAYERS, RULES, snap
+from .antibump import Antibump
 from .primitives import CapArray, CurrentMirror, DiffPair, GuardRing, UnitMos
 
 R = RULES
@@ -475,6 +476,9 @@ def draw(name, cell):
         return draw_pair(cell)
     if isinstance(cell, CapArray):
         return draw_caparray(cell)
+    if isinstance(cell, Antibump):
+        from .antibump_layout import draw_antibump
+        return draw_antibump(cell)
     raise TypeError(f"no drawing for {type(cell).__name__}")
 
 

@@ -7,7 +7,6 @@ import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
 from .antibump import Antibump
-from .cells import size_name
 from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
@@ -152,13 +151,6 @@ def leg_row(params: LegRowParams) -> h.Module:
     return module
 
 
-def named_unit(unit: UnitMos):
-    """The unit's module, named by its size."""
-    module = unit_mos(UnitParams(unit=unit))
-    module.name = size_name("unit", unit.kind, unit.w, unit.l, unit.fingers, unit.series)
-    return module
-
-
 @h.paramclass
 class AntibumpParams:
     cell = h.Param(dtype=Antibump, desc="the cell's parameter set")
@@ -173,35 +165,18 @@ def antibump(params: AntibumpParams) -> h.Module:
     nets = {name: module.add(h.Signal(name=name)) for name in ("pgate", "tail", "outp", "outn", "loadp", "loadn",
                                                                 "common", "middle_a", "middle_b")}
 
-    # Biasing
-    bias_n, bias_p = named_unit(cell.bias_n), named_unit(cell.bias_p)
-    module.add(bias_n(D=ibias, G=ibias, S=vss, B=vss), name="bias_diode")
-    module.add(bias_n(D=nets["common"], G=ibias, S=vss, B=vss), name="bias_tail")
-    module.add(bias_n(D=nets["pgate"], G=ibias, S=vss, B=vss), name="bias_feed")
-    module.add(bias_p(D=nets["pgate"], G=nets["pgate"], S=vdd, B=vdd, VSS=vss), name="bias_pdiode")
-    module.add(bias_p(D=nets["tail"], G=nets["pgate"], S=vdd, B=vdd, VSS=vss), name="bias_ptail")
+    everything = {"VDD": vdd, "VSS": vss, "INP": inp, "INN": inn, "IBIAS": ibias, "IOUT": iout, **nets}
+
+    # Biasing, loads and antibump legs, each a row of whole units
+    for row in [*cell.bias_rows(), cell.load_row(), *cell.leg_rows()]:
+        block = leg_row(LegRowParams(row=row))
+        block.name = row.name
+        module.add(block(**{net: everything[net] for net in row.nets()}), name=row.name.removeprefix(f"{cell.name}_"))
 
     # Gain stage
     pair = diff_pair(PairParams(pair=cell.pair))
     pair.name = cell.pair.name
     module.add(pair(TAIL=nets["tail"], INP=inp, INN=inn, DP=nets["outp"], DN=nets["outn"], VSS=vss), name="pair")
-    load = named_unit(cell.load)
-    for side in ("p", "n"):
-        out, mid = nets[f"out{side}"], nets[f"load{side}"]
-        module.add(load(D=mid, G=mid, S=vss, B=vss), name=f"load{side}_low")
-        module.add(load(D=out, G=out, S=mid, B=vss), name=f"load{side}_high")
-
-    # Antibump outer legs
-    outer = named_unit(cell.unit)
-    for side in ("p", "n"):
-        module.add(outer(D=iout, G=nets[f"out{side}"], S=nets["common"], B=vss), name=f"outer{side}")
-
-    # Antibump middle halves, gates interchanged
-    for half, lower, upper, device in cell.halves():
-        middle = named_unit(device)
-        node = nets[f"middle_{half}"]
-        module.add(middle(D=node, G=nets[lower], S=nets["common"], B=vss), name=f"middle_{half}_low")
-        module.add(middle(D=vdd, G=nets[upper], S=node, B=vss), name=f"middle_{half}_high")
     return module
 
 

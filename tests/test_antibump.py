@@ -40,16 +40,18 @@ def subcircuits(text):
     return found
 
 
-def devices(cells, name, nets=None):
-    """Kit devices under a subcircuit, flattened, as (model, w, l, drain, gate, source)."""
+def devices(cells, name, nets=None, prefix=""):
+    """Kit devices under a subcircuit, flattened, as (model, w, l, drain, gate, source).
+
+    The top subcircuit keeps its net names, and inner nets below it get their instance path.
+    """
     ports, instances = cells[name]
-    nets = nets or ports
-    rename = dict(zip(ports, nets))
+    rename = dict(zip(ports, nets or ports))
     found = []
     for instance, connections, cell, parameters in instances:
-        mapped = [rename.get(net, f"{instance}.{net}") for net in connections]
+        mapped = [rename.get(net, net if not prefix and nets is None else f"{prefix}{net}") for net in connections]
         if cell in cells:
-            found += devices(cells, cell, mapped)
+            found += devices(cells, cell, mapped, f"{prefix}{instance}.")
         else:
             found.append((cell, float(parameters["w"]), float(parameters["l"]), *mapped[:3]))
     return found
@@ -60,89 +62,97 @@ def netlist():
     return subcircuits(NETLIST.read_text())
 
 
-def instance_devices(cells, name):
-    _, instances = cells["antibump"]
-    for instance, connections, cell, _ in instances:
-        if instance.lower() == f"x{name}":
-            return devices(cells, cell, connections)
-    raise KeyError(name)
-
-
 # Committed netlist
 def test_ports_in_order(netlist):
     assert netlist["antibump"][0] == list(PORTS)
 
 
+def legs(cells):
+    """The antibump's outer and middle devices of the flattened netlist, keyed by role."""
+    roles = {
+        "outer": (frozenset({"common", "IOUT"}), None),
+        "a_low": (frozenset({"common", "middle_a"}), None),
+        "a_high": (frozenset({"middle_a", "VDD"}), None),
+        "b_low": (frozenset({"common", "middle_b"}), None),
+        "b_high": (frozenset({"middle_b", "VDD"}), None),
+    }
+    found = {role: [] for role in roles}
+    for model, w, l, drain, gate, source in devices(cells, "antibump"):
+        for role, (ends, _) in roles.items():
+            if frozenset({drain, source}) == ends:
+                found[role].append((model, w, l, gate))
+    return found
+
+
 def middle_problems(cells):
     """What keeps the middle leg from being whole outer units in two equal halves with interchanged gates."""
     problems = []
-    outer = instance_devices(cells, "outerp") + instance_devices(cells, "outern")
-    shapes = {(model, w, l) for model, w, l, *_ in outer}
-    if len(outer) != 2 or len(shapes) != 1:
-        problems.append(f"the outer legs are not two equal units: {outer}")
-    counts, gates = {}, {}
-    for half in ("a", "b"):
-        for position in ("low", "high"):
-            middle = instance_devices(cells, f"middle_{half}_{position}")
-            print(f"middle_{half}_{position}: {len(middle)} devices of {Counter((w, l) for _, w, l, *_ in middle)}")
-            if {(model, w, l) for model, w, l, *_ in middle} != shapes:
-                problems.append(f"middle_{half}_{position} is not made of outer units")
-            if len({(drain, gate, source) for *_, drain, gate, source in middle}) != 1:
-                problems.append(f"middle_{half}_{position} has copies on different nets")
-            counts[(half, position)] = len(middle)
-            gates[(half, position)] = middle[0][4]
-        low = instance_devices(cells, f"middle_{half}_low")[0]
-        high = instance_devices(cells, f"middle_{half}_high")[0]
-        if not (low[5] == "common" and high[3] == "VDD" and low[3] == high[5]):
-            problems.append(f"half {half} is not two devices in series from common to VDD")
+    found = legs(cells)
+    outer = found.pop("outer")
+    shapes = {(model, w, l) for model, w, l, _ in outer}
+    if len(outer) != 2 or len(shapes) != 1 or {gate for *_, gate in outer} != {"outp", "outn"}:
+        problems.append(f"the outer legs are not two equal units on outp and outn: {outer}")
+    for role, middle in found.items():
+        print(f"{role}: {len(middle)} devices of {Counter((w, l) for _, w, l, _ in middle)}")
+        if {(model, w, l) for model, w, l, _ in middle} != shapes:
+            problems.append(f"{role} is not made of outer units")
+        if len({gate for *_, gate in middle}) != 1:
+            problems.append(f"{role} has copies on different gates")
+    counts = {role: len(middle) for role, middle in found.items()}
     if len(set(counts.values())) != 1:
         problems.append(f"the middle devices differ in copies: {counts}")
-    order_a = (gates[("a", "low")], gates[("a", "high")])
-    order_b = (gates[("b", "high")], gates[("b", "low")])
-    if order_a != order_b or set(order_a) != {"outp", "outn"}:
+    gates = {role: middle[0][3] for role, middle in found.items() if middle}
+    if len(gates) == 4 and ((gates["a_low"], gates["a_high"]) != (gates["b_high"], gates["b_low"])
+                            or {gates["a_low"], gates["a_high"]} != {"outp", "outn"}):
         problems.append(f"the halves' gates are not interchanged: {gates}")
     return problems
 
 
 def test_middle_devices_are_whole_outer_units_in_equal_halves(netlist):
     assert middle_problems(netlist) == []
-    assert len(instance_devices(netlist, "middle_a_low")) == ANTIBUMP.copies
+    assert len(legs(netlist)["a_low"]) == ANTIBUMP.copies
 
 
-def replaced(cells, instance, cell=None, nets=None):
-    """A copy of the netlist with one instance of the top cell on another subcircuit or other nets."""
+def with_device(cells, subcircuit, index, change):
+    """A copy of the netlist with one device of a subcircuit changed."""
     cells = dict(cells)
-    ports, instances = cells["antibump"]
-    cells["antibump"] = (ports, [(name, nets or old_nets, cell or old, parameters) if name == f"x{instance}"
-                                 else (name, old_nets, old, parameters)
-                                 for name, old_nets, old, parameters in instances])
+    ports, instances = cells[subcircuit]
+    instances = list(instances)
+    instances[index] = change(*instances[index])
+    cells[subcircuit] = (ports, instances)
     return cells
 
 
-def top_instance(cells, instance):
-    _, instances = cells["antibump"]
-    return next(entry for entry in instances if entry[0] == f"x{instance}")
+def first_device(cells, subcircuit, nets):
+    _, instances = cells[subcircuit]
+    return next(index for index, (_, connections, _, _) in enumerate(instances)
+                if set(connections[:3:2]) == set(nets))
 
 
-def test_a_half_at_one_unit_is_seen(netlist):
-    outer = top_instance(netlist, "outerp")[2]
-    cells = replaced(replaced(netlist, "middle_a_low", outer), "middle_a_high", outer)
+def test_a_copy_left_out_is_seen(netlist):
+    index = first_device(netlist, "antibump_legs0", {"common", "middle_a"})
+    cells = with_device(netlist, "antibump_legs0", index,
+                        lambda name, nets, cell, parameters: (name, ["VSS"] * 4, cell, parameters))
     assert any("differ in copies" in problem for problem in middle_problems(cells))
 
 
 def test_a_middle_device_of_another_size_is_seen(netlist):
-    cells = dict(netlist)
-    ports, instances = cells["unit_n_w1_l4_f32_s1"]
-    cells["wider"] = (ports, [(name, nets, cell, dict(parameters, w="2"))
-                              for name, nets, cell, parameters in instances])
-    problems = middle_problems(replaced(cells, "middle_b_high", "wider"))
-    assert any("not made of outer units" in problem for problem in problems)
+    index = first_device(netlist, "antibump_legs2", {"VDD", "middle_b"})
+    cells = with_device(netlist, "antibump_legs2", index,
+                        lambda name, nets, cell, parameters: (name, nets, cell, dict(parameters, w="2")))
+    assert any("not made of outer units" in problem for problem in middle_problems(cells))
 
 
 def test_gates_not_interchanged_are_seen(netlist):
-    nets = top_instance(netlist, "middle_b_low")[1]
-    cells = replaced(netlist, "middle_b_low", nets=["outp" if net == "outn" else net for net in nets])
-    assert any("interchanged" in problem for problem in middle_problems(cells))
+    _, instances = netlist["antibump_legs0"]
+    cells = dict(netlist)
+    swap = {"outp": "outn", "outn": "outp"}
+    cells["antibump_legs0"] = (netlist["antibump_legs0"][0], [
+        (name, [swap.get(net, net) if position == 1 and "middle_b" in nets else net
+                for position, net in enumerate(nets)], cell, parameters)
+        for name, nets, cell, parameters in instances])
+    problems = middle_problems(cells)
+    assert any("different gates" in problem or "interchanged" in problem for problem in problems)
 
 
 # Parameters

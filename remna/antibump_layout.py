@@ -1,0 +1,160 @@
+"""Layout of the antibump squaring cell from its primitives."""
+
+import klayout.db as db
+
+from .kit import LAYERS, RULES, snap
+from .layout import Canvas, draw_pair, guard_ring, via1
+from .primitives import GuardRing
+
+R = RULES
+
+# Spacing of the blocks and of the met3 spine, in um
+BLOCK_GAP = 1.2
+SPINE_GAP = 1.0
+SPINE_WIDTH = 0.4
+SPINE_PITCH = 1.0
+RING_GAP = 1.0
+VIA2 = 0.2
+VIA2_MET2_SIDE = 0.085
+VIA2_MET2_END = 0.04
+VIA2_MET3 = 0.065
+
+PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
+PAIR_NETS = {"DP": "outp", "DN": "outn", "TAIL": "tail", "INP": "INP", "INN": "INN", "VSS": "VSS"}
+PIN_LAYERS = ("met1", "met2", "met3", "met4")
+
+
+def via2(canvas, x, y):
+    """A via2 with its met2 pad, wide along x, and its met3 pad."""
+    x, y = snap(x), snap(y)
+    half = VIA2 / 2
+    canvas.box("via2", x - half, y - half, x + half, y + half)
+    side, end = half + VIA2_MET2_SIDE, half + VIA2_MET2_END
+    canvas.box("met2", x - side, y - end, x + side, y + end)
+    canvas.box("met3", x - half - VIA2_MET3, y - half - VIA2_MET3, x + half + VIA2_MET3, y + half + VIA2_MET3)
+
+
+def take_pins(canvas):
+    """Remove a block's labels and pin shapes, and return its pins as (net, layer, box) in the block's um."""
+    layout, cell = canvas.layout, canvas.cell
+    pins = []
+    for layer in PIN_LAYERS:
+        labels = cell.shapes(layout.layer(*LAYERS[f"{layer}_label"]))
+        boxes = cell.shapes(layout.layer(*LAYERS[f"{layer}_pin"]))
+        shapes = [shape.dbox for shape in boxes.each()]
+        for text in labels.each():
+            point = text.dtext.trans.disp
+            inside = [box for box in shapes if box.contains(db.DPoint(point.x, point.y))]
+            if len(inside) != 1:
+                raise ValueError(f"{cell.name}: label {text.dtext.string} is on {len(inside)} pin shapes of {layer}")
+            pins.append((text.dtext.string, layer, inside[0]))
+        labels.clear()
+        boxes.clear()
+    return pins
+
+
+def outer_ring(canvas):
+    """Outer edge of a block's tap, as a box in the block's um."""
+    region = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("tap")))
+    return region.bbox().to_dtype(canvas.layout.dbu)
+
+
+def draw_antibump(cell):
+    """Draw the antibump cell: its blocks stacked in their rings, joined by a met3 spine on the right."""
+    from .layout import draw_leg_row
+
+    top = Canvas(cell.name)
+    layout = top.layout
+
+    # Blocks from the bottom up: nFET bias, antibump legs, loads, gain pair, pFET bias
+    bias_n, bias_p = cell.bias_rows()
+    blocks = [draw_leg_row(bias_n, Canvas(bias_n.name, layout))]
+    blocks += [draw_leg_row(row, Canvas(row.name, layout)) for row in cell.leg_rows()]
+    load = cell.load_row()
+    blocks.append(draw_leg_row(load, Canvas(load.name, layout)))
+    blocks.append(draw_pair(cell.pair, Canvas(cell.pair.name, layout)))
+    blocks.append(draw_leg_row(bias_p, Canvas(bias_p.name, layout)))
+
+    # Stack the blocks with their left ring edges aligned
+    placed = []
+    y = 0.0
+    for block in blocks:
+        pins = take_pins(block)
+        if block.cell.name == cell.pair.name:
+            pins = [(PAIR_NETS[net], layer, pin) for net, layer, pin in pins]
+        box = block.cell.dbbox()
+        dx, dy = snap(-box.left), snap(y - box.bottom)
+        top.cell.insert(db.DCellInstArray(block.cell.cell_index(), db.DTrans(dx, dy)))
+        ring = outer_ring(block).moved(dx, dy)
+        placed.append((block, [(net, layer, pin.moved(dx, dy)) for net, layer, pin in pins], ring))
+        y = snap(y + box.height() + BLOCK_GAP)
+
+    # Escapes: every pin to the right edge on met2, a met1 pin through a via1 at its right end
+    right = max(block.cell.dbbox().width() for block, _, _ in placed)
+    ends = []
+    for block, pins, ring in placed:
+        for net, layer, pin in pins:
+            if layer == "met1" and pin.width() <= R["ring_tap"] + 1e-6:
+                continue
+            if layer == "met1":
+                yc = pin.center().y
+                x = snap(pin.right - R["via"] / 2 - R["met_via"])
+                via1(top, x, yc)
+                ends.append((net, x, yc, R["via"] + 2 * R["met_via"]))
+            elif layer == "met2":
+                ends.append((net, pin.left, pin.center().y, pin.height()))
+
+        # Outer ring to VSS through its lower right corner
+        corner_x = snap(ring.right - R["ring_tap"] / 2)
+        corner_y = snap(ring.bottom + R["ring_tap"] / 2)
+        via1(top, corner_x, corner_y)
+        ends.append(("VSS", corner_x, corner_y, R["via"] + 2 * R["met_via"]))
+
+    # Spine lines of the nets that join blocks, and of every port
+    blocks_of = {}
+    for index, (_, pins, _) in enumerate(placed):
+        for net, _, _ in pins:
+            blocks_of.setdefault(net, set()).add(index)
+    blocks_of.setdefault("VSS", set()).update(range(len(placed)))
+    spine_nets = [net for net in PORTS if net in blocks_of]
+    spine_nets += sorted(net for net, where in blocks_of.items() if len(where) > 1 and net not in PORTS)
+    missing = [net for net in PORTS if net not in blocks_of]
+    if missing:
+        raise ValueError(f"no block has a pin on {', '.join(missing)}")
+    spine_x = {net: snap(right + SPINE_GAP + SPINE_PITCH * index) for index, net in enumerate(spine_nets)}
+
+    # Stubs from each end to its spine line on met2, and a via2 there
+    reach = {}
+    for net, x, yc, height in ends:
+        if net not in spine_x:
+            continue
+        xs = spine_x[net]
+        top.box("met2", x, yc - height / 2, xs + VIA2 / 2 + VIA2_MET2_SIDE, yc + height / 2)
+        via2(top, xs, yc)
+        low, high = reach.get(net, (yc, yc))
+        reach[net] = (min(low, yc), max(high, yc))
+
+    # Outer p ring on VSS round the blocks and the spine
+    half = SPINE_WIDTH / 2
+    x1, y1 = -RING_GAP, -RING_GAP
+    x2 = max(spine_x.values()) + half + RING_GAP
+    y2 = y - BLOCK_GAP + RING_GAP
+    ox1, oy1, ox2, oy2 = guard_ring(top, GuardRing("p", "VSS"), x1, y1, x2, y2)
+    take_pins(top)
+    ring_y = snap(oy1 + R["ring_tap"] / 2)
+    xs = spine_x["VSS"]
+    via1(top, xs, ring_y)
+    via2(top, xs, ring_y)
+    reach["VSS"] = (ring_y, reach["VSS"][1])
+
+    # Spine lines, each port labelled on its line
+    for net, xs in spine_x.items():
+        low, high = reach[net]
+        pad = VIA2 / 2 + VIA2_MET3
+        top.box("met3", xs - half, low - pad, xs + half, high + pad)
+        if net in PORTS:
+            top.pin("met3", net, xs - half, low - pad, xs + half, high + pad)
+
+    h = R["hvi"]
+    top.box("hvi", ox1 - h, oy1 - h, ox2 + h, oy2 + h)
+    return top
