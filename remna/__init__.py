@@ -1,5 +1,5 @@
 """REMNA: subthreshold layout primitives on sky130A thick-oxide devices."""
 
-from .primitives import CapArray, CurrentMirror, DiffPair, GuardRing, UnitMos
+from .primitives import CapArray, CurrentMirror, DiffPair, GuardRing, LegRow, UnitMos
 
-__all__ = ["CapArray", "CurrentMirror", "DiffPair", "GuardRing", "UnitMos"]
+__all__ = ["CapArray", "CurrentMirror", "DiffPair", "GuardRing", "LegRow", "UnitMos"]

@@ -20,6 +20,7 @@ LAYERS = {
     "met1_pin": (68, 16),
     "via": (68, 44),
     "met2": (69, 20),
+    "via2": (69, 44),
     "met2_label": (69, 5),
     "met2_pin": (69, 16),
     "met3": (70, 20),
@@ -67,8 +68,13 @@ FINGERS_MAX = 64
 SERIES_MAX = 4
 ROW_LEGS_MAX = 128
 
-# A leg row contacts every gate on its own, beside the columns
-LEG_ROW_L_MIN = 1.0
+# Leg row wiring: a row of gate contacts 0.36 um above the diffusion, clear of the columns'
+# li1 (li.3), and met2 tracks as wide as a via1 and its m2.4 enclosure
+LEG_ROW_CONTACT = 0.36
+LEG_ROW_TRACK = 0.26
+
+# Greatest distance from a diffusion to a tap contact in um (LU.2, LU.3)
+LATCH_UP_REACH = 15.0
 
 # Widest finger of a differential pair in one row and in a two-row quad, set like W_DRAWN.
 # The buses keep the ring 2.8 um below a row and 3.66 um above it, and a quad has no
@@ -95,6 +101,15 @@ RULES = {
     "via": 0.15,                # via.1a
     "via_space": 0.17,          # via.2
     "met_via": 0.085,           # via.5a and m2.5
+    "met_via_side": 0.055,      # via.4a and m2.4
+    "met1_space": 0.14,         # m1.2
+    "met2_space": 0.14,         # m2.2
+    "li_space": 0.17,           # li.3
+    "via2": 0.2,                # via2.1a
+    "met2_via2": 0.04,          # via2.4
+    "met2_via2_end": 0.085,     # via2.4a
+    "met3_via2": 0.065,         # m3.4
+    "met3_space": 0.3,          # m3.2
     "poly_space": 0.21,         # poly.2
     "poly_endcap": 0.13,        # poly.8
     "poly_diff": 0.075,         # poly.4

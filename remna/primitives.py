@@ -3,8 +3,9 @@
 import math
 from dataclasses import dataclass
 
-from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, DEVICES, FINGERS_MAX, L_MAX, L_MIN, LEG_ROW_L_MIN, PAIR_W_MAX,
-                  ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN, RULES, snap)
+from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, DEVICES, FINGERS_MAX, L_MAX, L_MIN, LATCH_UP_REACH,
+                  LEG_ROW_CONTACT, LEG_ROW_TRACK, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX,
+                  W_DRAWN, W_MIN, RULES, snap)
 
 
 def _on_grid(name, value):
@@ -307,6 +308,10 @@ class LegRow:
     start and end with a column. Gates next to each other are in series and share an
     uncontacted diffusion. An nFET row sits in a p ring on VSS. A pFET row's n-well sits
     in an n ring on `well`, inside a p ring on VSS.
+
+    Each gate net gets a met2 track above the row and each column net one below it. Every
+    track moves the ring further from the diffusion, so the widest W falls with the count
+    of nets (LU.2, LU.3).
     """
 
     name: str
@@ -318,22 +323,36 @@ class LegRow:
 
     def __post_init__(self):
         UnitMos(self.kind, self.w, self.l)
-        if self.l < LEG_ROW_L_MIN:
-            raise ValueError(f"L = {self.l} um is shorter than {LEG_ROW_L_MIN:g} um, the least gate whose own "
-                             f"contact keeps met1 spacing from the columns beside it (m1.2)")
         items = tuple(self.items)
+        for item in items:
+            if not isinstance(item, tuple) or len(item) != 2 or item[0] not in ("col", "gate") \
+                    or not isinstance(item[1], str) or not item[1]:
+                raise ValueError(f"an item must be ('col', net) or ('gate', net), not {item!r}")
         if not items or items[0][0] != "col" or items[-1][0] != "col":
             raise ValueError("a row must start and end with a contacted column")
-        for item in items:
-            if item[0] not in ("col", "gate") or len(item) != 2 or not item[1]:
-                raise ValueError(f"an item must be ('col', net) or ('gate', net), not {item!r}")
+        if not isinstance(self.well, str) or not self.well:
+            raise ValueError(f"the well needs a net name, not {self.well!r}")
         for left, right in zip(items, items[1:]):
             if left[0] == right[0] == "col":
                 raise ValueError(f"two columns meet with no gate between them ({left[1]}, {right[1]})")
         gates = sum(1 for item in items if item[0] == "gate")
+        if not gates:
+            raise ValueError("a row needs at least one gate")
         if gates > ROW_LEGS_MAX:
             raise ValueError(f"{gates} gates in one row is more than {ROW_LEGS_MAX}, the most that the size grid "
                              f"signs off, so split the row")
+        pairs = enumerate(zip(items, items[1:]))
+        inner = {f"n{index}" for index, (left, right) in pairs if left[0] == right[0] == "gate"}
+        taken = sorted(inner & set(self.nets()))
+        if taken:
+            raise ValueError(f"net {taken[0]} has the name of an inner node between series gates, so rename it")
+        widest = self.widest()
+        if self.w > widest:
+            below, above = len(self.column_nets()), len(self.gate_nets())
+            fix = f"W = {widest:g} um or less" if widest >= W_MIN else "fewer nets"
+            raise ValueError(f"W = {self.w} um with {below} column tracks below the row and {above} gate tracks "
+                             f"above it puts part of the diffusion over {LATCH_UP_REACH:g} um from the ring's tap "
+                             f"contacts (LU.2, LU.3), so use {fix}")
 
     @property
     def body(self):
@@ -364,3 +383,59 @@ class LegRow:
             if net not in found:
                 found.append(net)
         return found
+
+    def gate_nets(self):
+        """Gate nets in order of first use, one met2 track each above the row."""
+        return list(dict.fromkeys(net for kind, net in self.items if kind == "gate"))
+
+    def column_nets(self):
+        """Column nets in order of first use, one met2 track each below the row."""
+        return list(dict.fromkeys(net for kind, net in self.items if kind == "col"))
+
+    def joined_nets(self):
+        """Nets on a gate and a column, whose tracks above and below are joined on met3."""
+        columns = self.column_nets()
+        return [net for net in self.gate_nets() if net in columns]
+
+    def stack(self, nets):
+        """Offsets in um of one side's tracks from the first, joined nets first.
+
+        Tracks sit at m2.2 from each other, and 0.01 um further beside a joined net's track,
+        whose via2 pad is 0.28 um high.
+        """
+        joined = self.joined_nets()
+        order = [net for net in nets if net in joined] + [net for net in nets if net not in joined]
+        pitch = LEG_ROW_TRACK + RULES["met2_space"]
+        wider = (RULES["via2"] + 2 * RULES["met2_via2"] - LEG_ROW_TRACK) / 2
+        offsets, offset = {}, 0.0
+        for index, net in enumerate(order):
+            if index:
+                offset += pitch + (wider if joined and (net in joined or order[index - 1] in joined) else 0.0)
+            offsets[net] = snap(offset)
+        return offsets
+
+    def levels(self):
+        """Heights in um over a diffusion from 0 to w: the gate contacts, each net's track centre
+        above and below, and the inner edges of the ring below and above the row.
+        """
+        pad = RULES["via"] / 2 + RULES["met_via"]
+        contact = snap(self.w + LEG_ROW_CONTACT)
+        above = {net: snap(contact + offset) for net, offset in self.stack(self.gate_nets()).items()}
+        below = {net: snap(-LEG_ROW_TRACK / 2 - offset) for net, offset in self.stack(self.column_nets()).items()}
+
+        # Ring clear of the lowest and highest via pads (m1.2) and of the gate contacts' li1 (li.3)
+        bottom = min(-RULES["diff_tap"], min(below.values()) - pad - RULES["met1_space"])
+        top = max(self.w + RULES["diff_tap"], max(above.values()) + pad + RULES["met1_space"],
+                  contact + RULES["licon"] / 2 + RULES["li_licon"] + RULES["li_space"])
+        return {"contact": contact, "above": above, "below": below, "ring": (snap(bottom), snap(top))}
+
+    def ring_reach(self):
+        """Distances in um from the diffusion's lower and upper edge to the ring's contacts below and above."""
+        bottom, top = self.levels()["ring"]
+        half = RULES["ring_tap"] / 2
+        return snap(-bottom + half), snap(top - self.w + half)
+
+    def widest(self):
+        """Greatest W, within W_DRAWN, whose diffusion lies within LATCH_UP_REACH of the ring's contacts."""
+        cover = sum(max(0.0, LATCH_UP_REACH - reach) for reach in self.ring_reach())
+        return min(W_DRAWN, snap(math.floor(cover / RULES["grid"] + 1e-9) * RULES["grid"]))
