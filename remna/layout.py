@@ -4,8 +4,8 @@ import math
 
 import klayout.db as db
 
-from .kit import LAYERS, RULES, snap
-from .primitives import CapArray, CurrentMirror, DiffPair, GuardRing, UnitMos
+from .kit import LAYERS, LEG_ROW_TRACK, RULES, snap
+from .primitives import CapArray, CurrentMirror, DiffPair, GuardRing, LegRow, UnitMos
 
 R = RULES
 
@@ -475,6 +475,8 @@ def draw(name, cell):
         return draw_pair(cell)
     if isinstance(cell, CapArray):
         return draw_caparray(cell)
+    if isinstance(cell, LegRow):
+        return draw_leg_row(cell)
     raise TypeError(f"no drawing for {type(cell).__name__}")
 
 
@@ -631,3 +633,100 @@ def draw_pair(pair, canvas=None):
 
 def columns_of(strip, net):
     return [x for x, name in strip.columns if name == net]
+
+
+# Leg row ends, in um
+JOIN_GAP = 0.2          # diffusion end to the first met3 join, its via2 pad clear of the last column's via
+PIN_GAP = 0.2           # outermost ring to the track pins
+PIN_LENGTH = 0.5
+
+
+def track_via(canvas, x, y):
+    """Via1 from a met1 riser or column onto a met2 track, with met1 long in y.
+
+    The track itself gives the met2 enclosure, so it must run 0.16 um past the via.
+    """
+    x, y = snap(x), snap(y)
+    half = R["via"] / 2
+    canvas.box("via", x - half, y - half, x + half, y + half)
+    side, end = half + R["met_via_side"], half + R["met_via"]
+    canvas.box("met1", x - side, y - end, x + side, y + end)
+
+
+def via2(canvas, x, y):
+    """Via2 from a met2 track up to a met3 line, with met2 long in x."""
+    x, y = snap(x), snap(y)
+    half = R["via2"] / 2
+    canvas.box("via2", x - half, y - half, x + half, y + half)
+    canvas.box("met2", x - half - R["met2_via2_end"], y - half - R["met2_via2"],
+               x + half + R["met2_via2_end"], y + half + R["met2_via2"])
+    m3 = half + R["met3_via2"]
+    canvas.box("met3", x - m3, y - m3, x + m3, y + m3)
+
+
+def draw_leg_row(row, canvas=None):
+    """Draw a leg row in its rings: a met2 track for each gate net above the row and each column net
+    below it, every track ending in a pin beyond the rings on the right.
+    """
+    canvas = canvas or Canvas(row.name)
+    strip = Strip(canvas, row.kind, row.w, [(kind, net, row.l) if kind == "gate" else (kind, net)
+                                            for kind, net in row.items])
+    levels = row.levels()
+    above, below = levels["above"], levels["below"]
+    bottom, top = levels["ring"]
+    pad = R["via"] / 2 + R["met_via"]
+    m1 = R["mcon"] / 2 + R["met1_mcon"]
+    middle = strip.width / 2
+    starts = {}
+
+    # Gate contacts over each gate, met1 risers up to the gate's track
+    for gate in strip.gates:
+        y = above[gate[2]]
+        xg = gate_contact(canvas, gate, strip.top, levels["contact"])
+        canvas.box("met1", xg - m1, levels["contact"], xg + m1, y)
+        track_via(canvas, xg, y)
+        starts.setdefault(("above", gate[2]), xg)
+
+    # Columns down to their tracks
+    for x, net in strip.columns:
+        y = below[net]
+        strip.metal_column(x, y, middle)
+        track_via(canvas, x, y)
+        starts.setdefault(("below", net), x)
+
+    # Nets on a gate and a column, joined on met3 past the row's right end
+    m3 = R["via2"] / 2 + R["met3_via2"]
+    joins = {net: snap(strip.x1 + JOIN_GAP + index * (2 * m3 + R["met3_space"]))
+             for index, net in enumerate(row.joined_nets())}
+    for net, x in joins.items():
+        via2(canvas, x, above[net])
+        via2(canvas, x, below[net])
+        canvas.box("met3", x - m3, below[net] - m3, x + m3, above[net] + m3)
+
+    # Rings, with the joins' via2 pads inside
+    gap = R["diff_tap"]
+    right = strip.x1 + gap
+    if joins:
+        right = max(right, max(joins.values()) + R["via2"] / 2 + R["met2_via2_end"])
+    right = snap(right)
+    enclose(canvas, row.kind, row.body, (strip.x0 - gap, bottom, right, top))
+    width = R["ring_tap"]
+    sides = {row.body: right + width / 2}
+    outer = right + width
+    if row.kind == "p":
+        outer += R["nwell_diff"] + R["nwell_ptap"]
+        sides["VSS"] = outer + width / 2
+        outer += width
+
+    # Tracks over the rings to their pins, tied to a ring of their own net
+    half = LEG_ROW_TRACK / 2
+    pin_x0 = outer + PIN_GAP
+    pin_x1 = pin_x0 + PIN_LENGTH
+    for (side, net), x in starts.items():
+        y = (above if side == "above" else below)[net]
+        canvas.box("met2", x - pad, y - half, pin_x1, y + half)
+        if net in sides:
+            track_via(canvas, sides[net], y)
+        if side == "above" or net not in above:
+            canvas.pin("met2", net, pin_x0, y - half, pin_x1, y + half)
+    return canvas
