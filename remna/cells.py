@@ -3,7 +3,7 @@
 from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX,
                   W_DRAWN, W_MIN)
 from .antibump import Antibump
-from .primitives import CapArray, CurrentMirror, DiffPair, UnitMos
+from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 # One device of each kind, each inside its guard ring
 UNITS = {
@@ -114,10 +114,72 @@ def cap_cells():
     return cells
 
 
+def leg_name(kind, w, l, gates):
+    """Leg row name from its size, such as legrow_n_w1_l4_g34."""
+    return f"legrow_{kind}_w{w:g}_l{l:g}_g{gates}".replace(".", "p")
+
+
+def corner_items(kind):
+    """A tied dummy, a diode, two series gates and a single gate, with an off dummy at the end."""
+    rail = "VSS" if kind == "n" else "VDD"
+    return (("col", rail), ("gate", rail), ("col", rail), ("gate", "D"), ("col", "D"), ("gate", "A"), ("gate", "B"),
+            ("col", "S"), ("gate", "A"), ("col", "D"), ("gate", rail), ("col", rail))
+
+
+def middle_items(copies):
+    """The antibump's middle legs: columns common, middle_a, VDD, middle_b, gates outp and outn in turn."""
+    items = [("col", "VSS"), ("gate", "VSS"), ("col", "common")]
+    for _ in range(copies):
+        items += [("gate", "outp"), ("col", "middle_a"), ("gate", "outn"), ("col", "VDD"),
+                  ("gate", "outp"), ("col", "middle_b"), ("gate", "outn"), ("col", "common")]
+    return tuple(items + [("gate", "VSS"), ("col", "VSS")])
+
+
+def full_items():
+    """Two sides of a pFET pair in one row of ROW_LEGS_MAX gates, sources on VDD."""
+    items = [("col", "VDD")]
+    for _ in range(ROW_LEGS_MAX // 4):
+        items += [("gate", "INP"), ("col", "DP"), ("gate", "INP"), ("col", "VDD"),
+                  ("gate", "INN"), ("col", "DN"), ("gate", "INN"), ("col", "VDD")]
+    return tuple(items)
+
+
+def spread_items(gates, gate_nets, column_nets):
+    """Gates and columns that cycle through many nets, for as many tracks as the row can hold."""
+    items = [("col", "C0")]
+    for index in range(gates):
+        items += [("gate", f"G{index % gate_nets}"), ("col", f"C{(index + 1) % column_nets}")]
+    return tuple(items)
+
+
+# Leg rows: W and L at both ends with a diode and series gates, the antibump's middle legs,
+# a full row off the 10 nm grid, and the widest row that 19 tracks keep within latch-up reach
+SPREAD = spread_items(64, 9, 10)
+SPREAD_W = LegRow("spread", "n", W_MIN, L_MIN, SPREAD).widest()
+LEG_GRID = [
+    # kind, w, l, items
+    *[(kind, w, l, corner_items(kind)) for kind in ("n", "p") for w in (W_MIN, W_DRAWN) for l in (L_MIN, L_MAX)],
+    ("n", 1.0, 4.0, middle_items(8)),
+    ("p", 1.005, 4.005, full_items()),
+    ("n", SPREAD_W, L_MIN, SPREAD),
+    ("p", SPREAD_W, L_MIN, SPREAD),
+]
+
+
+def leg_cells():
+    """Leg rows of the size grid, keyed by name."""
+    cells = {}
+    for kind, w, l, items in LEG_GRID:
+        name = leg_name(kind, w, l, sum(1 for item in items if item[0] == "gate"))
+        cells[name] = LegRow(name, kind, w, l, items)
+    return cells
+
+
 SIZE_UNITS, SIZE_MIRRORS, SIZE_PAIRS = size_cells()
 SIZE_CAPARRAYS = cap_cells()
 CAPARRAYS = {CAPARRAY.name: CAPARRAY, **SIZE_CAPARRAYS}
-CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **PAIRS, **SIZE_PAIRS, **CAPARRAYS}
+LEG_ROWS = leg_cells()
+CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **PAIRS, **SIZE_PAIRS, **CAPARRAYS, **LEG_ROWS}
 
 
 # Antibump squaring cell, at schematic level only until its layout is drawn

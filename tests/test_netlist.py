@@ -8,7 +8,7 @@ import pytest
 from remna.cells import CELLS
 from remna.cells import NETLISTS as SCHEMATICS
 from remna.kit import MIM
-from remna.primitives import CapArray, DiffPair, UnitMos
+from remna.primitives import CapArray, DiffPair, LegRow, UnitMos
 
 NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
 
@@ -66,6 +66,9 @@ def test_devices_follow_the_parameter_set(name):
     elif isinstance(cell, DiffPair):
         unit = cell.unit
         expected = 2 * cell.units * unit.devices + (2 * cell.rows if cell.dummies else 0)
+    elif isinstance(cell, LegRow):
+        unit = UnitMos(cell.kind, cell.w, cell.l)
+        expected = len(cell.devices())
     else:
         unit = cell.unit
         legs = cell.legs()
