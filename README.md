@@ -9,6 +9,7 @@ REMNA is a Python library of subthreshold layout primitives on the SkyWater 130 
 | `CurrentMirror` | Interdigitated legs in one row, pairs of legs in ABBA order, a dummy at each end, gates on a shared poly strap, optional series units and a whole-number ratio. |
 | `CapArray` | Two equal groups of MIM units (`sky130_fd_pr__cap_mim_m3_1`) in ABBA BAAB column blocks on one met3 bottom plate, a ring of dummy units, top plates joined on met4 by wiring that turning the array by 180 degrees maps from one group onto the other. |
 | `DiffPair` | Two matched sides of whole units on a common source, in ABBA order in one row or as a cross-coupled quad in two rows, a dummy at each row end, drains routed alike above and below the row, a pFET pair's n-well on its common source. |
+| `LegRow` | Gates of one W and L on one diffusion, each gate and each column on a net of its own, every gate contacted above the row, a met2 track for each gate net above the row and for each column net below it, and one pin a net beyond the rings on the right. |
 
 The generators accept the sizes in the table below. A size outside it raises a `ValueError` that names the limit and the size that works, before anything is drawn.
 
@@ -25,6 +26,8 @@ The generators accept the sizes in the table below. A size outside it raises a `
 | Side of a MIM unit | 2 um | 30 um | the kit's MIM device range |
 | Units of a MIM group | 4 | 32 | a multiple of 4, because the columns come in ABBA BAAB blocks; greatest by the size grid |
 | MIM groups | 2 | 2 | the matched met4 wiring |
+| W of a leg row | 0.42 um | 25 um, less with many nets | the latch-up rules, because each net's track moves the ring about 0.4 um further from the diffusion (9 gate nets and 10 column nets allow 21.7 um, and 21.8 um fails) |
+| Gates in a leg row | 1 | 128 | the size grid |
 
 The size grid is a fixed set of cells in `signoff/primitives.toml`, so `signoff` judges the ends of the range in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF on every run, and not only the test instances. For both kinds it holds a unit and a mirror at each of these sizes, named by size (for example `mirror_n_w0p42_l0p5_f2_s1`):
 
@@ -54,7 +57,31 @@ For both kinds it also holds a pair at each of these sizes, named by size, units
 
 It also holds six capacitor arrays: units of 2 x 2, 2 x 30, 30 x 2 and 30 x 30 um at the least and greatest unit counts, a 10 x 10 um array without dummies, and units of 2.005 x 29.995 um (for example `caparray_w2_l2_u4_g2`).
 
+The twelve leg rows are named by kind, size and gate count (for example `legrow_n_w1_l4_g34`):
+
+| Kind | W (um) | L (um) | Gates | Row |
+|---|---|---|---|---|
+| both | 0.42 and 25 | 0.5 and 20 | 6 | a dummy tied to the rail, a diode, two gates in series, one gate alone and an off dummy at the end, at all four pairs of W and L |
+| n | 1 | 4 | 34 | the antibump's middle legs, with gates on `outp` and `outn` in turn and columns on `common`, `middle_a`, `VDD` and `middle_b` in turn |
+| p | 1.005 | 4.005 | 128 | both sides of a pair in one row, off the 10 nm grid |
+| both | 21.7 | 0.5 | 64 | 9 gate nets and 10 column nets, the widest row that this count of tracks allows |
+
 The test instances are `unit_n` and `unit_p` (one device of each kind in its guard ring), the 1:1 mirrors `mirror_n` and `mirror_p`, the pFET pair `pair` (two units of 2 fingers of 4/8 a side, 128 um2 of gate a side) and the array `caparray` (two halves of 16 MIM units of 12.5 x 12.5 um). The antibump squaring cell below is the first block built from them.
+
+## Leg rows
+
+A `LegRow` is the building block of a larger cell that routes its own nets. You list the row's columns and gates from left to right, each with its net, and gates next to each other are placed in series. The row's ports are `nets()`: the nets of its columns and gates in order of first use, then its body and VSS.
+
+Every gate has a poly contact of its own 0.36 um above the diffusion, and a met1 riser from it to the met2 track of its net. Gate tracks lie above the row and column tracks below it, at 0.4 um pitch. A net that is on a gate and a column (a diode, or a dummy tied to its rail) has a track on each side. Its two tracks are joined by a met3 line and via2 at the row's right end, so the cell passes LVS alone. Such tracks are placed nearest the row, and 0.01 um further from their neighbours, because the via2 pad is 0.28 um high.
+
+An nFET row sits in a p ring on VSS. A pFET row sits in an n ring on its `well` net (VDD unless given), inside a p ring on VSS. A track of a ring's net is tied to that ring by a via1 where it crosses the ring.
+
+| Pin | Layer | Where |
+|---|---|---|
+| Each net of a gate or a column | met2 | On its track, beyond the outermost ring on the right, all at one x. A net with two tracks has its pin on the upper one. |
+| VSS, and the well net of a pFET row | met1 | On the left side of its ring |
+
+No other label is drawn, so a cell that places rows must connect to these pins. Every track reaches the right-hand pin column, so a net with two tracks can be reached at either height.
 
 ## Antibump squaring cell
 
@@ -146,7 +173,7 @@ The committed netlists and LEFs are generated files. Sign-off fails when one dif
 ## Using a primitive
 
 ```python
-from remna import CapArray, CurrentMirror, DiffPair, UnitMos
+from remna import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 from remna.layout import draw
 
 unit = UnitMos("n", w=5.0, l=8.0, fingers=4, series=2)
@@ -154,6 +181,8 @@ draw("my_device", unit).write("my_device.gds")
 draw("my_mirror", CurrentMirror("my_mirror", unit)).write("my_mirror.gds")
 draw("my_pair", DiffPair("my_pair", UnitMos("p", w=4.0, l=8.0, fingers=2), units=2)).write("my_pair.gds")
 draw("my_array", CapArray("my_array", w=10.0, l=10.0, units=8)).write("my_array.gds")
+row = LegRow("my_row", "n", w=1.0, l=4.0, items=(("col", "VSS"), ("gate", "G"), ("col", "D"), ("gate", "G"), ("col", "VSS")))
+draw("my_row", row).write("my_row.gds")
 ```
 
 The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, and `doc/design_review.rst` tracks every finding of the design review.
