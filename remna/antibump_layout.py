@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from .kit import LAYERS, RULES, snap
-from .layout import Canvas, draw_pair, guard_ring, via1
+from .layout import Canvas, draw_leg_row, draw_pair, guard_ring, via1, via2
 from .primitives import GuardRing
 
 R = RULES
@@ -14,24 +14,10 @@ SPINE_GAP = 1.0
 SPINE_WIDTH = 0.4
 SPINE_PITCH = 1.0
 RING_GAP = 1.0
-VIA2 = 0.2
-VIA2_MET2_SIDE = 0.085
-VIA2_MET2_END = 0.04
-VIA2_MET3 = 0.065
 
 PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
 PAIR_NETS = {"DP": "outp", "DN": "outn", "TAIL": "tail", "INP": "INP", "INN": "INN", "VSS": "VSS"}
 PIN_LAYERS = ("met1", "met2", "met3", "met4")
-
-
-def via2(canvas, x, y):
-    """A via2 with its met2 pad, wide along x, and its met3 pad."""
-    x, y = snap(x), snap(y)
-    half = VIA2 / 2
-    canvas.box("via2", x - half, y - half, x + half, y + half)
-    side, end = half + VIA2_MET2_SIDE, half + VIA2_MET2_END
-    canvas.box("met2", x - side, y - end, x + side, y + end)
-    canvas.box("met3", x - half - VIA2_MET3, y - half - VIA2_MET3, x + half + VIA2_MET3, y + half + VIA2_MET3)
 
 
 def take_pins(canvas):
@@ -61,8 +47,6 @@ def outer_ring(canvas):
 
 def draw_antibump(cell):
     """Draw the antibump cell: its blocks stacked in their rings, joined by a met3 spine on the right."""
-    from .layout import draw_leg_row
-
     top = Canvas(cell.name)
     layout = top.layout
 
@@ -129,7 +113,7 @@ def draw_antibump(cell):
         if net not in spine_x:
             continue
         xs = spine_x[net]
-        top.box("met2", x, yc - height / 2, xs + VIA2 / 2 + VIA2_MET2_SIDE, yc + height / 2)
+        top.box("met2", x, yc - height / 2, xs + R["via2"] / 2 + R["met2_via2_end"], yc + height / 2)
         via2(top, xs, yc)
         low, high = reach.get(net, (yc, yc))
         reach[net] = (min(low, yc), max(high, yc))
@@ -150,7 +134,7 @@ def draw_antibump(cell):
     # Spine lines, each port labelled on its line
     for net, xs in spine_x.items():
         low, high = reach[net]
-        pad = VIA2 / 2 + VIA2_MET3
+        pad = R["via2"] / 2 + R["met3_via2"]
         top.box("met3", xs - half, low - pad, xs + half, high + pad)
         if net in PORTS:
             top.pin("met3", net, xs - half, low - pad, xs + half, high + pad)
