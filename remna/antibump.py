@@ -90,15 +90,14 @@ class Antibump:
                     copies[half] -= 1
         per_row = -(-len(order) // count)
         per_row += per_row % 2
+        chunks = [order[start:start + per_row] for start in range(0, len(order), per_row)]
+        centre = (len(chunks) - 1) // 2
         rows = []
-        for index in range(count):
-            chunk = order[index * per_row:(index + 1) * per_row]
-            if not chunk:
-                break
+        for index, chunk in enumerate(chunks):
             items = [("col", "VSS"), ("gate", "VSS"), ("col", "common")]
             for place, half in enumerate(chunk):
                 lower, upper = gates[half]
-                if index == count // 2 - 1 and place == len(chunk) // 2 - len(chunk) // 2 % 2:
+                if index == centre and place == len(chunk) // 2 - len(chunk) // 2 % 2:
                     items += [("gate", "outp"), ("col", "IOUT"), ("gate", "outn"), ("col", "common")]
                 turned = place % 2 == 1
                 first, last = (upper, lower) if turned else (lower, upper)

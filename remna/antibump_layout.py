@@ -14,6 +14,8 @@ SPINE_GAP = 1.0
 SPINE_WIDTH = 0.4
 SPINE_PITCH = 1.0
 RING_GAP = 1.0
+STUB = 0.2              # escape width, narrow enough to pass the via2 pad of a track 0.4 um away
+SPINE_MIN = 1.0         # least length of a spine line (m3.6)
 
 PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
 PAIR_NETS = {"DP": "outp", "DN": "outn", "TAIL": "tail", "INP": "INP", "INN": "INN", "VSS": "VSS"}
@@ -113,7 +115,7 @@ def draw_antibump(cell):
         if net not in spine_x:
             continue
         xs = spine_x[net]
-        top.box("met2", x, yc - height / 2, xs + R["via2"] / 2 + R["met2_via2_end"], yc + height / 2)
+        top.box("met2", x, yc - STUB / 2, xs + R["via2"] / 2 + R["met2_via2_end"], yc + STUB / 2)
         via2(top, xs, yc)
         low, high = reach.get(net, (yc, yc))
         reach[net] = (min(low, yc), max(high, yc))
@@ -134,6 +136,8 @@ def draw_antibump(cell):
     # Spine lines, each port labelled on its line
     for net, xs in spine_x.items():
         low, high = reach[net]
+        if high - low < SPINE_MIN:
+            low, high = (low + high - SPINE_MIN) / 2, (low + high + SPINE_MIN) / 2
         pad = R["via2"] / 2 + R["met3_via2"]
         top.box("met3", xs - half, low - pad, xs + half, high + pad)
         if net in PORTS:
