@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is built at schematic level only, so its rows stay open after extraction under ``antibump:spec:*`` in ``signoff/pending`` until its layout is signed off.
+Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, ``SIGNOFF OPEN`` for the rows after extraction), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - medium
      - The cell is exactly symmetric at the corners, but over 12 mismatch samples the 50 mV ratio ranged from 0.56 to 1.68.
      - Limits unchanged. Stretch rows measure the mismatch yield of both rows, and the systematic offset after extraction is held within 0.3 mV.
-     - Stretch rows ``symmetry_50mv_yield``, ``exponent_pos_yield`` and ``exponent_neg_yield`` in the run at ``331780a``: 0.53, 0.50 and 0.48 of 100 samples on the schematic. The systematic offset after extraction comes with the layout (issue 7).
+     - Stretch rows ``symmetry_50mv_yield``, ``exponent_pos_yield`` and ``exponent_neg_yield`` in the run at ``331780a``: 0.53, 0.50 and 0.48 of 100 samples on the schematic, 0.49, 0.51 and 0.52 after extraction at ``c7110af``. ``min_position_systematic`` after extraction stays within 0.00005 mV at every corner and range point.
    * - 4
      - The pFET mirror misses the 3 % copy error when hot at 3.6 V.
      - high
@@ -50,13 +50,13 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - medium
      - About 530 runs of the antibump at 0.05 mV steps come near the 60-minute limit on 2 cores.
      - The antibump sweep uses 0.5 mV steps with a parabola at the minimum. ``.ci/run`` prints its wall time.
-     - A ``.ci/run`` timed on 2 cores with both configurations at schematic level for the antibump. The runs after extraction come with the layout (issue 7).
+     - A ``.ci/run`` timed on 2 cores with both configurations, the antibump after extraction. A transfer run on the extracted netlist takes about 25 s, five times the schematic's, because ngspice needs many more Newton steps beyond +-70 mV.
    * - 7
      - Half a middle leg mis-sized passes the ratio row.
      - low
      - One of the two middle halves at one unit keeps the ratio at 6.46 or more, and only ``exponent_neg`` fails, by a little.
      - No design change. Two planted faults, the whole middle leg and one half of it.
-     - Fault ``middle_leg_undersized`` fails ``ratio_pos_100mv`` (1.49 to 1.51 at the six corners) and ``middle_half_undersized`` fails ``min_position_systematic`` (up to 0.53 mV), both at schematic level in the run at ``331780a``.
+     - Fault ``middle_leg_undersized`` fails ``ratio_pos_100mv`` (1.49 to 1.51 at the six corners) and ``middle_half_undersized`` fails ``min_position_systematic`` (up to 0.53 mV), both at schematic level in the run at ``331780a`` and on the laid-out cell after extraction at ``c7110af`` (1.49 to 1.51, and up to 0.53 mV).
    * - 8
      - A lone unit device fails Magic's full DRC.
      - low
@@ -68,19 +68,19 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - With middle devices of 64/8 and a 5 nA gain tail, the mean rise for a 15 mV, 2 kHz sine is 0.35 of its 20 Hz value at tt.
      - Row ``square_2khz`` at 0.8 or more at every corner, with shorter units and a gain tail of up to 10 nA.
-     - Row ``square_2khz`` at schematic level in the run at ``331780a``: 0.964 to 0.977 over the six corners with 1/4 units and a 10 nA gain tail. ``tests/test_antibump.py`` runs the bench at 20 Hz, where the figure must lie within 0.95 to 1.05 (0.9996).
+     - Row ``square_2khz`` at schematic level in the run at ``331780a``: 0.964 to 0.977 over the six corners with 1/4 units and a 10 nA gain tail. After extraction at ``c7110af``: 0.901 to 0.942, the wiring's capacitance taking about 0.06. ``tests/test_antibump.py`` runs the bench at 20 Hz, where the figure must lie within 0.95 to 1.05 (0.9996).
    * - 10
      - Shorter units lose the ratio rows at the hot corners.
      - high
      - Middle devices drawn wider than the outer unit drift at the corners, because the kit's threshold shift has 1/W and 1/L terms. Outer 0.5/2 with middle 16/2 gave a ratio of 5.3 at sf, 85 C, 3.6 V.
      - Every middle device is built of parallel copies of the outer unit, with the same W and L.
-     - ``tests/test_antibump.py`` holds every middle device of the committed netlist to 32 copies of the outer 1/4 unit with equal W and L, in two equal halves with interchanged gates. ``transfer`` in the run at ``331780a`` gives a ratio of 8.74 at ff_hot_low and sf_hot_high (8.54 at the worst range point).
+     - ``tests/test_antibump.py`` holds every middle device of the committed netlist to 32 copies of the outer 1/4 unit with equal W and L, in two equal halves with interchanged gates. ``transfer`` in the run at ``331780a`` gives a ratio of 8.74 at ff_hot_low and sf_hot_high (8.54 at the worst range point), and 8.75 (8.55) after extraction at ``c7110af``.
    * - 11
      - The half-leg fault is no longer caught with 4 um units.
      - low
      - One middle half at one unit leaves ``exponent_neg`` at 2.20 to 2.25 and every other row met, while the minimum moves by 0.5 mV when hot.
      - Binding row ``min_position_systematic``, which this fault fails. The speech-band bench limits its time step to 25 us.
-     - Fault ``middle_half_undersized`` in the run at ``331780a``: the minimum moves to +0.50 mV at ss_cold_low, +0.53 mV at fs_cold_low and -0.42 mV at ff_hot_low, outside the 0.3 mV of ``min_position_systematic``.
+     - Fault ``middle_half_undersized`` in the run at ``331780a``: the minimum moves to +0.50 mV at ss_cold_low, +0.53 mV at fs_cold_low and -0.42 mV at ff_hot_low, outside the 0.3 mV of ``min_position_systematic``. On the laid-out cell at ``c7110af`` the fault moves it by up to 0.53 mV at fs_cold_low and fails the row at five corners.
    * - 12
      - Both test mirrors miss the copy-error sigma at -40 C while the row at 27 C passes.
      - high
@@ -92,7 +92,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - At fs, -40 C, ``vcm`` = 1.2 V and 100 mV of input the gain pair keeps about 0.13 V, and loads of 2/20 push it out of saturation while every row at 1.5 V still passes.
      - Locked rows ``*_range`` repeat every transfer figure at ``vcm`` of 1.2 V and 1.7 V with ``IOUT`` at 1.2 V and at VDD, at every corner. The transfer bench takes ``{vcm}`` and ``{vout}`` only.
-     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. They stay open under ``antibump:spec:*`` until they are met after extraction (issue 7).
+     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. After extraction at ``c7110af`` all 24 points are met: ratio 8.55 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV, supply current 41.3 nA at most.
 
 Found while building
 --------------------
@@ -101,3 +101,5 @@ The plan sizes the capacitor array with a MIM mismatch of 0.47 % um, which is th
 
 Bias stacks and the DC sweep. The first antibump netlist built its bias copies of series units (2 fingers of two 2/8 gates). At 10 nA ngspice then fell back to gmin stepping at nearly every point of the transfer sweep, whatever the tolerances, and one run took 43 s. Raising ``gmin`` to 5e-12 made the run no faster and moved the ratio by 3 %, so the deck keeps the default. The bias devices are now single 2/20 gates, and a run takes about 5 s.
 
+
+The extracted netlist and the DC sweep. A transfer run on the extracted antibump takes about 25 s against 5 s on the schematic, with the same devices and nets. Most of the extra Newton steps fall beyond +-70 mV, where one middle half's inner node is held only by off devices. Putting the extracted devices in the schematic's order cut the steps in that range from 11,466 to 2,365 (979 on the schematic), so the cause is the order in which Magic writes the devices. The tolerances, ``itl2``, ``gminsteps``, ``rshunt`` and the KLU solver changed nothing. The sweep is kept as the specification asks, and CI carries the time.

@@ -85,15 +85,15 @@ No other label is drawn, so a cell that places rows must connect to these pins. 
 
 ## Antibump squaring cell
 
-`antibump` is Delbruck's n-type antibump behind a pFET gain stage, built from the primitives alone (`remna/antibump.py`, with its sizes in `remna/cells.py`). The gain stage amplifies the differential input by about 2.4, because the kit's slope factor of about 0.5 leaves a plain antibump far short of a ratio of 5 at 100 mV. The antibump's outer legs sum into `IOUT`, and its middle current returns to `VDD`. It exists as a netlist only so far: its layout is not drawn, so sign-off holds every row at schematic level and `signoff/pending` keeps the rows open after extraction.
+`antibump` is Delbruck's n-type antibump behind a pFET gain stage, built from the primitives alone (`remna/antibump.py`, with its sizes in `remna/cells.py`). The gain stage amplifies the differential input by about 2.4, because the kit's slope factor of about 0.5 leaves a plain antibump far short of a ratio of 5 at 100 mV. The antibump's outer legs sum into `IOUT`, and its middle current returns to `VDD`. The same parameter set gives the netlist (`netlist/antibump.spice`) and the layout (`build/gds/antibump.gds`, from `remna/antibump_layout.py`).
 
-| Stage | Devices | Size |
-|---|---|---|
-| Bias | An nFET diode on `IBIAS`, nFET copies into the antibump tail and into a pFET diode, and one pFET copy into the gain-stage tail | `UnitMos` of 2 fingers of 2/20, one gate each |
-| Gain stage | pFET `DiffPair` `antibump_pair`, its n-well on the tail node | 2 units a side of 2 fingers of 4/8, 128 um2 a side |
-| Loads | Two stacked diode-connected nFETs a side | 2/8 |
-| Outer legs | One unit nFET a side, drains on `IOUT` | 1/4 |
-| Middle leg | Two parallel halves with interchanged gates, each of two series devices | 32 parallel copies of the 1/4 unit a device |
+| Stage | Devices | Size | Block |
+|---|---|---|---|
+| Bias | An nFET diode on `IBIAS`, nFET copies into the antibump tail and into a pFET diode, and one pFET copy into the gain-stage tail | 2 fingers of 2/20 a device, one gate each | `antibump_bias_n` and `antibump_bias_p` |
+| Gain stage | pFET `DiffPair`, its n-well on the tail node | 2 units a side of 2 fingers of 4/8, 128 um2 a side | `antibump_pair` |
+| Loads | Two stacked diode-connected nFETs a side | 2/8 | `antibump_loads` |
+| Outer legs | One unit nFET a side, drains on `IOUT` | 1/4 | `antibump_legs1` |
+| Middle leg | Two parallel halves with interchanged gates, each of two series devices | 32 parallel copies of the 1/4 unit a device | `antibump_legs0` to `antibump_legs3` |
 
 Every middle device is a whole number of copies of the outer unit with the same W and L, because the kit shifts a device's threshold at a corner by terms in 1/W and 1/L. The bias devices are single long gates and not series units: with series stacks at 10 nA, ngspice fell back to gmin stepping at nearly every point of the DC sweep, and one transfer run took 43 s instead of 5 s.
 
@@ -105,24 +105,37 @@ Every middle device is a whole number of copies of the outer unit with the same 
 | `IBIAS` | input | 10 nA reference current flowing into the cell |
 | `IOUT` | output | Antibump current sunk by the cell, from 1.2 V to VDD |
 
+### Layout
+
+Each block is a `LegRow` or the `DiffPair` in its own guard rings, and the blocks are stacked with their left edges aligned: the nFET bias row at the bottom, then the four rows of antibump legs, the loads, the gain pair and the pFET bias row. Every middle copy is its lower and upper unit with their inner column between a `common` column and a `VDD` column. The copies alternate between the halves as a, b, b, a and turn at every other place, so both halves share one centroid in every row. The outer legs sit side by side at the middle of the second row, and every row ends in an off dummy (gate and source on VSS). Each block's nets leave it on met2 to a met3 spine at the right, one line a net, and each port is labelled on its spine line in the top cell. An outer p ring on VSS encloses it all.
+
+The cell measures 182 x 70 um (12,757 um2), which misses the 5000 um2 stretch row. The legs take four rows of 155 um, and the bias rows of 2/20 devices are as long. Nothing of the layout was shrunk yet.
+
+### Benches and results
+
 `signoff/antibump.toml` names two benches. `benches/antibump_transfer.sp` sweeps the differential input over +-120 mV in 0.5 mV steps at `{vcm}` with `IOUT` held at `{vout}`, and `benches/antibump_speechband.sp` drives a 15 mV, 2 kHz sine. Each deck writes its sweep, and `python -m remna.figures` reads it back and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run.
 
-`signoff run signoff/antibump.toml` at commit `331780a` met every row on the schematic at all six corners, the `*_range` rows at all four points of each:
+`signoff run signoff/antibump.toml` at commit `c7110af` ended in `SIGNOFF PASS`: DRC clean in both decks, LVS matched with 168 devices and the six ports, and every binding row met after extraction at all six corners, the `*_range` rows at all four points of each:
 
-| Row | Worst on the schematic | Where | Limit |
+| Row | Worst after extraction | Where | Limit |
 |---|---|---|---|
-| `min_position_sigma` | 2.38 mV | tt, 100 samples | 5 mV at most |
-| `min_position_systematic` and `_range` | 0.00005 mV | ff_hot_low, vcm 1.2 V, IOUT 1.2 V | within +-0.3 mV |
-| `ratio_pos_100mv`, `ratio_neg_100mv` and `_range` | 8.54 | sf_hot_high, vcm 1.2 V, IOUT at VDD | 5 or more |
+| `min_position_sigma` | 2.30 mV | tt, 100 samples | 5 mV at most |
+| `min_position_systematic` and `_range` | 0.00005 mV | ff_hot_high | within +-0.3 mV |
+| `ratio_pos_100mv`, `ratio_neg_100mv` and `_range` | 8.55 | sf_hot_high, vcm 1.2 V, IOUT at VDD | 5 or more |
 | `symmetry_50mv` and `_range` | 1.000 | every corner | 0.9091 to 1.1 |
 | `exponent_pos`, `exponent_neg` and `_range` | 2.036 to 2.079 | 2.079 at fs_cold_low, vcm 1.7 V, IOUT 1.2 V | 1.7 to 2.3 |
 | `supply_current` and `_range` | 41.3 nA | ff_hot_high, vcm 1.2 V, IOUT at VDD | 50 nA at most |
-| `square_2khz` | 0.964 | ff_hot_low | 0.8 or more |
+| `square_2khz` | 0.901 | ff_hot_low | 0.8 or more |
 
-Over the same 100 mismatch samples, 53 % of the parts meet `symmetry_50mv`, 50 % meet `exponent_pos` and 48 % meet `exponent_neg`. These are stretch rows without a limit. Both planted faults were caught: the whole middle leg built of one unit gives a ratio of 1.49 to 1.51, and one half of it built of one unit moves the minimum by up to 0.53 mV.
+The wiring's capacitance lowers `square_2khz` from 0.964 on the schematic to 0.901, and leaves the DC figures within 0.2 % of the schematic's. Over the same 100 mismatch samples, 49 % of the parts meet `symmetry_50mv`, 51 % meet `exponent_pos` and 52 % meet `exponent_neg`. These are stretch rows without a limit. All three planted faults were caught on the laid-out cell:
+- the whole middle leg built of one unit gives a ratio of 1.49 to 1.51;
+- one half of it built of one unit moves the minimum by up to 0.53 mV;
+- a 1 um gap cut in the outer ring fails the guard-ring check.
+
+A transfer run on the extracted netlist takes about 25 s, five times as long as on the schematic, because ngspice needs many more Newton steps beyond +-70 mV. The whole configuration takes 66 CPU minutes.
 
 ```sh
-signoff sim signoff/antibump.toml transfer --corner sf_hot_high --schematic --samples 0
+signoff sim signoff/antibump.toml transfer --corner sf_hot_high --samples 0
 ```
 
 ## Setting up on a fresh machine
