@@ -38,18 +38,13 @@ class Antibump:
         if not isinstance(self.copies, int) or isinstance(self.copies, bool) or self.copies < 1:
             raise ValueError(f"copies must be a whole number of at least 1, not {self.copies!r}")
         if self.copies > FINGERS_MAX:
-            raise ValueError(f"copies = {self.copies} is more than {FINGERS_MAX}, the most fingers that one "
-                             f"middle device signs off in one row")
+            raise ValueError(f"copies = {self.copies} is more than {FINGERS_MAX}, the most whose four leg rows "
+                             f"stay within the 128 gates a row that the size grid signs off")
 
     @property
     def middle(self):
         """One middle device: copies of the outer unit in parallel."""
         return UnitMos("n", self.unit.w, self.unit.l, fingers=self.copies, series=self.unit.series)
-
-    @property
-    def strength(self):
-        """Strength ratio S of the middle leg to one outer leg."""
-        return self.copies
 
     def bias_rows(self):
         """The nFET bias row (a diode on IBIAS and copies into the antibump tail and the pFET diode) and

@@ -2,6 +2,7 @@
 
 import klayout.db as db
 
+from .antibump import PORTS
 from .kit import LAYERS, RULES, snap
 from .layout import Canvas, draw_leg_row, draw_pair, guard_ring, via1, via2
 from .primitives import GuardRing
@@ -17,7 +18,6 @@ RING_GAP = 1.0
 STUB = 0.2              # escape width, narrow enough to pass the via2 pad of a track 0.4 um away
 SPINE_MIN = 1.0         # least length of a spine line (m3.6)
 
-PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
 PAIR_NETS = {"DP": "outp", "DN": "outn", "TAIL": "tail", "INP": "INP", "INN": "INN", "VSS": "VSS"}
 PIN_LAYERS = ("met1", "met2", "met3", "met4")
 
@@ -86,15 +86,15 @@ def draw_antibump(cell):
                 yc = pin.center().y
                 x = snap(pin.right - R["via"] / 2 - R["met_via"])
                 via1(top, x, yc)
-                ends.append((net, x, yc, R["via"] + 2 * R["met_via"]))
+                ends.append((net, x, yc))
             elif layer == "met2":
-                ends.append((net, pin.left, pin.center().y, pin.height()))
+                ends.append((net, pin.left, pin.center().y))
 
         # Outer ring to VSS through its lower right corner
         corner_x = snap(ring.right - R["ring_tap"] / 2)
         corner_y = snap(ring.bottom + R["ring_tap"] / 2)
         via1(top, corner_x, corner_y)
-        ends.append(("VSS", corner_x, corner_y, R["via"] + 2 * R["met_via"]))
+        ends.append(("VSS", corner_x, corner_y))
 
     # Spine lines of the nets that join blocks, and of every port
     blocks_of = {}
@@ -111,7 +111,7 @@ def draw_antibump(cell):
 
     # Stubs from each end to its spine line on met2, and a via2 there
     reach = {}
-    for net, x, yc, height in ends:
+    for net, x, yc in ends:
         if net not in spine_x:
             continue
         xs = spine_x[net]

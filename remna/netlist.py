@@ -6,7 +6,7 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
-from .antibump import Antibump
+from .antibump import PORTS, Antibump
 from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
@@ -160,12 +160,10 @@ class AntibumpParams:
 def antibump(params: AntibumpParams) -> h.Module:
     cell = params.cell
     module = h.Module(name=cell.name)
-    vdd, vss, inp, inn, ibias, iout = (module.add(h.Port(name=name)) for name in ("VDD", "VSS", "INP", "INN",
-                                                                                 "IBIAS", "IOUT"))
+    ports = {name: module.add(h.Port(name=name)) for name in PORTS}
     nets = {name: module.add(h.Signal(name=name)) for name in ("pgate", "tail", "outp", "outn", "loadp", "loadn",
                                                                 "common", "middle_a", "middle_b")}
-
-    everything = {"VDD": vdd, "VSS": vss, "INP": inp, "INN": inn, "IBIAS": ibias, "IOUT": iout, **nets}
+    everything = {**ports, **nets}
 
     # Biasing, loads and antibump legs, each a row of whole units
     for row in [*cell.bias_rows(), cell.load_row(), *cell.leg_rows()]:
@@ -176,7 +174,8 @@ def antibump(params: AntibumpParams) -> h.Module:
     # Gain stage
     pair = diff_pair(PairParams(pair=cell.pair))
     pair.name = cell.pair.name
-    module.add(pair(TAIL=nets["tail"], INP=inp, INN=inn, DP=nets["outp"], DN=nets["outn"], VSS=vss), name="pair")
+    module.add(pair(TAIL=nets["tail"], INP=ports["INP"], INN=ports["INN"], DP=nets["outp"], DN=nets["outn"],
+                    VSS=ports["VSS"]), name="pair")
     return module
 
 
