@@ -56,6 +56,29 @@ def read_columns(path, names):
     return scale, columns
 
 
+def read_curve(path, names):
+    """A quasi-static curve against its input column vin, as (vin, {name: values}).
+
+    The input either rises steadily, or rises to one peak and falls back through the same points. In
+    the second case each column is the mean of its two ramps at every input, which cancels the lag of
+    a slow ramp to first order.
+    """
+    _, columns = read_columns(path, ["vin", *names])
+    vin = columns.pop("vin")
+    peak = max(range(len(vin)), key=vin.__getitem__)
+    rising, falling = vin[:peak + 1], vin[peak:][::-1]
+    if len(rising) < 5 or any(later <= earlier for earlier, later in zip(rising, rising[1:])):
+        raise BenchError(f"{path} does not rise steadily in vin up to its peak at {vin[peak] * 1000:g} mV")
+    if len(falling) == 1:
+        return vin, columns
+    step = (rising[-1] - rising[0]) / (len(rising) - 1)
+    if len(falling) != len(rising) or any(abs(down - up) > 1e-6 * step for up, down in zip(rising, falling)):
+        raise BenchError(f"{path} does not fall back in vin through the points of its rise "
+                         f"({len(rising)} points up, {len(falling)} down)")
+    return rising, {name: [(up + down) / 2 for up, down in zip(values[:peak + 1], values[peak:][::-1])]
+                    for name, values in columns.items()}
+
+
 def at(xs, ys, x):
     """y at x by linear interpolation, where x lies at least one step inside both ends of the sweep."""
     if not xs[1] <= x <= xs[-2]:
@@ -123,7 +146,7 @@ def within(value, row):
 
 def transfer(folder):
     """Figures of the transfer bench as (name, value) pairs."""
-    xs, columns = read_columns(Path(folder) / "transfer.dat", ["iout", "isupply"])
+    xs, columns = read_curve(Path(folder) / "transfer.dat", ["iout", "isupply"])
     current = columns["iout"]
     zero = at(xs, current, 0.0)
     if zero <= 0:
@@ -173,7 +196,7 @@ def mean_over(times, ys, start, stop):
 def speechband(folder):
     """Figures of the speech-band bench as (name, value) pairs."""
     folder = Path(folder)
-    xs, dc = read_columns(folder / "speechband_dc.dat", ["iout"])
+    xs, dc = read_curve(folder / "speechband_dc.dat", ["iout"])
     times, tran = read_columns(folder / "speechband_tran.dat", ["iout", "amplitude_v", "frequency_hz"])
     amplitude, frequency = tran["amplitude_v"][0], tran["frequency_hz"][0]
     if amplitude <= 0 or frequency <= 0:

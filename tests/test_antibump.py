@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "antibump.spice"
 SPEECHBAND = ROOT / "benches" / "antibump_speechband.sp"
 TRANSFER = ROOT / "benches" / "antibump_transfer.sp"
+TRANSFER_DC = ROOT / "tests" / "cases" / "antibump_transfer_dc.sp"
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
 
 
@@ -214,6 +215,23 @@ def test_transfer_figures_against_operating_points(tmp_path):
     # Four branches of about ibias each return to VSS: reference, antibump tail, pFET diode and gain tail
     print(f"supply current {found['supply_current_na']:.2f} nA against 40 nA by hand")
     assert found["supply_current_na"] == pytest.approx(40, rel=0.1)
+
+
+# Ramp bench against the DC sweep that it replaced, both under the kit's start-up file
+def test_ramp_transfer_agrees_with_the_dc_sweep(tmp_path):
+    print("running the DC sweep at tt")
+    run_deck(tmp_path / "dc", TRANSFER_DC.read_text())
+    print("running the ramp bench at tt")
+    run_deck(tmp_path / "ramp", TRANSFER.read_text())
+    dc, ramp = dict(figures.transfer(tmp_path / "dc")), dict(figures.transfer(tmp_path / "ramp"))
+    for name in dc:
+        print(f"{name}: DC {dc[name]:.6g}, ramp {ramp[name]:.6g}")
+    assert ramp["min_position_mv"] == pytest.approx(dc["min_position_mv"], abs=0.03)
+    for name in ("ratio_pos_100mv", "ratio_neg_100mv", "ratio_pos_neg_50mv"):
+        assert ramp[name] == pytest.approx(dc[name], rel=0.002), name
+    for name in ("exponent_pos", "exponent_neg"):
+        assert ramp[name] == pytest.approx(dc[name], abs=0.01), name
+    assert ramp["supply_current_na"] == pytest.approx(dc["supply_current_na"], rel=0.005)
 
 
 # Speech-band figure from a second simulation at 20 Hz, where the output follows the DC curve

@@ -17,11 +17,20 @@ def sweep(curve, low=-0.12, high=0.12, step=STEP):
     return xs, [curve(x) for x in xs]
 
 
-def write_transfer(folder, xs, current, supply=None):
+def write_transfer(folder, xs, current, supply=None, step=1e-4):
+    """A transfer file as the ramp bench writes it, time first and the input beside the currents."""
     supply = supply or [4e-8] * len(xs)
-    lines = [" v-sweep iout isupply"]
-    lines += [f" {x:.12e} {i:.12e} {s:.12e}" for x, i, s in zip(xs, current, supply)]
+    lines = [" time vin iout isupply"]
+    lines += [f" {index * step:.12e} {x:.12e} {i:.12e} {s:.12e}"
+              for index, (x, i, s) in enumerate(zip(xs, current, supply))]
     (folder / "transfer.dat").write_text("\n".join(lines) + "\n")
+
+
+def ramp(curve, lag, low=-0.12, high=0.12, step=STEP):
+    """Inputs up and back down, with a current that lags the input by lag volts on both ramps."""
+    xs, _ = sweep(curve, low, high, step)
+    down = xs[::-1][1:]
+    return xs + down, [curve(x - lag) for x in xs] + [curve(x + lag) for x in down]
 
 
 def square(vertex=0.0, floor=1e-9, gain=1e-6):
@@ -183,11 +192,11 @@ def test_missing_sweep_fails(tmp_path):
 
 @pytest.mark.parametrize("text, words", [
     ("", "empty"),
-    (" v-sweep iout\n 0 1e-9\n", "no column isupply"),
-    (" v-sweep iout isupply\n 0 1e-9 nan\n", "not finite"),
-    (" v-sweep iout isupply\n 0 1e-9\n", "values"),
-    (" v-sweep iout isupply\n 0 1e-9 x4\n", "garbled"),
-    (" v-sweep iout isupply\n 0 1e-9 4e-8\n", "too few"),
+    (" time vin iout\n 0 0 1e-9\n", "no column isupply"),
+    (" time vin iout isupply\n 0 0 1e-9 nan\n", "not finite"),
+    (" time vin iout isupply\n 0 0 1e-9\n", "values"),
+    (" time vin iout isupply\n 0 0 1e-9 x4\n", "garbled"),
+    (" time vin iout isupply\n 0 0 1e-9 4e-8\n", "too few"),
 ])
 def test_garbled_sweep_fails(tmp_path, text, words):
     (tmp_path / "transfer.dat").write_text(text)
@@ -203,8 +212,81 @@ def test_sweep_out_of_order_fails(tmp_path):
         figures.transfer(tmp_path)
 
 
+# Ramps up and back down
+def test_ramp_lag_cancels_at_the_minimum(tmp_path):
+    lag = 0.0002
+    xs, ys = ramp(square(vertex=0.0003), lag)
+    write_transfer(tmp_path, xs, ys)
+    found = dict(figures.transfer(tmp_path))
+    up = figures.minimum_position(xs[:481], ys[:481])
+    print(f"lag {lag * 1000:.2f} mV: rising ramp alone {up * 1000:+.4f} mV, both ramps "
+          f"{found['min_position_mv']:+.4f} mV")
+    assert up == pytest.approx(0.0005, abs=0.00005)
+    assert found["min_position_mv"] == pytest.approx(0.3, abs=0.0001)
+
+
+@pytest.mark.parametrize("lag", [0.0002, -0.0002])
+def test_ramp_sides_stay_apart(tmp_path, lag):
+    xs, ys = ramp(lambda v: 1e-9 + 1e-6 * v * v + (1e-7 * v if v > 0 else 0), lag)
+    write_transfer(tmp_path, xs, ys)
+    found = dict(figures.transfer(tmp_path))
+    assert found["ratio_pos_100mv"] > found["ratio_neg_100mv"]
+    assert found["ratio_pos_neg_50mv"] > 1
+
+
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_ramp_supply_is_the_greatest_of_the_mean(tmp_path, order):
+    xs, ys = ramp(square(), 0.0)
+    supply = [40e-9] * len(xs)
+    supply[100 if order == "rising" else -101] = 46e-9
+    supply[-101 if order == "rising" else 100] = 48e-9
+    write_transfer(tmp_path, xs, ys, supply)
+    assert dict(figures.transfer(tmp_path))["supply_current_na"] == pytest.approx(47.0)
+
+
+def test_ramp_without_its_input_column_fails(tmp_path):
+    (tmp_path / "transfer.dat").write_text(" time iout isupply\n" + "".join(
+        f" {index:e} 1e-9 4e-8\n" for index in range(10)))
+    with pytest.raises(BenchError, match="no column vin"):
+        figures.transfer(tmp_path)
+
+
+def test_ramp_that_falls_first_fails(tmp_path):
+    xs, ys = ramp(square(), 0.0)
+    write_transfer(tmp_path, [-x for x in xs], ys)
+    with pytest.raises(BenchError, match="rise steadily in vin"):
+        figures.transfer(tmp_path)
+
+
+def test_ramp_that_turns_twice_fails(tmp_path):
+    xs, ys = ramp(square(), 0.0)
+    xs, ys = xs + xs[1:], ys + ys[1:]
+    write_transfer(tmp_path, xs, ys)
+    with pytest.raises(BenchError, match="fall back"):
+        figures.transfer(tmp_path)
+
+
+def test_ramp_that_falls_short_fails(tmp_path):
+    xs, ys = ramp(square(), 0.0)
+    write_transfer(tmp_path, xs[:-1], ys[:-1])
+    with pytest.raises(BenchError, match="481 points up, 480 down"):
+        figures.transfer(tmp_path)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.5e-6, True), (2e-6, False)])
+def test_ramp_down_must_meet_the_points_up(tmp_path, shift, passes):
+    xs, ys = ramp(square(), 0.0)
+    xs = xs[:481] + [x + shift * STEP for x in xs[481:]]
+    write_transfer(tmp_path, xs, ys)
+    if passes:
+        assert dict(figures.transfer(tmp_path))["ratio_pos_100mv"] > 1
+    else:
+        with pytest.raises(BenchError, match="fall back"):
+            figures.transfer(tmp_path)
+
+
 def test_main_fails_on_a_garbled_sweep(tmp_path, capsys):
-    (tmp_path / "transfer.dat").write_text(" v-sweep iout isupply\n 0 1e-9 ?\n")
+    (tmp_path / "transfer.dat").write_text(" time vin iout isupply\n 0 0 1e-9 ?\n")
     assert figures.main(["transfer", str(tmp_path)]) == 1
     assert "garbled" in capsys.readouterr().err
     assert figures.main(["nokit", str(tmp_path)]) == 2
@@ -222,10 +304,14 @@ def test_main_prints_name_equals_number(tmp_path, capsys):
 
 
 # Speech band
+def write_speechband_dc(folder, xs, ys, step=1e-4):
+    (folder / "speechband_dc.dat").write_text(" time vin iout\n" + "".join(
+        f" {index * step:.12e} {x:.12e} {y:.12e}\n" for index, (x, y) in enumerate(zip(xs, ys))))
+
+
 def write_speechband(folder, curve, amplitude=0.015, frequency=2000.0, lag=0.0, step=None, periods=8):
-    xs, ys = sweep(curve, low=-0.02, high=0.02)
-    (folder / "speechband_dc.dat").write_text(" v-sweep iout\n" + "".join(f" {x:.12e} {y:.12e}\n"
-                                                                         for x, y in zip(xs, ys)))
+    xs, ys = ramp(curve, 0.0, low=-0.02, high=0.02)
+    write_speechband_dc(folder, xs, ys)
     period = 1 / frequency
     step = step or period / 200
     count = round(periods * period / step)
@@ -259,8 +345,7 @@ def test_speechband_of_a_following_output(tmp_path):
 
 def test_speechband_of_a_halved_rise(tmp_path):
     write_speechband(tmp_path, square(gain=1e-6))
-    (tmp_path / "speechband_dc.dat").write_text(" v-sweep iout\n" + "".join(
-        f" {x:.12e} {square(gain=2e-6)(x):.12e}\n" for x in sweep(square(), low=-0.02, high=0.02)[0]))
+    write_speechband_dc(tmp_path, *ramp(square(gain=2e-6), 0.0, low=-0.02, high=0.02))
     assert dict(figures.speechband(tmp_path))["square_ratio_2khz"] == pytest.approx(0.5, abs=0.005)
 
 
