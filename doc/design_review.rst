@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -48,9 +48,9 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
    * - 6
      - CI time depends on parallel simulation.
      - medium
-     - About 530 runs of the antibump at 0.05 mV steps come near the 60-minute limit on 2 cores.
-     - The antibump sweep uses 0.5 mV steps with a parabola at the minimum. ``.ci/run`` prints its wall time.
-     - A ``.ci/run`` timed on 2 cores with both configurations, the antibump after extraction. A transfer run on the extracted netlist takes about 25 s, five times the schematic's, because ngspice needs many more Newton steps beyond +-70 mV.
+     - About 530 runs of the antibump at 0.05 mV steps come near the 60-minute limit on 2 cores. After extraction, under the kit's start-up file, a DC sweep restarts gmin stepping at nearly every point. One transfer run took 34 s to 42 s of CPU, the antibump configuration 66 CPU minutes, and ``.ci/run`` 41 to 44 minutes on 2 cores.
+     - The minimum is found by a parabola on a 0.5 mV grid. Every quasi-static curve is a slow ramp up and back down, and the figures are read from the mean of the two ramps at each input, which cancels their lag. ``transfer`` ramps over +-120 mV in 48 ms each way (0.1 ms a point, 0.5 mV of input). ``speechband`` ramps over +-20 mV in 16 ms each way (0.25 mV a point), because 8 ms each way moved its figure by 0.08 % at tt. ``.ci/run`` prints its wall time.
+     - The DC sweep of ``tests/cases/antibump_transfer_dc.sp`` was run in place of the bench on the 30 corner and range decks and the 100 sample decks of the run at ``93537d2``. The rising ramp alone lags by +0.103 mV to +0.147 mV on the minimum, -0.85 % to -0.40 % on ``ratio_pos_100mv`` and +0.36 % to +0.75 % on ``ratio_neg_100mv``, and the falling ramp by as much the other way. The mean of the two agrees with the DC sweep within 0.0001 mV on the minimum, 0.005 % on either ratio, 0.001 % on the symmetry, 0.0002 on an exponent and 0.017 % on the supply current, and gives the same sigma (2.304 mV) and yields (49, 51 and 52 of 100). The previous speech-band deck on the run's six decks agrees within 0.012 %. ``tests/test_antibump.py`` holds the ramp to the DC sweep on the schematic at tt. On one idle core a transfer run at tt now takes 1.2 s of CPU against 34 s for the DC sweep, and the antibump configuration alone took 4.0 CPU minutes and 134 s on 2 cores.
    * - 7
      - Half a middle leg mis-sized passes the ratio row.
      - low
@@ -93,6 +93,36 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - At fs, -40 C, ``vcm`` = 1.2 V and 100 mV of input the gain pair keeps about 0.13 V, and loads of 2/20 push it out of saturation while every row at 1.5 V still passes.
      - Locked rows ``*_range`` repeat every transfer figure at ``vcm`` of 1.2 V and 1.7 V with ``IOUT`` at 1.2 V and at VDD, at every corner. The transfer bench takes ``{vcm}`` and ``{vout}`` only.
      - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. After extraction at ``c7110af`` all 24 points are met: ratio 8.55 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV, supply current 41.3 nA at most.
+   * - 14
+     - The neuron's output stage spends the charge budget.
+     - high
+     - A minimum thick-oxide inverter on the refractory node, which falls at 0.33 V/us, conducts up to 5.7 uA while it passes between 0.82 V and 2.3 V, about 8.4 pC a spike at 3.3 V and 13 pC at 3.6 V. With the references and the load counted the budget came to about 20 pC against 15 pC.
+     - The output stage is current-limited and snaps on its own feedback, only the first inverter's pull-down is limited, and the references are fed from a source of their own, so ``charge_per_spike`` counts the cell's own current.
+     - Not built yet. The neuron comes with issue 21 (schematic) and issue 22 (layout), and ``charge_per_spike`` stays under ``neuron:*`` in ``signoff/pending``.
+   * - 15
+     - Every class-B transient starts from a zero-input point that does not converge.
+     - high
+     - With both output devices off and an ideal amplifier, gmin and source stepping failed and ngspice kept a false point with 71 nA at ``IOUT``, still about 10 pA after 5 ms.
+     - Each class-B deck draws 1 nA out of ``IIN`` first, steps to zero and settles before its stimulus, and prints a failing value when V(IIN) or ``IOUT`` is off at the start.
+     - Not built yet. The class-B benches come with issue 19, and stay under ``classb:*`` in ``signoff/pending``.
+   * - 16
+     - The class-B loop rings at small currents, and a row on ``IOUT`` cannot see it.
+     - medium
+     - A step from 50 pA to 100 pA rang by 78 % of its first excursion on V(IIN), and from 20 pA to 40 pA by 30 %, while ``IOUT`` showed no overshoot behind the output diode's pole.
+     - Rows ``ring_100pa`` and ``ring_40pa`` on V(IIN), at most 25 % each, and a compensated amplifier output.
+     - Not built yet. Both rows come with issue 19, and stay under ``classb:*`` in ``signoff/pending``.
+   * - 17
+     - The class-B idle output equals the neuron's leak.
+     - medium
+     - An idle output of 8 pA, a leak copy 5 % low and 2 pA of junction leakage at 85 C leave +0.5 pA on 1 pF, a false spike about every 2.4 s with no input.
+     - ``zero_output`` and ``blocked_10na`` allow 2 pA, the output mirror is built of series units, and a chain bench holds the pair to no spike in 0.5 s at zero and at -10 nA input.
+     - Not built yet. The rows come with issue 19, the chain bench with issue 22, and both stay under ``classb:*`` and ``chain:*`` in ``signoff/pending``.
+   * - 18
+     - Two planted faults of the plan fail other rows than the ones named.
+     - medium
+     - Without the feedback pFET the neuron either saves about 1.7 pC, which ``charge_per_spike`` cannot fail, or never switches. The class-B well fault was named at ``VREF`` = 1.8 V, where the amplifier still reaches the gate voltage.
+     - The neuron's fault leaves out the leak copy, which only ``spikes_below_leak`` sees. The well fault names ``input_swing_range`` at ``VREF`` = 1.5 V and is a listed miss if no row fails.
+     - Not built yet. The faults come with issues 19 and 21, and stay under ``classb:*`` and ``neuron:*`` in ``signoff/pending``.
 
 Found while building
 --------------------
@@ -102,4 +132,4 @@ The plan sizes the capacitor array with a MIM mismatch of 0.47 % um, which is th
 Bias stacks and the DC sweep. The first antibump netlist built its bias copies of series units (2 fingers of two 2/8 gates). At 10 nA ngspice then fell back to gmin stepping at nearly every point of the transfer sweep, whatever the tolerances, and one run took 43 s. Raising ``gmin`` to 5e-12 made the run no faster and moved the ratio by 3 %, so the deck keeps the default. The bias devices are now single 2/20 gates, and a run takes about 5 s.
 
 
-The extracted netlist and the DC sweep. A transfer run on the extracted antibump takes about 25 s against 5 s on the schematic, with the same devices and nets. Most of the extra Newton steps fall beyond +-70 mV, where one middle half's inner node is held only by off devices. Putting the extracted devices in the schematic's order cut the steps in that range from 11,466 to 2,365 (979 on the schematic), so the cause is the order in which Magic writes the devices. The tolerances, ``itl2``, ``gminsteps``, ``rshunt`` and the KLU solver changed nothing. The sweep is kept as the specification asks, and CI carries the time.
+The extracted netlist and the DC sweep. A transfer run on the extracted antibump takes about 25 s against 5 s on the schematic, with the same devices and nets. Most of the extra Newton steps fall beyond +-70 mV, where one middle half's inner node is held only by off devices. Putting the extracted devices in the schematic's order cut the steps in that range from 11,466 to 2,365 (979 on the schematic), so the cause is the order in which Magic writes the devices. The tolerances, ``itl2``, ``gminsteps``, ``rshunt`` and the KLU solver changed nothing. The benches now take their quasi-static curves from slow ramps instead (finding 6), which avoid the restarts.

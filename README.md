@@ -95,7 +95,7 @@ No other label is drawn, so a cell that places rows must connect to these pins. 
 | Outer legs | One unit nFET a side, drains on `IOUT` | 1/4 | `antibump_legs1` |
 | Middle leg | Two parallel halves with interchanged gates, each of two series devices | 32 parallel copies of the 1/4 unit a device | `antibump_legs0` to `antibump_legs3` |
 
-Every middle device is a whole number of copies of the outer unit with the same W and L, because the kit shifts a device's threshold at a corner by terms in 1/W and 1/L. The bias devices are single long gates and not series units: with series stacks at 10 nA, ngspice fell back to gmin stepping at nearly every point of the DC sweep, and one transfer run took 43 s instead of 5 s.
+Every middle device is a whole number of copies of the outer unit with the same W and L, because the kit shifts a device's threshold at a corner by terms in 1/W and 1/L. The bias devices are single long gates and not series units: with series stacks at 10 nA, ngspice fell back to gmin stepping at nearly every point of the DC sweep that the transfer bench used then, and one run took 43 s instead of 5 s.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -113,26 +113,28 @@ The cell measures 182 x 70 um (12,757 um2), which misses the 5000 um2 stretch ro
 
 ### Benches and results
 
-`signoff/antibump.toml` names two benches. `benches/antibump_transfer.sp` sweeps the differential input over +-120 mV in 0.5 mV steps at `{vcm}` with `IOUT` held at `{vout}`, and `benches/antibump_speechband.sp` drives a 15 mV, 2 kHz sine. Each deck writes its sweep, and `python -m remna.figures` reads it back and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run.
+`signoff/antibump.toml` names two benches. `benches/antibump_transfer.sp` ramps the differential input slowly from -120 mV to +120 mV and back at `{vcm}`, 48 ms each way, with `IOUT` held at `{vout}`. `benches/antibump_speechband.sp` ramps it over +-20 mV, 16 ms each way, for its quasi-static curve, and then drives a 15 mV, 2 kHz sine. Each deck writes the input (`vin`) beside the currents, every 0.5 mV of input in `transfer` and every 0.25 mV in `speechband`. `python -m remna.figures` averages the two ramps at each input, which cancels the ramp's lag, and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run, and so does an input column that is missing or does not rise and fall back through the same points.
 
-`signoff run signoff/antibump.toml` at commit `c7110af` ended in `SIGNOFF PASS`: DRC clean in both decks, LVS matched with 168 devices and the six ports, and every binding row met after extraction at all six corners, the `*_range` rows at all four points of each:
+The curves are slow transients and not DC sweeps, because `signoff` runs ngspice with the kit's start-up file (`set ngbehavior=hsa`), under which a DC sweep of the extracted cell restarts gmin stepping at nearly every point. Either ramp alone lags the DC curve by 0.10 mV to 0.15 mV at the minimum and by up to 0.86 % on a ratio. Their mean agrees with the DC sweep within 0.0001 mV and 0.004 % at every corner and range point and on 100 mismatch samples (`doc/design_review.rst`, finding 6). `tests/test_antibump.py` runs the ramp bench and the DC sweep that it replaced (`tests/cases/antibump_transfer_dc.sp`) on the schematic at tt, and fails unless the ratios and the symmetry agree within 0.2 %, the minimum within 0.03 mV, the exponents within 0.01 and the supply current within 0.5 %.
+
+`signoff run signoff/antibump.toml` at commit `93537d2` (2026-12-23, within `make signoff`) ended in `SIGNOFF PASS`: DRC clean in both decks, LVS matched with 168 devices and the six ports, and every binding row met after extraction at all six corners, the `*_range` rows at all four points of each:
 
 | Row | Worst after extraction | Where | Limit |
 |---|---|---|---|
 | `min_position_sigma` | 2.30 mV | tt, 100 samples | 5 mV at most |
-| `min_position_systematic` and `_range` | 0.00005 mV | ff_hot_high | within +-0.3 mV |
+| `min_position_systematic` and `_range` | 0.00007 mV | ss_cold_low | within +-0.3 mV |
 | `ratio_pos_100mv`, `ratio_neg_100mv` and `_range` | 8.55 | sf_hot_high, vcm 1.2 V, IOUT at VDD | 5 or more |
 | `symmetry_50mv` and `_range` | 1.000 | every corner | 0.9091 to 1.1 |
 | `exponent_pos`, `exponent_neg` and `_range` | 2.036 to 2.079 | 2.079 at fs_cold_low, vcm 1.7 V, IOUT 1.2 V | 1.7 to 2.3 |
 | `supply_current` and `_range` | 41.3 nA | ff_hot_high, vcm 1.2 V, IOUT at VDD | 50 nA at most |
 | `square_2khz` | 0.901 | ff_hot_low | 0.8 or more |
 
-The wiring's capacitance lowers `square_2khz` from 0.964 on the schematic to 0.901, and leaves the DC figures within 0.2 % of the schematic's. Over the same 100 mismatch samples, 49 % of the parts meet `symmetry_50mv`, 51 % meet `exponent_pos` and 52 % meet `exponent_neg`. These are stretch rows without a limit. All three planted faults were caught on the laid-out cell:
+Every figure is within the agreement above of the run at `c7110af`, the last with DC sweeps. The wiring's capacitance lowers `square_2khz` from 0.964 on the schematic to 0.901, and leaves the DC figures within 0.2 % of the schematic's. Over the same 100 mismatch samples, 49 % of the parts meet `symmetry_50mv`, 51 % meet `exponent_pos` and 52 % meet `exponent_neg`. These are stretch rows without a limit. All three planted faults were caught on the laid-out cell:
 - the whole middle leg built of one unit gives a ratio of 1.49 to 1.51;
 - one half of it built of one unit moves the minimum by up to 0.53 mV;
 - a 1 um gap cut in the outer ring fails the guard-ring check.
 
-A transfer run on the extracted netlist takes about 25 s, five times as long as on the schematic, because ngspice needs many more Newton steps beyond +-70 mV. The whole configuration takes 66 CPU minutes.
+On one idle core, a transfer run of the extracted cell takes 1.2 s of CPU at tt and 1.1 s on a mismatch sample, against 34 s and 36 s for the DC sweep, and a speech-band run 2.4 s against 7.8 s. The antibump configuration alone took 4.0 CPU minutes and 134 s on 2 cores (`taskset -c 0,1`), where it took 66 CPU minutes with the DC sweeps. In the run at `93537d2` the antibump's spec check took 26 s on 8 cores, against 31 s for the primitives'.
 
 ```sh
 signoff sim signoff/antibump.toml transfer --corner sf_hot_high --samples 0
@@ -165,7 +167,7 @@ make signoff                                  # guard-ring check, then every con
 signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
 ```
 
-The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `signoff/primitives.toml` and `signoff/antibump.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield.
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `classb.limits.toml`, `neuron.limits.toml` and `chain.limits.toml` belong to the blocks of the next release, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml` and `signoff/antibump.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield.
 
 `remna.checks.guard_ring` is the project's own layout check. Extraction cannot see a missing guard ring, so this check reads each GDS and fails unless every device is enclosed by a closed loop on tap, li1 and met1, contacted all the way round:
 
