@@ -142,8 +142,11 @@ def test_transfer_figures_of_a_square_law(tmp_path):
     assert found["symmetry_50mv_met"] == 1
 
 
-def test_ratio_sides_are_not_swapped(tmp_path):
-    xs, ys = sweep(lambda v: 1e-9 + 1e-6 * v * v + (1e-7 * v if v > 0 else 0))
+@pytest.mark.parametrize("lag", [None, 0.0002, -0.0002])
+def test_ratio_sides_are_not_swapped(tmp_path, lag):
+    def curve(v):
+        return 1e-9 + 1e-6 * v * v + (1e-7 * v if v > 0 else 0)
+    xs, ys = sweep(curve) if lag is None else ramp(curve, lag)
     write_transfer(tmp_path, xs, ys)
     found = dict(figures.transfer(tmp_path))
     assert found["ratio_pos_100mv"] > found["ratio_neg_100mv"]
@@ -223,15 +226,6 @@ def test_ramp_lag_cancels_at_the_minimum(tmp_path):
           f"{found['min_position_mv']:+.4f} mV")
     assert up == pytest.approx(0.0005, abs=0.00005)
     assert found["min_position_mv"] == pytest.approx(0.3, abs=0.0001)
-
-
-@pytest.mark.parametrize("lag", [0.0002, -0.0002])
-def test_ramp_sides_stay_apart(tmp_path, lag):
-    xs, ys = ramp(lambda v: 1e-9 + 1e-6 * v * v + (1e-7 * v if v > 0 else 0), lag)
-    write_transfer(tmp_path, xs, ys)
-    found = dict(figures.transfer(tmp_path))
-    assert found["ratio_pos_100mv"] > found["ratio_neg_100mv"]
-    assert found["ratio_pos_neg_50mv"] > 1
 
 
 @pytest.mark.parametrize("order", ["rising", "falling"])
