@@ -49,7 +49,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - CI time depends on parallel simulation.
      - medium
      - About 530 runs of the antibump at 0.05 mV steps come near the 60-minute limit on 2 cores. After extraction, under the kit's start-up file, a DC sweep restarts gmin stepping at nearly every point. One transfer run took 34 s to 42 s of CPU, the antibump configuration 66 CPU minutes, and ``.ci/run`` 41 to 44 minutes on 2 cores.
-     - The minimum is found by a parabola on a 0.5 mV grid. Every quasi-static curve is a slow ramp up and back down, and the figures are read from the mean of the two ramps at each input, which cancels their lag. ``transfer`` ramps over +-120 mV in 48 ms each way (0.1 ms a point, 0.5 mV of input). ``speechband`` ramps over +-20 mV in 16 ms each way (0.25 mV a point), because 8 ms each way moved its figure by 0.08 % at tt. ``.ci/run`` prints its wall time.
+     - The minimum is found by a parabola on a 0.5 mV grid. Every quasi-static curve is a slow ramp up and back down, and the figures are read from the mean of the two ramps at each input, which cancels their lag. ``transfer`` ramps over +-120 mV in 48 ms each way (0.1 ms a point, 0.5 mV of input). ``speechband`` ramps over +-20 mV in 16 ms each way (0.25 mV a point), because 8 ms each way moved its figure by 0.08 % at tt in a probe on the extracted cell of ``95342c0``. ``.ci/run`` prints its wall time.
      - The DC sweep of ``tests/cases/antibump_transfer_dc.sp`` was run in place of the bench on the 30 corner and range decks and the 100 sample decks of the run at ``93537d2``. The rising ramp alone lags by +0.103 mV to +0.147 mV on the minimum, -0.85 % to -0.40 % on ``ratio_pos_100mv`` and +0.36 % to +0.75 % on ``ratio_neg_100mv``, and the falling ramp by as much the other way. The mean of the two agrees with the DC sweep within 0.0001 mV on the minimum, 0.005 % on either ratio, 0.001 % on the symmetry, 0.0002 on an exponent and 0.017 % on the supply current, and gives the same sigma (2.304 mV) and yields (49, 51 and 52 of 100). The previous speech-band deck on the run's six decks agrees within 0.012 %. ``tests/test_antibump.py`` holds the ramp to the DC sweep on the schematic at tt. On one idle core a transfer run at tt now takes 1.2 s of CPU against 34 s for the DC sweep, and the antibump configuration alone took 4.0 CPU minutes and 134 s on 2 cores.
    * - 7
      - Half a middle leg mis-sized passes the ratio row.

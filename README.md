@@ -115,7 +115,7 @@ The cell measures 182 x 70 um (12,757 um2), which misses the 5000 um2 stretch ro
 
 `signoff/antibump.toml` names two benches. `benches/antibump_transfer.sp` ramps the differential input slowly from -120 mV to +120 mV and back at `{vcm}`, 48 ms each way, with `IOUT` held at `{vout}`. `benches/antibump_speechband.sp` ramps it over +-20 mV, 16 ms each way, for its quasi-static curve, and then drives a 15 mV, 2 kHz sine. Each deck writes the input (`vin`) beside the currents, every 0.5 mV of input in `transfer` and every 0.25 mV in `speechband`. `python -m remna.figures` averages the two ramps at each input, which cancels the ramp's lag, and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run, and so does an input column that is missing or does not rise and fall back through the same points.
 
-The curves are slow transients and not DC sweeps, because `signoff` runs ngspice with the kit's start-up file (`set ngbehavior=hsa`), under which a DC sweep of the extracted cell restarts gmin stepping at nearly every point. Either ramp alone lags the DC curve by 0.10 mV to 0.15 mV at the minimum and by up to 0.86 % on a ratio. Their mean agrees with the DC sweep within 0.0001 mV and 0.004 % at every corner and range point and on 100 mismatch samples (`doc/design_review.rst`, finding 6). `tests/test_antibump.py` runs the ramp bench and the DC sweep that it replaced (`tests/cases/antibump_transfer_dc.sp`) on the schematic at tt, and fails unless the ratios and the symmetry agree within 0.2 %, the minimum within 0.03 mV, the exponents within 0.01 and the supply current within 0.5 %.
+The curves are slow transients and not DC sweeps, because `signoff` runs ngspice with the kit's start-up file (`set ngbehavior=hsa`), under which a DC sweep of the extracted cell restarts gmin stepping at nearly every point. Either ramp alone lags the DC curve by 0.10 mV to 0.15 mV at the minimum and by up to 0.86 % on a ratio at 100 mV. Their mean agrees with the DC sweep within 0.0001 mV and 0.005 % at every corner and range point and on 100 mismatch samples (`doc/design_review.rst`, finding 6). `tests/test_antibump.py` runs the ramp bench and the DC sweep that it replaced (`tests/cases/antibump_transfer_dc.sp`) on the schematic at tt, and fails unless the ratios and the symmetry agree within 0.2 %, the minimum within 0.03 mV, the exponents within 0.01 and the supply current within 0.5 %.
 
 `signoff run signoff/antibump.toml` at commit `93537d2` (2026-12-23, within `make signoff`) ended in `SIGNOFF PASS`: DRC clean in both decks, LVS matched with 168 devices and the six ports, and every binding row met after extraction at all six corners, the `*_range` rows at all four points of each:
 
