@@ -59,9 +59,8 @@ def read_columns(path, names):
 def read_curve(path, names):
     """A quasi-static curve against its input column vin, as (vin, {name: values}).
 
-    The input either rises steadily, or rises to one peak and falls back through the same points. In
-    the second case each column is the mean of its two ramps at every input, which cancels the lag of
-    a slow ramp to first order.
+    The input rises steadily to one peak and falls back through the same points. Each column is the
+    mean of its two ramps at every input, which cancels the lag of a slow ramp to first order.
     """
     _, columns = read_columns(path, ["vin", *names])
     vin = columns.pop("vin")
@@ -69,8 +68,6 @@ def read_curve(path, names):
     rising, falling = vin[:peak + 1], vin[peak:][::-1]
     if len(rising) < 5 or any(later <= earlier for earlier, later in zip(rising, rising[1:])):
         raise BenchError(f"{path} does not rise steadily in vin up to its peak at {vin[peak] * 1000:g} mV")
-    if len(falling) == 1:
-        return vin, columns
     step = (rising[-1] - rising[0]) / (len(rising) - 1)
     if len(falling) != len(rising) or any(abs(down - up) > 1e-6 * step for up, down in zip(rising, falling)):
         raise BenchError(f"{path} does not fall back in vin through the points of its rise "

@@ -217,10 +217,19 @@ def test_transfer_figures_against_operating_points(tmp_path):
     assert found["supply_current_na"] == pytest.approx(40, rel=0.1)
 
 
+def both_ways(path):
+    """Follow a DC sweep by its own points falling, numbered as one run, which the figure reader asks for."""
+    header, *rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    rows += rows[-2::-1]
+    path.write_text("\n".join(" ".join(["point", *header[1:]]) if number == 0 else " ".join([str(number), *row[1:]])
+                              for number, row in enumerate([header, *rows])) + "\n")
+
+
 # Ramp bench against the DC sweep that it replaced, both under the kit's start-up file
 def test_ramp_transfer_agrees_with_the_dc_sweep(tmp_path):
     print("running the DC sweep at tt")
     run_deck(tmp_path / "dc", TRANSFER_DC.read_text())
+    both_ways(tmp_path / "dc" / "transfer.dat")
     print("running the ramp bench at tt")
     run_deck(tmp_path / "ramp", TRANSFER.read_text())
     dc, ramp = dict(figures.transfer(tmp_path / "dc")), dict(figures.transfer(tmp_path / "ramp"))

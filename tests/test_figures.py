@@ -17,9 +17,14 @@ def sweep(curve, low=-0.12, high=0.12, step=STEP):
     return xs, [curve(x) for x in xs]
 
 
-def write_transfer(folder, xs, current, supply=None, step=1e-4):
-    """A transfer file as the ramp bench writes it, time first and the input beside the currents."""
+def write_transfer(folder, xs, current, supply=None, step=1e-4, back=True):
+    """A transfer file as the ramp bench writes it, time first and the input beside the currents.
+
+    With back, a rising curve is followed by the same points falling, as a ramp without lag.
+    """
     supply = supply or [4e-8] * len(xs)
+    if back:
+        xs, current, supply = (values + values[-2::-1] for values in (list(xs), list(current), list(supply)))
     lines = [" time vin iout isupply"]
     lines += [f" {index * step:.12e} {x:.12e} {i:.12e} {s:.12e}"
               for index, (x, i, s) in enumerate(zip(xs, current, supply))]
@@ -146,8 +151,10 @@ def test_transfer_figures_of_a_square_law(tmp_path):
 def test_ratio_sides_are_not_swapped(tmp_path, lag):
     def curve(v):
         return 1e-9 + 1e-6 * v * v + (1e-7 * v if v > 0 else 0)
-    xs, ys = sweep(curve) if lag is None else ramp(curve, lag)
-    write_transfer(tmp_path, xs, ys)
+    if lag is None:
+        write_transfer(tmp_path, *sweep(curve))
+    else:
+        write_transfer(tmp_path, *ramp(curve, lag), back=False)
     found = dict(figures.transfer(tmp_path))
     assert found["ratio_pos_100mv"] > found["ratio_neg_100mv"]
     assert found["ratio_pos_neg_50mv"] > 1
@@ -219,7 +226,7 @@ def test_sweep_out_of_order_fails(tmp_path):
 def test_ramp_lag_cancels_at_the_minimum(tmp_path):
     lag = 0.0002
     xs, ys = ramp(square(vertex=0.0003), lag)
-    write_transfer(tmp_path, xs, ys)
+    write_transfer(tmp_path, xs, ys, back=False)
     found = dict(figures.transfer(tmp_path))
     up = figures.minimum_position(xs[:481], ys[:481])
     print(f"lag {lag * 1000:.2f} mV: rising ramp alone {up * 1000:+.4f} mV, both ramps "
@@ -234,7 +241,7 @@ def test_ramp_supply_is_the_greatest_of_the_mean(tmp_path, order):
     supply = [40e-9] * len(xs)
     supply[100 if order == "rising" else -101] = 46e-9
     supply[-101 if order == "rising" else 100] = 48e-9
-    write_transfer(tmp_path, xs, ys, supply)
+    write_transfer(tmp_path, xs, ys, supply, back=False)
     assert dict(figures.transfer(tmp_path))["supply_current_na"] == pytest.approx(47.0)
 
 
@@ -245,9 +252,29 @@ def test_ramp_without_its_input_column_fails(tmp_path):
         figures.transfer(tmp_path)
 
 
+def test_curve_that_only_rises_fails(tmp_path):
+    xs, ys = sweep(square())
+    write_transfer(tmp_path, xs, ys, back=False)
+    with pytest.raises(BenchError, match="481 points up, 1 down"):
+        figures.transfer(tmp_path)
+
+
+@pytest.mark.parametrize("points, passes", [(5, True), (4, False)])
+def test_ramp_needs_five_points_up(tmp_path, points, passes):
+    xs = [0.001 * index for index in range(points)]
+    path = tmp_path / "transfer.dat"
+    write_transfer(tmp_path, xs, [1e-9 + x for x in xs])
+    if passes:
+        found, columns = figures.read_curve(path, ["iout"])
+        assert found == pytest.approx(xs) and columns["iout"] == pytest.approx([1e-9 + x for x in xs])
+    else:
+        with pytest.raises(BenchError, match="rise steadily in vin"):
+            figures.read_curve(path, ["iout"])
+
+
 def test_ramp_that_falls_first_fails(tmp_path):
     xs, ys = ramp(square(), 0.0)
-    write_transfer(tmp_path, [-x for x in xs], ys)
+    write_transfer(tmp_path, [-x for x in xs], ys, back=False)
     with pytest.raises(BenchError, match="rise steadily in vin"):
         figures.transfer(tmp_path)
 
@@ -255,14 +282,14 @@ def test_ramp_that_falls_first_fails(tmp_path):
 def test_ramp_that_turns_twice_fails(tmp_path):
     xs, ys = ramp(square(), 0.0)
     xs, ys = xs + xs[1:], ys + ys[1:]
-    write_transfer(tmp_path, xs, ys)
+    write_transfer(tmp_path, xs, ys, back=False)
     with pytest.raises(BenchError, match="fall back"):
         figures.transfer(tmp_path)
 
 
 def test_ramp_that_falls_short_fails(tmp_path):
     xs, ys = ramp(square(), 0.0)
-    write_transfer(tmp_path, xs[:-1], ys[:-1])
+    write_transfer(tmp_path, xs[:-1], ys[:-1], back=False)
     with pytest.raises(BenchError, match="481 points up, 480 down"):
         figures.transfer(tmp_path)
 
@@ -271,7 +298,7 @@ def test_ramp_that_falls_short_fails(tmp_path):
 def test_ramp_down_must_meet_the_points_up(tmp_path, shift, passes):
     xs, ys = ramp(square(), 0.0)
     xs = xs[:481] + [x + shift * STEP for x in xs[481:]]
-    write_transfer(tmp_path, xs, ys)
+    write_transfer(tmp_path, xs, ys, back=False)
     if passes:
         assert dict(figures.transfer(tmp_path))["ratio_pos_100mv"] > 1
     else:
