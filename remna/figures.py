@@ -210,7 +210,25 @@ def speechband(folder):
     return [("square_ratio_2khz", rise / expected)]
 
 
-BENCHES = {"transfer": transfer, "speechband": speechband}
+def model(folder):
+    """Figures of the model bench, the compiled model against the cell, as (name, value) pairs."""
+    xs, columns = read_curve(Path(folder) / "model.dat", ["icell", "imodel"])
+    cell, fitted = columns["icell"], columns["imodel"]
+    for name, values in (("cell", cell), ("model", fitted)):
+        least = min(values)
+        if least <= 0:
+            raise BenchError(f"the {name}'s output current falls to {least:g} A, not positive")
+    worst = max(abs(one - other) / other for one, other in zip(fitted, cell))
+    ratio_cell = at(xs, cell, RATIO_POINT) / at(xs, cell, 0.0)
+    ratio_model = at(xs, fitted, RATIO_POINT) / at(xs, fitted, 0.0)
+    return [
+        ("model_worst_error_pct", 100 * worst),
+        ("model_ratio_error_pct", 100 * (ratio_model - ratio_cell) / ratio_cell),
+        ("model_min_offset_mv", 1000 * (minimum_position(xs, fitted) - minimum_position(xs, cell))),
+    ]
+
+
+BENCHES = {"transfer": transfer, "speechband": speechband, "model": model}
 
 
 def main(argv=None):
