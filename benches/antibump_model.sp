@@ -1,10 +1,10 @@
 * antibump cell against its Verilog-A model
 * The extracted cell and the compiled model share the differential input, which ramps slowly from
-* -150 mV to +150 mV and back about vcm. Each holds its own IOUT at vout and draws its own IBIAS
+* -152 mV to +152 mV and back about vcm. Each holds its own IOUT at vout and draws its own IBIAS
 * and VDD, and remna.figures compares the two averaged curves.
 
 .option abstol=1e-16 reltol=1e-6
-.param ramp = 60m
+.param ramp = 60.8m
 .param ramp_step = 0.2m
 .csparam ramp = {ramp}
 .csparam ramp_step = {ramp_step}
@@ -25,7 +25,7 @@ vmbprobe mbprobe mbias 0
 
 * Differential input about the common mode, up and back down
 vcm cm 0 {vcm}
-vdiff diff 0 dc -0.15 pwl(0 -0.15 {ramp} 0.15 {2 * ramp} -0.15)
+vdiff diff 0 dc -0.152 pwl(0 -0.152 {ramp} 0.152 {2 * ramp} -0.152)
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
@@ -39,7 +39,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Ramp on a 1 mV input grid, with steps of half of it
+* Ramp on a 1 mV input grid, with steps of half of it. The ramp turns 2 mV beyond the judged
+* range, so that every judged point is the mean of a rising and a falling point.
 let ramp_stop = 2 * ramp
 let max_step = ramp_step / 2
 tran $&ramp_step $&ramp_stop 0 $&max_step

@@ -14,6 +14,7 @@ SYMMETRY_POINT = 0.050
 FIT_FIRST = 0.002
 FIT_LAST = 0.030
 FIT_STEP = 0.0005
+MODEL_SPAN = 0.150
 
 # Printed in place of an exponent whose fit is undefined, so that the row fails
 NO_EXPONENT = 0.0
@@ -210,9 +211,21 @@ def speechband(folder):
     return [("square_ratio_2khz", rise / expected)]
 
 
+def judged_span(xs, columns, span):
+    """The points of a curve within +-span, which it must reach on both sides."""
+    reach = 1e-6 * (xs[1] - xs[0])
+    if xs[0] > -span + reach or xs[-1] < span - reach:
+        raise BenchError(f"the curve from {xs[0] * 1000:g} mV to {xs[-1] * 1000:g} mV does not reach "
+                         f"+-{span * 1000:g} mV")
+    inside = [index for index, x in enumerate(xs) if abs(x) <= span + reach]
+    return [xs[index] for index in inside], {name: [values[index] for index in inside]
+                                             for name, values in columns.items()}
+
+
 def model(folder):
     """Figures of the model bench, the compiled model against the cell, as (name, value) pairs."""
     xs, columns = read_curve(Path(folder) / "model.dat", ["icell", "imodel"])
+    xs, columns = judged_span(xs, columns, MODEL_SPAN)
     cell, fitted = columns["icell"], columns["imodel"]
     for name, values in (("cell", cell), ("model", fitted)):
         least = min(values)

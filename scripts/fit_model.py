@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy
 
-from remna.figures import BenchError, read_curve
+from remna.figures import MODEL_SPAN, BenchError, judged_span, read_curve
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5
@@ -86,7 +86,7 @@ def fit(folder):
     """Parameters of the model, as a dict, from the model bench's run folder."""
     folder = Path(folder)
     try:
-        xs, columns = read_curve(folder / "model.dat", COLUMNS)
+        xs, columns = judged_span(*read_curve(folder / "model.dat", COLUMNS), MODEL_SPAN)
     except BenchError as error:
         raise FitError(str(error)) from None
     vin = numpy.array(xs)

@@ -184,9 +184,9 @@ def test_fit_fails_on_a_missing_column(tmp_path, capsys):
 
 # Figures of the model bench
 
-def write_pair(folder, cell, model):
-    """A model bench file of cell and model currents from -150 mV to +150 mV, up and back down."""
-    xs = [step / 1000 for step in range(-150, 151)]
+def write_pair(folder, cell, model, reach=150):
+    """A model bench file of cell and model currents from -reach to +reach in mV, up and back down."""
+    xs = [step / 1000 for step in range(-reach, reach + 1)]
     rows = [(x, cell(x), model(x)) for x in xs]
     rows += rows[-2::-1]
     lines = [" time vin icell imodel"]
@@ -208,6 +208,26 @@ def test_model_figures_take_the_worst_error_wherever_it_lies(tmp_path, place):
     model = lambda x: cell(x) * (1.08 if abs(x - place) < 1e-9 else (1.03 if abs(x + place) < 1e-9 else 1.01))
     write_pair(tmp_path, cell, model)
     assert model_figures(tmp_path)["model_worst_error_pct"] == pytest.approx(8.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("place", [-0.150, 0.150])
+def test_model_figures_judge_the_ends_of_the_range(tmp_path, place):
+    cell = parabola()
+    write_pair(tmp_path, cell, lambda x: cell(x) * (1.2 if abs(x - place) < 1e-9 else 1.0), reach=152)
+    assert model_figures(tmp_path)["model_worst_error_pct"] == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("place", [-0.151, 0.151])
+def test_model_figures_leave_out_the_ramps_turn(tmp_path, place):
+    cell = parabola()
+    write_pair(tmp_path, cell, lambda x: cell(x) * (1.5 if abs(x - place) < 1e-9 else 1.01), reach=152)
+    assert model_figures(tmp_path)["model_worst_error_pct"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_model_figures_fail_on_a_sweep_short_of_the_range(tmp_path):
+    write_pair(tmp_path, parabola(), parabola(), reach=149)
+    with pytest.raises(BenchError, match="does not reach"):
+        figures.model(tmp_path)
 
 
 def test_model_figures_count_a_low_model_as_an_error(tmp_path):

@@ -12,7 +12,7 @@ iref vdd bprobe 10n
 vbprobe bprobe ibias 0
 
 vcm cm 0 1.5
-vdiff diff 0 dc -0.15 pwl(0 -0.15 60m 0.15 120m -0.15)
+vdiff diff 0 dc -0.152 pwl(0 -0.152 60.8m 0.152 121.6m -0.152)
 einp inp cm diff 0 0.5
 einn inn cm diff 0 -0.5
 
@@ -24,7 +24,7 @@ pre_osdi antibump.osdi
 set wr_singlescale
 set wr_vecnames
 save all @nmodel[x]
-tran 0.2m 120m 0 0.1m
+tran 0.2m 121.6m 0 0.1m
 linearize
 let vin = v(diff)
 let icell = i(vsense)
