@@ -291,3 +291,23 @@ def test_a_verilog_a_syntax_error_fails_the_build(tmp_path):
     # The model is among the views
     planned = subprocess.run(command + ["-n", "-k", "views"], capture_output=True, text=True)
     assert "openvaf models/antibump.va -o build/osdi/antibump.osdi" in planned.stdout
+
+
+# Plot
+
+def test_plot_draws_the_three_temperatures(tmp_path):
+    import plot_model
+    for folder in ("tt", "tt_temp_-40", "tt_temp_85"):
+        (tmp_path / folder).mkdir()
+        write_pair(tmp_path / folder, parabola(), parabola(0.0002), reach=152)
+    output = tmp_path / "model.png"
+    assert plot_model.main([str(tmp_path), "--output", str(output), "--source", "made-up curves"]) == 0
+    assert output.stat().st_size > 10000
+
+
+def test_plot_fails_on_a_missing_run(tmp_path, capsys):
+    import plot_model
+    output = tmp_path / "model.png"
+    assert plot_model.main([str(tmp_path), "--output", str(output), "--source", "nothing"]) == 1
+    assert "model.dat is missing" in capsys.readouterr().err
+    assert not output.exists()

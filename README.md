@@ -113,7 +113,9 @@ The cell measures 182 x 70 um (12,757 um2), which misses the 5000 um2 stretch ro
 
 ### Benches and results
 
-`signoff/antibump.toml` names two benches. `benches/antibump_transfer.sp` ramps the differential input slowly from -120 mV to +120 mV and back at `{vcm}`, 48 ms each way, with `IOUT` held at `{vout}`. `benches/antibump_speechband.sp` ramps it over +-20 mV, 16 ms each way, for its quasi-static curve, and then drives a 15 mV, 2 kHz sine. Each deck writes the input (`vin`) beside the currents, every 0.5 mV of input in `transfer` and every 0.25 mV in `speechband`. `python -m remna.figures` averages the two ramps at each input, which cancels the ramp's lag, and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run, and so does an input column that is missing or does not rise and fall back through the same points.
+`signoff/antibump.toml` names three benches. `benches/antibump_transfer.sp` ramps the differential input slowly from -120 mV to +120 mV and back at `{vcm}`, 48 ms each way, with `IOUT` held at `{vout}`. `benches/antibump_speechband.sp` ramps it over +-20 mV, 16 ms each way, for its quasi-static curve, and then drives a 15 mV, 2 kHz sine. Each deck writes the input (`vin`) beside the currents, every 0.5 mV of input in `transfer` and every 0.25 mV in `speechband`. `python -m remna.figures` averages the two ramps at each input, which cancels the ramp's lag, and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run, and so does an input column that is missing or does not rise and fall back through the same points.
+
+The third bench, `benches/antibump_model.sp`, runs the extracted cell beside its compiled Verilog-A model over +-150 mV and holds the model to the cell at tt. It is described with the model in `doc/antibump.rst`.
 
 The curves are slow transients and not DC sweeps, because `signoff` runs ngspice with the kit's start-up file (`set ngbehavior=hsa`), under which a DC sweep of the extracted cell restarts gmin stepping at nearly every point. Either ramp alone lags the DC curve by 0.10 mV to 0.15 mV at the minimum and by up to 0.86 % on a ratio at 100 mV. Their mean agrees with the DC sweep within 0.0001 mV and 0.005 % at every corner and range point and on 100 mismatch samples (`doc/design_review.rst`, finding 6). `tests/test_antibump.py` runs the ramp bench and the DC sweep that it replaced (`tests/cases/antibump_transfer_dc.sp`) on the schematic at tt, and fails unless the ratios and the symmetry agree within 0.2 %, the minimum within 0.03 mV, the exponents within 0.01 and the supply current within 0.5 %.
 
@@ -134,6 +136,8 @@ Every figure is within the agreement above of the run at `c7110af`, the last wit
 - one half of it built of one unit moves the minimum by up to 0.53 mV;
 - a 1 um gap cut in the outer ring fails the guard-ring check.
 
+At commit `7983050` the same run also held the Verilog-A model to the extracted cell at tt: its output current lies within 0.37 % of the cell's from -150 mV to +150 mV (row `model_worst_error`, 10 % at most), its ratio at 100 mV within -0.33 % (`model_ratio_error`, +-5 %) and its minimum within 0.0001 mV (`model_min_offset`, +-0.3 mV). The planted fault `model_kappa_lost`, which drops kappa from the model, gives an error of 307 %.
+
 On one idle core, a transfer run of the extracted cell takes 1.2 s of CPU at tt and 1.1 s on a mismatch sample, against 34 s and 36 s for the DC sweep, and a speech-band run 2.4 s against 7.8 s. The antibump configuration alone took 4.0 CPU minutes and 134 s on 2 cores (`taskset -c 0,1`), where it took 66 CPU minutes with the DC sweeps. In the run at `93537d2` the antibump's spec check took 26 s on 8 cores, against 31 s for the primitives'.
 
 ```sh
@@ -142,10 +146,10 @@ signoff sim signoff/antibump.toml transfer --corner sf_hot_high --samples 0
 
 ## Setting up on a fresh machine
 
-You need the tools of the `chip` machine on your PATH: Python 3.11, ngspice, Magic, Netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
+You need the tools of the `chip` machine on your PATH: Python 3.11, ngspice, OpenVAF, Magic, Netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
 
 ```sh
-make        # builds the virtual environments, every netlist, layout and LEF, and signs them off
+make        # builds the virtual environments, every netlist, layout, LEF and model, and signs them off
 make test   # runs the tests, then the sign-off of the primitives and the antibump, then prints the pending list
 ```
 
@@ -182,6 +186,7 @@ The specification lives in `signoff/*.limits.toml`. These files are copies of th
 | Netlist | `make netlists` (Hdl21) | `netlist/CELL.spice` |
 | Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
 | LEF | `make lefs` (Magic `lef write`) | `lef/CELL.lef` |
+| Verilog-A model | `make models` (OpenVAF, into `build/osdi/antibump.osdi`) | the source `models/antibump.va` and its fitted parameters `models/antibump.mod` |
 
 The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size or drawing. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them.
 
@@ -200,4 +205,4 @@ row = LegRow("my_row", "n", w=1.0, l=4.0, items=(("col", "VSS"), ("gate", "G"), 
 draw("my_row", row).write("my_row.gds")
 ```
 
-The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, and `doc/design_review.rst` tracks every finding of the design review.
+The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, the antibump's behavioural model and its accuracy are described in `doc/antibump.rst`, and `doc/design_review.rst` tracks every finding of the design review.
