@@ -250,9 +250,11 @@ def test_model_min_offset_keeps_its_sense(tmp_path, shift):
     assert model_figures(tmp_path)["model_min_offset_mv"] == pytest.approx(1000 * shift, abs=1e-6)
 
 
-def test_model_figures_fail_on_a_negative_current(tmp_path):
-    write_pair(tmp_path, parabola(), lambda x: -parabola()(x))
-    with pytest.raises(BenchError, match="model's output current"):
+@pytest.mark.parametrize("negative", ["cell", "model"])
+def test_model_figures_fail_on_a_negative_current(tmp_path, negative):
+    below = lambda x: -parabola()(x)
+    write_pair(tmp_path, below if negative == "cell" else parabola(), below if negative == "model" else parabola())
+    with pytest.raises(BenchError, match=f"the {negative}'s output current"):
         figures.model(tmp_path)
 
 
