@@ -3,8 +3,9 @@
 // IOUT sinks Ib / (1 + (s / 4) sech^2(kappa x / (2 UT))) with x = a (V(INP) - V(INN) - offset)
 // (Design of Micropower Microphone and Speech Detection Circuits, eq. 3.43) and Ib = tail I(IBIAS).
 // VDD draws supply I(IBIAS) for the bias and the gain stage, and the antibump's middle current
-// Ib - I(IOUT). IBIAS is held at vbias above VSS. The parameters are fitted at tt by
-// scripts/fit_model.py into models/antibump.mod, and temperature enters only through $vt.
+// Ib - I(IOUT). IBIAS is held at vbias above VSS, and a current drawn out of it turns the model
+// off. The parameters are fitted at tt by scripts/fit_model.py into models/antibump.mod, and
+// temperature enters only through $vt.
 //
 // Not modelled: the supply, input common-mode and output limits. Outside a supply of 3.0 V to
 // 3.6 V, a common mode of 1.2 V to 1.7 V or IOUT from 1.2 V to VDD the cell is not specified, and
@@ -28,11 +29,12 @@ module antibump(VDD, VSS, INP, INN, IBIAS, IOUT);
     parameter real vbias = 0.7 from [0:inf);
 
     (*desc="gain stage output", units="V"*) real x;
-    real ib, u, sech2, isum;
+    real ibias, ib, u, sech2, isum;
 
     analog begin
         V(bias) <+ vbias;
-        ib = tail * max(I(bias), 0);
+        ibias = max(I(bias), 0);
+        ib = tail * ibias;
 
         // Gain stage and antibump
         x = a * (V(INP, INN) - offset);
@@ -43,6 +45,6 @@ module antibump(VDD, VSS, INP, INN, IBIAS, IOUT);
 
         // Output and supply
         I(IOUT, VSS) <+ isum;
-        I(VDD, VSS) <+ supply * I(bias) + ib - isum;
+        I(VDD, VSS) <+ supply * ibias + ib - isum;
     end
 endmodule

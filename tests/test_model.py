@@ -45,13 +45,13 @@ def by_hand(vin, temp, parameters=HAND):
     return parameters["tail"] * IBIAS / (1 + parameters["s"] / 4 * sech ** 2)
 
 
-def point_deck(inputs, temp):
+def point_deck(inputs, temp, drawn=False):
     """One model instance a differential input, each with its own bias and output probe."""
     card = " ".join(f"{name}={value}" for name, value in HAND.items())
     lines = ["* antibump model at fixed inputs", f".temp {temp}", f".model abm antibump {card}",
              "vcm cm 0 1.5", "vout hold 0 1.65"]
     for index, vin in enumerate(inputs):
-        lines += [f"vdd{index} vdd{index} 0 3.3", f"iref{index} bias{index} 0 -{IBIAS}",
+        lines += [f"vdd{index} vdd{index} 0 3.3", f"iref{index} bias{index} 0 {IBIAS if drawn else -IBIAS}",
                   f"vp{index} inp{index} cm {vin / 2}", f"vn{index} inn{index} cm {-vin / 2}",
                   f"vsense{index} hold iout{index} 0",
                   f"n{index} vdd{index} 0 inp{index} inn{index} bias{index} iout{index} abm"]
@@ -84,6 +84,14 @@ def test_compiled_model_agrees_with_the_equation_by_hand(tmp_path, temp):
         middle = HAND["tail"] * IBIAS - expected
         assert -printed(log, f"i(vdd{index})") == pytest.approx(HAND["supply"] * IBIAS + middle, rel=0.01)
         assert printed(log, f"v(bias{index})") == pytest.approx(HAND["vbias"], rel=1e-6)
+
+
+def test_a_current_drawn_out_of_ibias_turns_the_model_off(tmp_path):
+    compile_model(tmp_path)
+    log = run_deck(tmp_path, point_deck((0.0, 0.1), 27, drawn=True))
+    for index in range(2):
+        assert abs(printed(log, f"i(vsense{index})")) < 1e-15
+        assert abs(printed(log, f"i(vdd{index})")) < 1e-15
 
 
 def test_hand_calculation_tells_the_faults_apart():
@@ -130,11 +138,13 @@ def write_sweep(folder, rows, temp="27"):
     (folder / "run.sp").write_text(f"* made-up run\n.temp {temp}\n.end\n")
 
 
-def curve_rows(sign=1):
-    for step in range(-150, 151):
-        vin = step / 1000
-        current = sign * by_hand(vin, 27, SWEEP)
-        yield vin, current, 3e-8, SWEEP["a"] * (vin - SWEEP["offset"]), 0.65, IBIAS
+def curve_rows(sign=1, parameters=SWEEP, step_mv=1.0, gain_sign=1, ibias=IBIAS):
+    """Rows of the equation from -150 mV to +150 mV, with the stage's output and the bias beside them."""
+    count = round(150 / step_mv)
+    for step in range(-count, count + 1):
+        vin = step * step_mv / 1000
+        current = sign * by_hand(vin, 27, parameters)
+        yield vin, current, 3e-8, gain_sign * parameters["a"] * (vin - parameters["offset"]), 0.65, ibias
 
 
 def test_fit_of_made_up_rows_matches_the_model_sweep(tmp_path):
@@ -162,6 +172,41 @@ def test_fit_fails_on_an_empty_sweep(tmp_path, capsys):
 def test_fit_fails_on_a_negative_output(tmp_path, capsys):
     write_sweep(tmp_path, curve_rows(sign=-1))
     fails(tmp_path, capsys, "not positive")
+
+
+@pytest.mark.parametrize("kappa, passes", [(0.99, True), (1.01, False)])
+def test_fit_holds_kappa_to_one(tmp_path, capsys, kappa, passes):
+    write_sweep(tmp_path, curve_rows(parameters={**SWEEP, "kappa": kappa}))
+    if passes:
+        assert fit_model.fit(tmp_path)["kappa"] == pytest.approx(kappa, rel=1e-3)
+    else:
+        fails(tmp_path, capsys, "lies outside 0 to 1")
+
+
+def test_fit_fails_on_a_falling_stage_output(tmp_path, capsys):
+    write_sweep(tmp_path, curve_rows(gain_sign=-1))
+    fails(tmp_path, capsys, "slope is -2.3, not positive")
+
+
+def test_fit_fails_without_a_bias_current(tmp_path, capsys):
+    write_sweep(tmp_path, curve_rows(ibias=0.0))
+    fails(tmp_path, capsys, "bias current")
+
+
+@pytest.mark.parametrize("step_mv, passes", [(7.5, True), (10.0, False)])
+def test_fit_needs_three_points_near_the_minimum(tmp_path, capsys, step_mv, passes):
+    # With the minimum at 1.5 mV, steps of 7.5 mV leave three points within 10 mV of it, and 10 mV two
+    write_sweep(tmp_path, curve_rows(step_mv=step_mv))
+    if passes:
+        assert fit_model.fit(tmp_path)["a"] == pytest.approx(SWEEP["a"], rel=1e-3)
+    else:
+        fails(tmp_path, capsys, "fewer than three points")
+
+
+def test_fit_fails_on_two_temperatures(tmp_path, capsys):
+    write_sweep(tmp_path, curve_rows())
+    (tmp_path / "run.sp").write_text("* made-up run\n.temp 27\n.temp 85\n.end\n")
+    fails(tmp_path, capsys, "2 .temp lines")
 
 
 def test_fit_fails_without_the_runs_temperature(tmp_path, capsys):
@@ -284,7 +329,9 @@ def test_a_verilog_a_syntax_error_fails_the_build(tmp_path):
     assert built.is_file()
 
     print("making it again from a broken source")
-    copy.write_text(source.read_text().replace("real ib, u, sech2, isum;", "real ib, u sech2"))
+    broken = source.read_text().replace("real ibias, ib, u, sech2, isum;", "real ibias, ib, u sech2")
+    assert broken != source.read_text()
+    copy.write_text(broken)
     done = subprocess.run(command + ["models"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "could not compile" in done.stdout + done.stderr
