@@ -14,7 +14,7 @@ endif
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 LAYOUTS := $(SCHEMATICS:%=build/gds/%.gds)
-LEFS := $(CELLS:%=build/lef/%.lef)
+LEFS := $(SCHEMATICS:%=build/lef/%.lef)
 MODELS := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
