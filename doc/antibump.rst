@@ -1,7 +1,37 @@
 Antibump squaring cell
 ======================
 
-``antibump`` squares a small differential voltage into a current. A pFET gain stage amplifies ``V(INP) - V(INN)`` by about 2.5 and drives Delbruck's n-type antibump, whose outer legs sum into ``IOUT``. The output is least at zero input and rises about as the square of the input up to some 50 mV, then levels off at the antibump's tail current. The cell runs from a 10 nA reference into ``IBIAS`` at a 3.0 V to 3.6 V supply. Its devices, layout and sign-off figures are described in the README.
+``antibump`` squares a small differential voltage into a current. A pFET gain stage amplifies ``V(INP) - V(INN)`` by about 2.5 and drives Delbruck's n-type antibump, whose outer legs sum into ``IOUT``. The output is least at zero input and rises about as the square of the input up to some 50 mV, then levels off at the antibump's tail current. The cell runs from a 10 nA reference into ``IBIAS`` at a 3.0 V to 3.6 V supply. It is built from the REMNA primitives alone, on the thick-oxide devices ``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``.
+
+Circuit
+-------
+
+.. figure:: figures/antibump_schematic.png
+
+   Schematic of the cell, drawn by ``scripts/cell_pictures.py`` from ``netlist/antibump.spice``. Dummies are left out of the drawing.
+
+The nFET diode on ``IBIAS`` sets the bias. One nFET copy of it sinks the antibump's tail current at ``common``, and another feeds a pFET diode whose copy sources the gain stage's tail. The gain stage is a pFET ``DiffPair`` with its n-well on the tail node, loaded on each side by two stacked diode-connected nFETs, so its differential output ``V(OUTN) - V(OUTP)`` follows the input with a gain of about 2.5. The gain is needed because the kit's slope factor of about 0.5 leaves a plain antibump far short of a ratio of 5 at 100 mV.
+
+The antibump shares its tail between two outer legs, whose drains sum into ``IOUT``, and a middle leg, whose current returns to ``VDD``. The middle leg is two parallel halves of two series devices with interchanged gates, so it conducts most at zero input and the outer current is least there. Each middle device is 32 parallel copies of the outer unit, with the same W and L, because the kit shifts a device's threshold at a corner by terms in 1/W and 1/L, and the strength ratio must hold at every corner.
+
+=========== ======================================================= ================================ ==========================
+Stage       Devices                                                 Size (W/L in um)                 Block
+=========== ======================================================= ================================ ==========================
+Bias        nFET diode on ``IBIAS``, copies into the antibump tail   2 fingers of 2/20 a device       ``antibump_bias_n``,
+            and into the pFET diode, one pFET copy into the gain                                      ``antibump_bias_p``
+            stage's tail
+Gain stage  pFET pair, common-centroid, n-well on the tail          2 units a side of 2 fingers      ``antibump_pair``
+                                                                    of 4/8, 128 um2 a side
+Loads       Two stacked diode-connected nFETs a side                2/8                              ``antibump_loads``
+Outer legs  One nFET a side, drains on ``IOUT``                     1/4                              ``antibump_legs1``
+Middle leg  Two parallel halves of two series devices               32 parallel copies of the 1/4    ``antibump_legs0`` to
+                                                                    unit a device                    ``antibump_legs3``
+=========== ======================================================= ================================ ==========================
+
+The sizes are set in ``remna/cells.py`` and drive both the netlist (``netlist/antibump.spice``) and the layout, so a change of size reaches both views.
+
+Ports
+-----
 
 =========  =========  ===================================================
 Port       Direction  Description
@@ -13,6 +43,106 @@ Port       Direction  Description
 ``IBIAS``  input      10 nA reference current flowing into the cell
 ``IOUT``   output     Antibump current sunk by the cell, from 1.2 V to VDD
 =========  =========  ===================================================
+
+Operating conditions
+--------------------
+
+=====================================  ======================  ==========================================
+Condition                              Range                   Judged at
+=====================================  ======================  ==========================================
+Supply ``VDD``                         3.0 V to 3.6 V          3.0 V and 3.6 V corners, 3.3 V at tt
+Temperature                            -40 C to 85 C           -40 C and 85 C corners, 27 C at tt
+Input common mode                      1.2 V to 1.7 V          1.5 V, and 1.2 V and 1.7 V in the range rows
+``IOUT`` voltage                       1.2 V to VDD            1.65 V, and 1.2 V and VDD in the range rows
+Reference current into ``IBIAS``       10 nA                   10 nA
+=====================================  ======================  ==========================================
+
+The cell is signed off at six corners, each with its own process, supply and temperature, and on 100 mismatch samples at tt:
+
+===============  =======  ======  ===========  ======================
+Corner           Process  VDD     Temperature  Resistors, capacitors
+===============  =======  ======  ===========  ======================
+``tt``           tt       3.3 V   27 C         typical
+``ss_cold_low``  ss       3.0 V   -40 C        high
+``fs_cold_low``  fs       3.0 V   -40 C        typical
+``ff_hot_low``   ff       3.0 V   85 C         low
+``ff_hot_high``  ff       3.6 V   85 C         low
+``sf_hot_high``  sf       3.6 V   85 C         typical
+===============  =======  ======  ===========  ======================
+
+Outside these conditions the cell is not specified, and it was not simulated there.
+
+Layout
+------
+
+.. figure:: figures/antibump_layout.png
+
+   Layout of the cell, drawn by ``scripts/cell_pictures.py`` from ``build/gds/antibump.gds``.
+
+Each block is a ``LegRow`` or the ``DiffPair`` in its own guard rings, and the blocks are stacked with their left edges aligned: the nFET bias row at the bottom, then the four rows of antibump legs, the loads, the gain pair and the pFET bias row. The middle copies alternate between the two halves in every row, so both halves share one centroid. Each block's nets leave it on met2 to a met3 spine at the right, one line a net, and an outer p ring on ``VSS`` encloses it all.
+
+Every port is a met3 line of the spine, labelled in the top cell and given as a ``PIN`` in ``lef/antibump.lef``. The LEF covers the rest of met1 to met3 with obstructions, so a router reaches a pin from met4 through a via3 onto the line. Met4 and above are free over the whole cell. ``VSS`` is the only substrate tie, and ``VDD`` the only n-well tie besides the pair's own well on its tail. The LEF outline is the outer edge of the p ring, and the thick-oxide marker (``hvi``) of the GDS reaches 0.055 um beyond it on every side, so keep a neighbour's thin-oxide devices at the kit's spacing from that marker and not from the outline.
+
+Sign-off
+--------
+
+.. generated by scripts/datasheet.py: begin run
+
+.. generated by scripts/datasheet.py: end run
+
+.. generated by scripts/datasheet.py: begin checks
+
+.. generated by scripts/datasheet.py: end checks
+
+Specification after extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure below is simulated on the netlist that Magic extracted from the layout, with the wiring's capacitance. The rows and limits are those of ``signoff/antibump.limits.toml``. The margin is the least distance of a row's values to its limits, in the row's unit, and is negative where a value lies outside. A stretch row does not fail sign-off.
+
+.. generated by scripts/datasheet.py: begin spec
+
+.. generated by scripts/datasheet.py: end spec
+
+The range rows hold the same figures at both ends of the input common-mode range and of the output range, in every combination, at every corner. ``vout=vdd`` holds ``IOUT`` at the corner's supply.
+
+.. generated by scripts/datasheet.py: begin range
+
+.. generated by scripts/datasheet.py: end range
+
+The mismatch yield rows give the share of the 100 samples at tt that meet ``symmetry_50mv``, ``exponent_pos`` and ``exponent_neg``. They are stretch rows without a limit. A sample whose minimum lies 1 mV or more to one side has an output that falls from 0 mV to 2 mV on that side, so its exponent on that side is 0 and fails, and with the offset's sigma of a few mV about half the samples pass. Trim or calibrate the offset where the square law must hold on every part.
+
+.. generated by scripts/datasheet.py: begin other
+
+.. generated by scripts/datasheet.py: end other
+
+The area row is a stretch row that the cell misses. The legs take four rows as long as the 32 copies of the middle devices, and the bias rows of 2/20 devices are as long, and nothing of the layout has been shrunk yet.
+
+Plots
+~~~~~
+
+.. figure:: figures/antibump_transfer.png
+
+   Output current against the differential input at every corner, after extraction, as the mean of the slow ramp up and back down.
+
+.. figure:: figures/antibump_min_position.png
+
+   Input at which the output is least, over the 100 mismatch samples at tt.
+
+.. figure:: figures/antibump_speechband.png
+
+   Output current for a 15 mV, 2 kHz sine at the input at every corner (solid), against the current that the quasi-static curve gives for the same input (dashed). The ratio of their mean rises over I(0) is the ``square_2khz`` row.
+
+Each plot is drawn by ``scripts/datasheet.py`` from the run named above.
+
+Not run or judged
+~~~~~~~~~~~~~~~~~
+
+- Antenna rules are not run, and voltages across devices are not checked by any deck. With the inputs inside their ranges every node lies between ``VSS`` and ``VDD``, inside the rating of the 5 V devices, but nothing judges it.
+- Density rules are not run on the cell alone, because they apply to a finished tile.
+- The wiring's resistance is not extracted, only its capacitance.
+- Noise, the power-supply rejection and the response to a step of the input are not simulated.
+- Mismatch is simulated at tt only, and the cell's figures between the corners are not.
+- The behavioural model below holds only at tt by a binding row.
 
 Behavioural model
 -----------------
@@ -40,19 +170,11 @@ The model does not follow the cell's limits. Outside a supply of 3.0 V to 3.6 V,
 Fitted parameters
 ~~~~~~~~~~~~~~~~~
 
-``models/antibump.mod`` is generated by ``scripts/fit_model.py`` and names the run that it was fitted to. The values below come from the model bench at tt on the extracted cell, ``signoff sim signoff/antibump.toml model --corner tt`` at commit ``a9b5314``.
+``models/antibump.mod`` is generated by ``scripts/fit_model.py`` and names the run that it was fitted to, the model bench at tt on the extracted cell.
 
-============  ============  ================================================
-Parameter     Value         Meaning
-============  ============  ================================================
-``a``         2.502         gain of the stage, V(OUTN) - V(OUTP) over the input
-``s``         69.8          strength ratio of the antibump
-``kappa``     0.498         slope factor of the antibump's devices
-``offset``    -0.0001 mV    input at which the output is least
-``tail``      1.024         antibump tail current over I(IBIAS)
-``supply``    2.045         VDD current of the bias and the gain stage over I(IBIAS)
-``vbias``     0.733 V       IBIAS pin voltage at 10 nA
-============  ============  ================================================
+.. generated by scripts/datasheet.py: begin parameters
+
+.. generated by scripts/datasheet.py: end parameters
 
 The fit takes the mean of both ramps at each input, as the bench's figures do, and fits ``I_b``, ``s``, ``offset`` and the product ``kappa a / (2 U_T)`` to the logarithm of ``I_OUT`` from -150 mV to +150 mV by least squares. ``a`` is the slope of the gain stage's differential output within 10 mV of the minimum, and ``kappa`` follows from the product at the run's temperature. ``tail``, ``supply`` and ``vbias`` are means over the sweep. Because the output depends on ``kappa`` and ``a`` only through their product, an error in the measured gain moves ``kappa`` and leaves the curve unchanged.
 
@@ -69,29 +191,41 @@ Accuracy
 
 ``benches/antibump_model.sp`` runs the extracted cell and the compiled model side by side, each with its own ``IBIAS`` source and its ``IOUT`` held at ``vout``. The differential input ramps slowly from -152 mV to +152 mV and back at ``vcm``, on a 1 mV grid, and ``python -m remna.figures model`` takes the mean of both ramps at each input within +-150 mV. It prints the largest relative error of the model's output current over that range, the error of the model's ratio at +100 mV in percent of the cell's, and the model's minimum position less the cell's. The rows at tt bind. The same figures at the other five corners and at tt, -40 C and 85 C are stretch rows, which show how far the model holds without a new fit.
 
-``signoff run signoff/antibump.toml`` at commit ``7983050`` (2026-12-23) ended in ``SIGNOFF PASS`` and gave:
+.. generated by scripts/datasheet.py: begin model
 
-==================================  ================  ================  ================
-Where                               Worst error       Ratio error       Minimum offset
-==================================  ================  ================  ================
-tt (binding, limits 10 %, +-5 %,    0.37 %            -0.33 %           -0.00007 mV
-+-0.3 mV)
-tt, -40 C                           4.39 %            +5.24 %           -0.00008 mV
-tt, 85 C                            2.29 %            -3.46 %           -0.00006 mV
-ss_cold_low                         4.27 %            +5.44 %           -0.00006 mV
-fs_cold_low                         3.89 %            +5.38 %           -0.00008 mV
-ff_hot_low                          3.06 %            -3.86 %           -0.00006 mV
-ff_hot_high                         2.65 %            -3.90 %           -0.00009 mV
-sf_hot_high                         2.40 %            -3.69 %           -0.00005 mV
-==================================  ================  ================  ================
+.. generated by scripts/datasheet.py: end model
 
-At -40 C the model's ratio at 100 mV is 5.2 % to 5.4 % high, which misses the +-5 % of the stretch rows, and at 85 C it is 3.5 % to 3.9 % low. The same script run on the tt folders at -40 C and 85 C of ``signoff sim signoff/antibump.toml model`` at commit ``a9b5314`` gives ``a`` = 2.424 and 2.515, ``s`` = 67.5 and 70.9 and ``kappa`` = 0.500 and 0.501. The gain stage and the strength ratio change with temperature while ``kappa`` stays within 0.7 %, and the model holds all three fixed, so its curve is a little too steep in the cold and too flat in the heat. The supply current of the model agrees with the cell's ``VDD`` current within 0.33 % over the sweep at tt, 0.73 % at -40 C and 0.52 % at 85 C, from the same runs. Mismatch is not modelled, so the minimum offset above is only the systematic one, and the cell's own offset spread (``min_position_sigma``, 2.30 mV) must be added in a system simulation where it matters.
+In the cold the model's ratio at 100 mV is too high, and in the heat too low, because the gain stage and the antibump's strength ratio change with temperature while the model holds ``a`` and ``s`` fixed. Refits of the model bench's runs at -40 C and 85 C with ``scripts/fit_model.py`` move ``a`` and ``s`` by a few percent and leave ``kappa`` within 1 %. Mismatch is not modelled, so the minimum offset above is only the systematic one, and the cell's own offset spread (``min_position_sigma`` in the specification table) must be added in a system simulation where it matters.
 
 .. figure:: figures/antibump_model.png
 
    Model against the extracted cell at tt, 27 C, -40 C and 85 C, with the parameters fitted at 27 C. Generated by ``scripts/plot_model.py`` from the model bench's runs of ``signoff run signoff/antibump.toml`` at commit ``7983050``.
 
-Tests
-~~~~~
+Views
+-----
 
-``tests/test_model.py`` compiles the source and holds an ngspice run of it at 0, +50 and +100 mV, at 27 C and 85 C, to the equation worked out by hand within 1 %, with its supply current and ``IBIAS`` voltage. It fits a sweep that the model itself wrote (``tests/cases/antibump_model_sweep.sp``) and recovers every parameter within 2 %, and the fit fails with a message on a missing file, an empty sweep, a negative output, a missing column, a falling stage output, no bias current, a kappa past 1, fewer than three points within 10 mV of the minimum, or a deck without exactly one readable temperature. A current drawn out of ``IBIAS`` gives no output and no supply current. A source with a syntax error fails ``make models``. The planted fault ``model_kappa_lost`` drops ``kappa`` from the source, and sign-off catches it on ``model_worst_error``.
+=================  ==========================  ======================================================
+View               File                        Made by
+=================  ==========================  ======================================================
+Netlist            ``netlist/antibump.spice``  ``make netlists`` (Hdl21), ports in the order above
+Layout             ``build/gds/antibump.gds``  ``make layouts`` (klayout.db), never committed
+LEF abstract       ``lef/antibump.lef``        ``make lefs`` (Magic ``lef write``), judged by ``signoff`` lef
+Symbol             ``symbols/antibump.sym``    drawn for xschem, pins in the netlist's order
+Verilog-A model    ``models/antibump.va``      compiled by ``make models`` (OpenVAF)
+=================  ==========================  ======================================================
+
+To place the cell in an xschem schematic, insert ``symbols/antibump.sym`` with the repository root on xschem's library path, or run xschem from the root. Its ``format`` line writes an ``x`` instance of the subcircuit ``antibump`` with the pins in the netlist's order, and the symbol defines no subcircuit of its own, so include ``netlist/antibump.spice`` (or the extracted netlist) in the testbench. ``benches/antibump_transfer.sch`` places the symbol with the sources and the control block of ``benches/antibump_transfer.sp``, and a code block with the parameters of the tt corner.
+
+Tests
+-----
+
+``tests/test_symbol.py`` netlists ``benches/antibump_transfer.sch`` with xschem in batch mode and holds the instance line that it writes to the ports of ``netlist/antibump.spice``, in order, and fails on a symbol with a missing or misnamed pin. ``tests/test_antibump_datasheet.py`` holds every figure of the tables above to the values file that they name, and fails on a missing or garbled one.
+
+``tests/test_model.py`` compiles the model and holds an ngspice run of it at 0, +50 and +100 mV, at 27 C and 85 C, to the equation worked out by hand within 1 %, with its supply current and ``IBIAS`` voltage. It fits a sweep that the model itself wrote (``tests/cases/antibump_model_sweep.sp``) and recovers every parameter within 2 %, and the fit fails with a message on a missing file, an empty sweep, a negative output, a missing column, a falling stage output, no bias current, a kappa past 1, fewer than three points within 10 mV of the minimum, or a deck without exactly one readable temperature. A current drawn out of ``IBIAS`` gives no output and no supply current. A source with a syntax error fails ``make models``. The planted fault ``model_kappa_lost`` drops ``kappa`` from the source, and sign-off catches it on ``model_worst_error``.
+
+To write this datasheet again after a change, commit the change, sign the cell off whole and run the script on the run's folder, then commit ``doc/``:
+
+.. code-block:: sh
+
+   signoff run signoff/antibump.toml
+   .venv/bin/python scripts/datasheet.py build/signoff/antibump

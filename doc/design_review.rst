@@ -32,7 +32,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - medium
      - The cell is exactly symmetric at the corners, but over 12 mismatch samples the 50 mV ratio ranged from 0.56 to 1.68.
      - Limits unchanged. Stretch rows measure the mismatch yield of both rows, and the systematic offset after extraction is held within 0.3 mV.
-     - Stretch rows ``symmetry_50mv_yield``, ``exponent_pos_yield`` and ``exponent_neg_yield`` in the run at ``331780a``: 0.53, 0.50 and 0.48 of 100 samples on the schematic, 0.49, 0.51 and 0.52 after extraction at ``c7110af``. ``min_position_systematic`` after extraction stays within 0.00005 mV at every corner and range point.
+     - Stretch rows ``symmetry_50mv_yield``, ``exponent_pos_yield`` and ``exponent_neg_yield`` in the run at ``331780a``: 0.53, 0.50 and 0.48 of 100 samples on the schematic, 0.49, 0.51 and 0.52 after extraction at ``c7110af``. ``min_position_systematic`` after extraction stays within 0.00005 mV at every corner and range point. The datasheet ``doc/antibump.rst`` quotes the three yields in a table that ``scripts/datasheet.py`` writes from the values file of the run it names, and ``tests/test_antibump_datasheet.py`` holds every figure of its tables to that file.
    * - 4
      - The pFET mirror misses the 3 % copy error when hot at 3.6 V.
      - high

@@ -109,7 +109,7 @@ Every middle device is a whole number of copies of the outer unit with the same 
 
 Each block is a `LegRow` or the `DiffPair` in its own guard rings, and the blocks are stacked with their left edges aligned: the nFET bias row at the bottom, then the four rows of antibump legs, the loads, the gain pair and the pFET bias row. Every middle copy is its lower and upper unit with their inner column between a `common` column and a `VDD` column. The copies alternate between the halves as a, b, b, a and turn at every other place, so both halves share one centroid in every row. The outer legs sit side by side at the middle of the second row, and every row ends in an off dummy (gate and source on VSS). Each block's nets leave it on met2 to a met3 spine at the right, one line a net, and each port is labelled on its spine line in the top cell. An outer p ring on VSS encloses it all.
 
-The cell measures 182 x 70 um (12,757 um2), which misses the 5000 um2 stretch row. The legs take four rows of 155 um, and the bias rows of 2/20 devices are as long. Nothing of the layout was shrunk yet.
+The cell misses the 5000 um2 stretch row on area, which the datasheet gives with the other figures. The legs take four rows as long as the 32 copies of the middle devices, and the bias rows of 2/20 devices are as long. Nothing of the layout was shrunk yet.
 
 ### Benches and results
 
@@ -119,24 +119,7 @@ The third bench, `benches/antibump_model.sp`, runs the extracted cell beside its
 
 The curves are slow transients and not DC sweeps, because `signoff` runs ngspice with the kit's start-up file (`set ngbehavior=hsa`), under which a DC sweep of the extracted cell restarts gmin stepping at nearly every point. Either ramp alone lags the DC curve by 0.10 mV to 0.15 mV at the minimum and by up to 0.86 % on a ratio at 100 mV. Their mean agrees with the DC sweep within 0.0001 mV and 0.005 % at every corner and range point and on 100 mismatch samples (`doc/design_review.rst`, finding 6). `tests/test_antibump.py` runs the ramp bench and the DC sweep that it replaced (`tests/cases/antibump_transfer_dc.sp`) on the schematic at tt, and fails unless the ratios and the symmetry agree within 0.2 %, the minimum within 0.03 mV, the exponents within 0.01 and the supply current within 0.5 %.
 
-`signoff run signoff/antibump.toml` at commit `93537d2` (2026-12-23, within `make signoff`) ended in `SIGNOFF PASS`: DRC clean in both decks, LVS matched with 168 devices and the six ports, and every binding row met after extraction at all six corners, the `*_range` rows at all four points of each:
-
-| Row | Worst after extraction | Where | Limit |
-|---|---|---|---|
-| `min_position_sigma` | 2.30 mV | tt, 100 samples | 5 mV at most |
-| `min_position_systematic` and `_range` | 0.00007 mV | ss_cold_low | within +-0.3 mV |
-| `ratio_pos_100mv`, `ratio_neg_100mv` and `_range` | 8.55 | sf_hot_high, vcm 1.2 V, IOUT at VDD | 5 or more |
-| `symmetry_50mv` and `_range` | 1.000 | every corner | 0.9091 to 1.1 |
-| `exponent_pos`, `exponent_neg` and `_range` | 2.036 to 2.079 | 2.079 at fs_cold_low, vcm 1.7 V, IOUT 1.2 V | 1.7 to 2.3 |
-| `supply_current` and `_range` | 41.3 nA | ff_hot_high, vcm 1.2 V, IOUT at VDD | 50 nA at most |
-| `square_2khz` | 0.901 | ff_hot_low | 0.8 or more |
-
-Every figure is within the agreement above of the run at `c7110af`, the last with DC sweeps. The wiring's capacitance lowers `square_2khz` from 0.964 on the schematic to 0.901, and leaves the DC figures within 0.2 % of the schematic's. Over the same 100 mismatch samples, 49 % of the parts meet `symmetry_50mv`, 51 % meet `exponent_pos` and 52 % meet `exponent_neg`. These are stretch rows without a limit. All three planted faults were caught on the laid-out cell:
-- the whole middle leg built of one unit gives a ratio of 1.49 to 1.51;
-- one half of it built of one unit moves the minimum by up to 0.53 mV;
-- a 1 um gap cut in the outer ring fails the guard-ring check.
-
-At commit `7983050` the same run also held the Verilog-A model to the extracted cell at tt: its output current lies within 0.37 % of the cell's from -150 mV to +150 mV (row `model_worst_error`, 10 % at most), its ratio at 100 mV within -0.33 % (`model_ratio_error`, +-5 %) and its minimum within 0.0001 mV (`model_min_offset`, +-0.3 mV). The planted fault `model_kappa_lost`, which drops kappa from the model, gives an error of 307 %.
+The datasheet `doc/antibump.rst` holds every row of the specification at each corner, at each point of the input common-mode and output range and over the 100 mismatch samples, with its limit and margin, the DRC, LVS, extraction, LEF and planted-fault results, and plots of the transfer curve, the offset spread and the speech-band waveform. Its tables and plots are written by `scripts/datasheet.py` from one whole `signoff run signoff/antibump.toml`, which it names, and `tests/test_antibump_datasheet.py` holds every figure in them to that run's values file, kept in `doc/runs/antibump/`. The planted faults are caught on the laid-out cell: the whole middle leg built of one unit fails `ratio_pos_100mv`, one half of it built of one unit fails `min_position_systematic`, a 1 um gap cut in the outer ring fails the guard-ring check, and a model without kappa fails `model_worst_error`.
 
 On one idle core, a transfer run of the extracted cell takes 1.2 s of CPU at tt and 1.1 s on a mismatch sample, against 34 s and 36 s for the DC sweep, and a speech-band run 2.4 s against 7.8 s. The antibump configuration alone took 4.0 CPU minutes and 134 s on 2 cores (`taskset -c 0,1`), where it took 66 CPU minutes with the DC sweeps. In the run at `93537d2` the antibump's spec check took 26 s on 8 cores, against 31 s for the primitives'.
 
@@ -146,7 +129,7 @@ signoff sim signoff/antibump.toml transfer --corner sf_hot_high --samples 0
 
 ## Setting up on a fresh machine
 
-You need the tools of the `chip` machine on your PATH: Python 3.11, ngspice, OpenVAF, Magic, Netgen, KLayout and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
+You need these tools on your PATH: Python 3.11, ngspice, Magic, Netgen, KLayout, xschem, OpenVAF and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
 
 ```sh
 make        # builds the virtual environments, every netlist, layout, LEF and model, and signs them off
@@ -157,7 +140,7 @@ make test   # runs the tests, then the sign-off of the primitives and the antibu
 
 | Environment | Packages |
 |---|---|
-| `.venv` | remna, klayout 0.30.12, numpy, matplotlib, pytest |
+| `.venv` | remna, klayout 0.30.12, numpy, matplotlib, schemdraw 0.23, pytest |
 | `.venv-hdl21` | remna, hdl21 7.0.0, sky130-hdl21 7.0.0 |
 
 Every package was served at these versions, so none is replaced by a neighbour. Hdl21 builds every netlist of this release, and no cell falls back to a plain SPICE template.
@@ -186,9 +169,11 @@ The specification lives in `signoff/*.limits.toml`. These files are copies of th
 | Netlist | `make netlists` (Hdl21) | `netlist/CELL.spice` |
 | Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
 | LEF | `make lefs` (Magic `lef write`) | `lef/CELL.lef` |
+| Symbol | drawn for xschem | `symbols/antibump.sym`, with the testbench `benches/antibump_transfer.sch` |
 | Verilog-A model | `make models` (OpenVAF, into `build/osdi/antibump.osdi`) | the source `models/antibump.va` and its fitted parameters `models/antibump.mod` |
+| Datasheet | `scripts/datasheet.py` and `scripts/cell_pictures.py`, from one `signoff run signoff/antibump.toml` | `doc/antibump.rst`, its plots in `doc/figures/` and the run's values and report in `doc/runs/antibump/` |
 
-The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size or drawing. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them.
+The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size or drawing. The cells that the Makefile builds are those of `remna/cells.py` and the antibump, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists the testbench with xschem in batch mode and holds the symbol's pins to the ports of `netlist/antibump.spice`, in order.
 
 ## Using a primitive
 
@@ -205,4 +190,4 @@ row = LegRow("my_row", "n", w=1.0, l=4.0, items=(("col", "VSS"), ("gate", "G"), 
 draw("my_row", row).write("my_row.gds")
 ```
 
-The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, the antibump's behavioural model and its accuracy are described in `doc/antibump.rst`, and `doc/design_review.rst` tracks every finding of the design review.
+The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, the antibump's datasheet, with its behavioural model, is `doc/antibump.rst`, and `doc/design_review.rst` tracks every finding of the design review.
