@@ -334,3 +334,5 @@ To write this datasheet again after a change, commit the change, sign the cell o
 
    signoff run signoff/antibump.toml
    .venv/bin/python scripts/datasheet.py build/signoff/antibump
+
+The script refuses a partial run, a working tree that differs from its commit outside ``doc/``, and a run whose committed inputs (benches, netlist, model parameters, planted faults) differ from those of its commit or of ``HEAD``. Where commits came between the run and the script, name the run's commit with ``--commit``. The datasheet test holds the kept report's inputs to ``HEAD`` as well, so a change of a bench or of the netlist fails the tests until the datasheet is written again.

@@ -21,7 +21,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from remna.figures import BenchError, read_columns, read_curve  # noqa: E402
+from remna.figures import BenchError, at, read_columns, read_curve  # noqa: E402
 
 CONFIG = "signoff/antibump.toml"
 SAMPLES_COLUMN = "100 samples"
@@ -146,8 +146,10 @@ def check_inputs(report, commit="HEAD"):
         tracked = subprocess.run(["git", "ls-files", "--error-unmatch", name], cwd=ROOT, capture_output=True)
         if tracked.returncode != 0:
             continue
-        blob = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=ROOT, capture_output=True, check=True).stdout
-        if hashlib.sha256(blob).hexdigest() != digest:
+        blob = subprocess.run(["git", "show", f"{commit}:{name}"], cwd=ROOT, capture_output=True)
+        if blob.returncode != 0:
+            raise DatasheetError(f"the run read {name}, which commit {commit} does not hold")
+        if hashlib.sha256(blob.stdout).hexdigest() != digest:
             raise DatasheetError(f"the run read another {name} than the one at {commit}")
 
 
@@ -388,10 +390,7 @@ def plot_speechband(spec_folder, corners, output, source):
 
         # Output of the sine against what the quasi-static curve gives for it
         sine = [amplitude * math.sin(2 * math.pi * frequency * time) for time in times]
-        inside = [time for time, vin in zip(times, sine) if xs[0] <= vin <= xs[-1]]
-        if len(inside) != len(times):
-            raise DatasheetError(f"the sine at {corner} leaves the quasi-static curve")
-        quasi = [interpolate(xs, dc["iout"], vin) for vin in sine]
+        quasi = [at(xs, dc["iout"], vin) for vin in sine]
 
         # Show the last two periods, inside the window that square_2khz averages
         shown = [index for index, time in enumerate(times) if time >= times[-1] - 2 / frequency]
@@ -406,16 +405,9 @@ def plot_speechband(spec_folder, corners, output, source):
     for axes in grid[:, 0]:
         axes.set_ylabel("IOUT (nA)")
     grid[0][0].legend(fontsize="small")
-    figure.suptitle("Output for a 15 mV, 2 kHz sine after extraction, against the quasi-static curve")
+    figure.suptitle(f"Output for a {1000 * amplitude:g} mV, {frequency / 1000:g} kHz sine after extraction, "
+                    f"against the quasi-static curve")
     save(figure, output, source)
-
-
-def interpolate(xs, ys, x):
-    high = next(index for index, value in enumerate(xs) if value >= x)
-    if high == 0:
-        return ys[0]
-    low = high - 1
-    return ys[low] + (x - xs[low]) / (xs[high] - xs[low]) * (ys[high] - ys[low])
 
 
 def save(figure, output, source):
@@ -437,16 +429,19 @@ def replace_block(text, name, body):
     return pattern.sub(lambda _: f"{begin}\n\n{body}\n\n{end}", text)
 
 
-def run_of(run_folder):
-    """Commit of the working tree, which must equal it outside doc/, and the date of the run's report."""
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
-                           cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
-    if dirty:
-        raise DatasheetError(f"the working tree differs from its commit outside doc/:\n{dirty}")
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                            check=True).stdout.strip()
+def run_of(run_folder, revision="HEAD"):
+    """Commit of the run, which must be the working tree's outside doc/ when it is HEAD, and its report's date."""
+    if revision == "HEAD":
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!doc"],
+                               cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
+        if dirty:
+            raise DatasheetError(f"the working tree differs from its commit outside doc/:\n{dirty}")
+    found = subprocess.run(["git", "rev-parse", "--short", "--verify", f"{revision}^{{commit}}"], cwd=ROOT,
+                           capture_output=True, text=True)
+    if found.returncode != 0:
+        raise DatasheetError(f"{revision} is no commit of this repository")
     stamp = (Path(run_folder) / "report.json").stat().st_mtime
-    return commit, datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
+    return found.stdout.strip(), datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
 
 
 def write(run_folder, datasheet, kept, figures, commit, date, config=CONFIG):
@@ -460,24 +455,19 @@ def write(run_folder, datasheet, kept, figures, commit, date, config=CONFIG):
     sigma = check_sigma(positions, values[("min_position_sigma", "tt, sigma of 100 samples")][0])
 
     kept = Path(kept)
-    kept.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(run_folder / "spec" / "values.csv", kept / "values.csv")
-    shutil.copyfile(run_folder / "report.json", kept / "report.json")
     source = f"signoff run {config} at commit {commit} on {date}"
     values_file = (kept / "values.csv").relative_to(ROOT) if kept.is_relative_to(ROOT) else kept / "values.csv"
     run = (f"The tables in this datasheet are written by ``scripts/datasheet.py`` from ``{source}`` "
            f"(signoff {report['version']}), which ended in ``SIGNOFF {report['verdict']}``. "
            f"Its values file is kept as ``{values_file}`` and its report beside it.")
-
     text = Path(datasheet).read_text()
     blocks = {"run": run, "checks": checks_block(report), "spec": spec_block(result, corners),
               "range": range_block(result, corners), "model": model_block(result, corners),
               "other": other_block(result), "parameters": parameters_block(ROOT / "models" / "antibump.mod")}
     for name, body in blocks.items():
         text = replace_block(text, name, body)
-    Path(datasheet).write_text(text)
-    print(f"datasheet: wrote {datasheet}")
 
+    # Draw the plots first, so that a curve that cannot be read leaves the tables as they were
     figures = Path(figures)
     try:
         plot_transfer(run_folder / "spec", corners, figures / "antibump_transfer.png", source)
@@ -485,6 +475,12 @@ def write(run_folder, datasheet, kept, figures, commit, date, config=CONFIG):
     except BenchError as error:
         raise DatasheetError(str(error)) from None
     plot_histogram(positions, sigma, figures / "antibump_min_position.png", source)
+
+    kept.mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(run_folder / "spec" / "values.csv", kept / "values.csv")
+    shutil.copyfile(run_folder / "report.json", kept / "report.json")
+    Path(datasheet).write_text(text)
+    print(f"datasheet: wrote {datasheet}")
 
 
 def main(argv=None):
@@ -495,10 +491,15 @@ def main(argv=None):
     parser.add_argument("--kept", default=str(ROOT / "doc/runs/antibump"),
                         help="folder for the copies of the run's values.csv and report.json")
     parser.add_argument("--figures", default=str(ROOT / "doc/figures"))
+    parser.add_argument("--commit", default="HEAD", help="the commit that the run was made at")
     options = parser.parse_args(argv)
     try:
-        commit, date = run_of(options.run)
-        check_inputs(read_report(Path(options.run) / "report.json"))
+        commit, date = run_of(options.run, options.commit)
+        report = read_report(Path(options.run) / "report.json")
+
+        # The run's committed inputs must be those of its commit and still those of HEAD
+        check_inputs(report, commit)
+        check_inputs(report, "HEAD")
         print(f"datasheet: run {options.run} at commit {commit} on {date}")
         write(options.run, options.datasheet, options.kept, options.figures, commit, date)
     except DatasheetError as error:

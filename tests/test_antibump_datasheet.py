@@ -6,6 +6,7 @@ import math
 import re
 import shutil
 import statistics
+import subprocess
 import sys
 from pathlib import Path
 
@@ -362,3 +363,106 @@ def test_run_whose_inputs_differ_from_the_commit_fails():
         datasheet.check_inputs(report)
     report = json.loads((values_file(DATASHEET.read_text()).parent / "report.json").read_text())
     datasheet.check_inputs(report)
+
+
+# Writer: a whole small run
+
+def ramp_lines(span, step, value):
+    count = round(2 * span / step)
+    rise = [-span + index * step for index in range(count + 1)]
+    return [(vin, value(vin)) for vin in rise + rise[-2::-1]]
+
+
+def small_run_folder(tmp_path):
+    """A run of two corners and 100 samples, with the files that write() reads."""
+    run = tmp_path / "run"
+    spec = run / "spec"
+    current = lambda vin: 1e-9 * (1 + (vin / 0.05) ** 2)  # noqa: E731
+    for corner in ("tt", "hot"):
+        folder = spec / "transfer" / corner
+        folder.mkdir(parents=True)
+        lines = ["time vin iout isupply"]
+        lines += [f"{index} {vin} {current(vin)} 4e-8" for index, (vin, _) in enumerate(ramp_lines(0.12, 0.0005,
+                                                                                                    current))]
+        (folder / "transfer.dat").write_text("\n".join(lines) + "\n")
+        folder = spec / "speechband" / corner
+        folder.mkdir(parents=True)
+        lines = ["time vin iout"] + [f"{index} {vin} {current(vin)}" for index, (vin, _) in
+                                     enumerate(ramp_lines(0.02, 0.00025, current))]
+        (folder / "speechband_dc.dat").write_text("\n".join(lines) + "\n")
+        times = [index * 2.5e-6 for index in range(1601)]
+        lines = ["time iout amplitude_v frequency_hz"]
+        lines += [f"{time} {current(0.015 * math.sin(2 * math.pi * 2000 * time))} 0.015 2000" for time in times]
+        (folder / "speechband_tran.dat").write_text("\n".join(lines) + "\n")
+    positions = [(index - 50.5) / 20 for index in range(1, 101)]
+    for index, position in enumerate(positions, start=1):
+        folder = spec / "transfer" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"min_position_mv = {position}\n")
+    (spec / "values.csv").write_text(values_text([
+        f'min_position_sigma,"tt, sigma of 100 samples",{statistics.stdev(positions)},mV,layout',
+        "ratio_pos_100mv,tt,5.0,,layout", "ratio_pos_100mv,hot,5.0,,layout"]))
+    items = lambda name: {"items": [{"name": name, "status": "pass", "text": "fine"}]}  # noqa: E731
+    checks = {name: items(name) for name in ("drc", "lvs", "pex", "lef", "rebuilt", "lock", "faults")}
+    checks["spec"] = {"items": [{"name": "min_position_sigma", "status": "pass"},
+                                {"name": "ratio_pos_100mv", "status": "pass"}], "notes": []}
+    (run / "report.json").write_text(json.dumps({"verdict": "PASS", "version": "test", "checks": checks,
+                                                 "not_run": []}))
+    config = tmp_path / "signoff" / "small.toml"
+    config.parent.mkdir()
+    config.write_text('[[corner]]\nname = "tt"\n[[corner]]\nname = "hot"\n'
+                      '[[spec]]\nname = "min_position_sigma"\nfigure = "transfer.min_position_mv"\nsamples = 100\n'
+                      'statistic = "sigma"\nmax = 5\nunit = "mV"\n'
+                      '[[spec]]\nname = "ratio_pos_100mv"\nfigure = "transfer.ratio_pos_100mv"\nmin = 5\n')
+    template = tmp_path / "datasheet.rst"
+    template.write_text("".join(f"{datasheet.MARKER.format('begin', name)}\nold\n{datasheet.MARKER.format('end', name)}\n\n"
+                                for name in ("run", "checks", "spec", "range", "model", "other", "parameters")))
+    return run, config, template
+
+
+def test_write_on_a_small_run(tmp_path):
+    print("test: writing a datasheet of a made-up run of two corners")
+    run, config, template = small_run_folder(tmp_path)
+    datasheet.write(run, template, tmp_path / "kept", tmp_path / "figures", "abc1234", "2026-01-01", config=config)
+    text = template.read_text()
+    header, lines = simple_table(block(text, "spec"), "spec")
+    rows = {line[0]: dict(zip(header, line)) for line in lines}
+    assert rows["``ratio_pos_100mv``"]["tt"] == "5" and rows["``ratio_pos_100mv``"]["Margin"] == "0"
+    assert rows["``min_position_sigma``"]["100 samples"] == datasheet.number(statistics.stdev(
+        [(index - 50.5) / 20 for index in range(1, 101)]))
+    assert "at commit abc1234 on 2026-01-01" in block(text, "run") and "old" not in text
+    assert sorted(path.name for path in (tmp_path / "figures").iterdir()) == [
+        "antibump_min_position.png", "antibump_speechband.png", "antibump_transfer.png"]
+    assert (tmp_path / "kept" / "values.csv").read_text() == (run / "spec" / "values.csv").read_text()
+
+
+def test_write_fails_on_a_sigma_that_the_samples_do_not_give(tmp_path):
+    run, config, template = small_run_folder(tmp_path)
+    (run / "spec" / "transfer" / "tt_sample_3" / "post.log").write_text("min_position_mv = 40\n")
+    with pytest.raises(DatasheetError, match="sigma"):
+        datasheet.write(run, template, tmp_path / "kept", tmp_path / "figures", "abc1234", "2026-01-01",
+                        config=config)
+
+
+def test_write_fails_on_a_missing_curve(tmp_path):
+    run, config, template = small_run_folder(tmp_path)
+    (run / "spec" / "speechband" / "hot" / "speechband_tran.dat").unlink()
+    before = template.read_text()
+    with pytest.raises(DatasheetError, match="speechband_tran.dat is missing"):
+        datasheet.write(run, template, tmp_path / "kept", tmp_path / "figures", "abc1234", "2026-01-01",
+                        config=config)
+    assert template.read_text() == before and not (tmp_path / "kept").exists()
+
+
+def test_run_of_an_unknown_commit_fails(tmp_path):
+    (tmp_path / "report.json").write_text("{}")
+    with pytest.raises(DatasheetError, match="no commit"):
+        datasheet.run_of(tmp_path, "no-such-commit")
+
+
+def test_run_of_a_commit_without_its_inputs_fails():
+    first = subprocess.run(["git", "rev-list", "--max-parents=0", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()[0]
+    report = {"inputs": {"models/antibump.mod": "0" * 64}}
+    with pytest.raises(DatasheetError, match="does not hold"):
+        datasheet.check_inputs(report, first)

@@ -150,3 +150,35 @@ def test_missing_layer_properties_fail(tmp_path, monkeypatch, gds):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(ValueError, match="layer properties"):
         cell_pictures.draw_layout(gds, tmp_path / "antibump_layout.png")
+
+
+# Layout size against the area that signoff measured
+def test_layout_size_matches_the_signoff_area(tmp_path, gds, capsys):
+    import json
+
+    cell_pictures.draw_layout(gds, tmp_path / "antibump_layout.png")
+    match = re.search(r"top cell antibump is ([\d.]+) um x ([\d.]+) um", capsys.readouterr().out)
+    assert match, "draw_layout printed no size"
+    report = json.loads((ROOT / "doc" / "runs" / "antibump" / "report.json").read_text())
+    area = report["figures"]["antibump.area_um2"]
+    print(f"picture {match.group(1)} x {match.group(2)} um, signoff {area:g} um2")
+    assert float(match.group(1)) * float(match.group(2)) == pytest.approx(area, abs=0.05)
+
+
+def test_layout_without_a_port_label_fails(tmp_path, gds):
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    removed = 0
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text_string == "IOUT":
+                top.shapes(index).erase(shape)
+                removed += 1
+    assert removed
+    path = tmp_path / "antibump.gds"
+    layout.write(str(path))
+    with pytest.raises(ValueError, match="labels no port IOUT"):
+        cell_pictures.draw_layout(path, tmp_path / "antibump_layout.png")

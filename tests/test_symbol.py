@@ -7,6 +7,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from test_netlist import statements as spice_statements
 
 ROOT = Path(__file__).resolve().parents[1]
 SYMBOL = Path("symbols/antibump.sym")
@@ -21,13 +22,7 @@ class CheckError(Exception):
 
 
 def statements(text):
-    joined = []
-    for line in text.splitlines():
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            joined.append(line)
-    return [line.split() for line in joined]
+    return [line.split() for line in spice_statements(text)]
 
 
 def subcircuit_ports(netlist, cell):
