@@ -466,3 +466,11 @@ def test_run_of_a_commit_without_its_inputs_fails():
     report = {"inputs": {"models/antibump.mod": "0" * 64}}
     with pytest.raises(DatasheetError, match="does not hold"):
         datasheet.check_inputs(report, first)
+
+
+def test_checks_table_of_a_report_without_a_check_fails():
+    report = json.loads((values_file(DATASHEET.read_text()).parent / "report.json").read_text())
+    assert "lef/antibump.lef" in datasheet.checks_block(report)
+    del report["checks"]["lef"]
+    with pytest.raises(DatasheetError, match="no lef check"):
+        datasheet.checks_block(report)

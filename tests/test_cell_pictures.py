@@ -128,6 +128,16 @@ def test_multiplier_counts_copies(tmp_path):
     assert groups["outer_p"].label == "2 x 1/4"
 
 
+def test_multiplier_that_is_no_whole_count_fails(tmp_path):
+    for multiplier in ("1.5", "0"):
+        path = edited_netlist(tmp_path, "+ IOUT outp common VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='1' l='4' nf='1' "
+                              "ad='0.29' As='0.29' pd='2.58' ps='2.58' nrd='0.29' nrs='0.29' sa='0' sb='0' sd='0' "
+                              "mult='1' m='1'", "+ IOUT outp common VSS \n+ sky130_fd_pr__nfet_g5v0d10v5\n+ w='1' "
+                              f"l='4' nf='1' m='{multiplier}'")
+        with pytest.raises(ValueError, match="not a whole count"):
+            cell_pictures.count_devices(path)
+
+
 def test_drawn_device_missing_from_netlist_fails(tmp_path):
     path = edited_netlist(tmp_path, "+ IOUT outp common VSS", "+ IOUT VSS common VSS")
     with pytest.raises(ValueError, match="holds no outer p device"):
