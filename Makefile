@@ -20,7 +20,7 @@ PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 SOURCES := $(wildcard remna/*.py)
 
-.PHONY: all setup netlists layouts lefs models views check-rings signoff test pending clean
+.PHONY: all setup netlists layouts lefs models views check-rings signoff crossings test pending clean
 
 all: views signoff
 
@@ -71,6 +71,25 @@ signoff: views check-rings
 	  echo "signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || status=1; \
 	done; exit $$status
+
+# Crossing study, outside CI: each bench at every crossing in turn, every run on a core of its own
+CROSSING_BENCHES := mirror_n mirror_p pair caparray transfer
+CROSSING_CORES ?= $(shell nproc)
+
+crossings: views
+	@mkdir -p build/crossings
+	@{ git rev-parse --short HEAD; date -u +%F; git status --porcelain -- . ':!doc' | wc -l; } > build/crossings/stamp
+	@corners=$$($(VENV)/bin/python scripts/crossings.py corners) || exit 1; \
+	for bench in $(CROSSING_BENCHES); do \
+	  echo "signoff sim signoff/crossings.toml $$bench"; \
+	  signoff sim signoff/crossings.toml $$bench --corner $$corners --samples 0 -j $(CROSSING_CORES) \
+	    --out build/crossings/$$bench > build/crossings/$$bench.out 2>&1; tail -n 1 build/crossings/$$bench.out; \
+	done
+	@corners=$$($(VENV)/bin/python scripts/crossings.py least build/crossings/transfer/spec/values.csv) || exit 1; \
+	echo "signoff sim signoff/crossings.toml speechband at $$corners"; \
+	signoff sim signoff/crossings.toml speechband --corner $$corners --samples 0 -j $(CROSSING_CORES) \
+	  --out build/crossings/speechband > build/crossings/speechband.out 2>&1; tail -n 1 build/crossings/speechband.out
+	$(VENV)/bin/python scripts/crossings.py write build/crossings
 
 pending:
 	@echo "Open items in signoff/pending:"

@@ -1,0 +1,283 @@
+"""Crossing study tables."""
+
+import argparse
+import shutil
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+from datasheet import DatasheetError, load_config, margin, number, read_values, rst_table  # noqa: E402
+
+CONFIG = "signoff/crossings.toml"
+REFERENCE = "tt"
+BENCHES = ("mirror_n", "mirror_p", "pair", "caparray", "transfer", "speechband")
+BLOCKS = {"mirror_n": ("mirror_n",), "mirror_p": ("mirror_p",), "pair": ("pair",),
+          "caparray": ("caparray",), "antibump": ("transfer", "speechband")}
+SPEECHBAND_CORNERS = 4
+RANKED_BENCH = "transfer"
+DOC = ROOT / "doc" / "crossings.rst"
+KEPT = ROOT / "doc" / "runs" / "crossings"
+
+
+class CrossingError(Exception):
+    """A run or a file that the crossing tables cannot be written from."""
+
+
+# Study
+
+def study(config=CONFIG):
+    """The reference and the crossings as {name: words} in run order, and the rows of the specification."""
+    path = ROOT / config
+    try:
+        _, specs = load_config(path)
+    except DatasheetError as error:
+        raise CrossingError(str(error)) from None
+    corners = {REFERENCE: "tt, 27 C, 3.3 V (reference)"}
+    for corner in tomllib.loads(path.read_text()).get("corner", []):
+        words = f"{corner['process']}, {corner['temp']:g} C, {corner['vdd']:.1f} V"
+        if "res" in corner or "cap" in corner:
+            words += f", passives {corner.get('res', 'typical')}"
+        corners[corner["name"]] = words
+    if len(corners) < 2:
+        raise CrossingError(f"{config} names no crossing")
+    return corners, specs
+
+
+def figures(specs, bench):
+    """The rows of a bench that a plain corner judges, grouped by figure: {figure: [rows]}."""
+    found = {}
+    for spec in specs:
+        if spec.get("samples") or spec.get("stretch") or not spec.get("figure", "").startswith(f"{bench}."):
+            continue
+        found.setdefault(spec["figure"], []).append(spec)
+    for figure, rows in found.items():
+        if len({(row.get("min"), row.get("max"), row.get("unit", "")) for row in rows}) != 1:
+            raise CrossingError(f"the rows of {figure} have different limits")
+    if not found:
+        raise CrossingError(f"no row of the specification judges bench {bench}")
+    return found
+
+
+def points(spec):
+    """The conditions of a row as values.csv writes them after the corner, "" for the corner's own."""
+    at = spec.get("at")
+    if not at:
+        return [""]
+    if set(at) != {"vcm", "vout"}:
+        raise CrossingError(f"row {spec['name']} sets {', '.join(sorted(at))}, which the tables do not know")
+    return [f"vcm={vcm:g} vout={vout}" for vcm in at["vcm"] for vout in at["vout"]]
+
+
+def relative_margin(spec, value):
+    """Margin as a share of the window's half width, or of a lone limit."""
+    low, high = spec.get("min"), spec.get("max")
+    scale = (high - low) / 2 if low is not None and high is not None else abs(low if low is not None else high)
+    return margin(spec, [value]) / scale
+
+
+def limit_words(spec):
+    low, high = spec.get("min"), spec.get("max")
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    return f">= {low:g}" if low is not None else f"<= {high:g}"
+
+
+# Tables
+
+def table(bench, specs, corners, values):
+    """Lines of one bench's table, each (corner, point, {figure: (value, margin)}), and the figures' rows.
+
+    Every figure must have a value at every line where its rows apply. A value that fits no line fails.
+    """
+    rows = figures(specs, bench)
+    used, lines = set(), {}
+    present = sorted({where.split(" ", 1)[0] for row, where in values})
+    chosen = corners if bench != "speechband" else [corner for corner in corners if corner in present]
+    for figure, group in rows.items():
+        for spec in group:
+            for corner in chosen:
+                for point in points(spec):
+                    where = f"{corner} {point}".strip()
+                    if (spec["name"], where) not in values:
+                        raise CrossingError(f"{bench} has no figure {spec['name']} at {where}: the run failed or was not made")
+                    value, unit = values[(spec["name"], where)]
+                    if unit != spec.get("unit", ""):
+                        raise CrossingError(f"{spec['name']} at {where} is in '{unit}', the row in '{spec.get('unit', '')}'")
+                    used.add((spec["name"], where))
+                    lines.setdefault((corner, point), {})[figure] = (value, margin(spec, [value]))
+    left = sorted(set(values) - used)
+    if left:
+        raise CrossingError(f"{bench}: {len(left)} figures fit no line, such as {left[0][0]} at {left[0][1]}")
+    order = {corner: index for index, corner in enumerate(corners)}
+    ordered = sorted(lines.items(), key=lambda item: (order[item[0][0]], item[0][1] != "", item[0][1]))
+    return [(corner, point, cells) for (corner, point), cells in ordered], {figure: group[0] for figure, group in rows.items()}
+
+
+def worst(lines, figure):
+    """Index of the line with the least margin of a figure; the first of equals."""
+    held = [(cells[figure][1], index) for index, (_, _, cells) in enumerate(lines) if figure in cells]
+    if not held:
+        raise CrossingError(f"no line holds {figure}")
+    return min(held)[1]
+
+
+def least(values, specs, corners, bench=RANKED_BENCH, count=SPEECHBAND_CORNERS):
+    """The corners whose least relative margin over every figure and point of a bench is smallest, fewest first."""
+    lines, rows = table(bench, specs, corners, values)
+    ranked = {}
+    for corner, _, cells in lines:
+        for figure, (value, _) in cells.items():
+            share = relative_margin(rows[figure], value)
+            ranked[corner] = min(share, ranked.get(corner, share))
+    if len(ranked) < count:
+        raise CrossingError(f"{bench} holds {len(ranked)} corners, fewer than {count}")
+    order = list(corners)
+    return sorted(ranked, key=lambda corner: (ranked[corner], order.index(corner)))[:count]
+
+
+def point_words(point, corner_params):
+    if not point:
+        return corner_params
+    vcm, vout = (part.split("=", 1)[1] for part in point.split())
+    return f"{vcm} / {'VDD' if vout == 'vdd' else vout}"
+
+
+def bench_table(bench, lines, rows, corners):
+    """A reStructuredText table of one bench: the worst line of each figure starred, misses named."""
+    ranged = any(point for _, point, _ in lines)
+    header = ["Crossing", "Conditions"] + (["vcm / IOUT (V)"] if ranged else [])
+    for figure, spec in rows.items():
+        unit = f" ({spec['unit']})" if spec.get("unit") else ""
+        header += [f"{figure.split('.', 1)[1]}{unit} {limit_words(spec)}", "margin"]
+    header.append("Status")
+    starred = {figure: worst(lines, figure) for figure in rows}
+    out = []
+    for index, (corner, point, cells) in enumerate(lines):
+        line = [corner, corners[corner]] + ([point_words(point, "1.5 / 1.65")] if ranged else [])
+        missed = []
+        for figure in rows:
+            if figure not in cells:
+                line += ["", ""]
+                continue
+            value, distance = cells[figure]
+            line += [number(value) + (" *" if starred[figure] == index else ""), number(distance)]
+            if distance < 0:
+                missed.append(rows[figure]["name"])
+        line.append("misses " + ", ".join(missed) if missed else "met")
+        out.append(line)
+    return rst_table(header, out)
+
+
+def summary(tables):
+    """One line a figure: its worst line, value, limit and margin."""
+    out = []
+    for block, bench, lines, rows in tables:
+        for figure, spec in rows.items():
+            corner, point, cells = lines[worst(lines, figure)]
+            value, distance = cells[figure]
+            where = corner + (f" at {point_words(point, '')}" if point else "")
+            out.append([block, f"{figure.split('.', 1)[1]}", where, number(value), limit_words(spec), number(distance)])
+    return rst_table(["Block", "Figure", "Worst crossing", "Value", "Limit", "Margin"], out)
+
+
+def render(values, commit, date, config=CONFIG):
+    """The whole of doc/crossings.rst from the values of each bench."""
+    corners, specs = study(config)
+    tables = []
+    for block, benches in BLOCKS.items():
+        for bench in benches:
+            if bench not in values:
+                raise CrossingError(f"there are no values of bench {bench}")
+            lines, rows = table(bench, specs, corners, values[bench])
+            tables.append((block, bench, lines, rows))
+    ranked = least(values[RANKED_BENCH], specs, corners)
+    chosen = sorted({corner for corner, _, _ in tables[-1][2]}, key=list(corners).index)
+    if chosen != sorted(ranked, key=list(corners).index):
+        raise CrossingError(f"speechband ran at {', '.join(chosen)}, but transfer has the least margin at {', '.join(ranked)}")
+    crossings = len(corners) - 1
+    text = [
+        "Crossing study",
+        "==============",
+        "",
+        f"The six locked corners leave most crossings of process, temperature and supply unsimulated. This study runs the shortest bench of every block on its extracted netlist at the reference (tt, 27 C, 3.3 V) and at {crossings} crossings: each process at -40 C and 85 C and at 3.0 V and 3.6 V. At ss the resistors and capacitors are low, and at ff they are high, which is the opposite of the locked corners. The antibump's ``transfer`` bench also runs at the four ends of its ranges at every crossing, with ``vcm`` at 1.2 V and 1.7 V and ``IOUT`` at 1.2 V and at VDD. Its ``speechband`` bench runs at the {SPEECHBAND_CORNERS} crossings where ``transfer`` has the least margin, each figure's margin taken as a share of its window's half width, or of its limit where it has one. Mismatch is not sampled.",
+        "",
+        f"The runs are ``make crossings`` at commit ``{commit}`` on {date}, which ran ``signoff sim {config} BENCH --corner ... --samples 0`` for each bench. Their values files are kept in ``doc/runs/crossings/``, and ``scripts/crossings.py`` writes this page from them. The study gates nothing in CI. A crossing that a block misses is mended, and is then held by a corner of that block's sign-off configuration.",
+        "",
+        "Worst crossings",
+        "---------------",
+        "",
+        "Each line gives the crossing at which a figure has the least margin.",
+        "",
+        summary(tables),
+        "",
+    ]
+    for block, bench, lines, rows in tables:
+        title = block if bench in (block, RANKED_BENCH) else f"{block} {bench}"
+        text += [title, "-" * len(title), "", f"Bench ``{bench}``. An asterisk marks the worst line of each figure, and the margin is in the figure's unit.", "",
+                 bench_table(bench, lines, rows, corners), ""]
+    return "\n".join(text)
+
+
+# Runs
+
+def read_bench(path):
+    try:
+        return read_values(path)
+    except DatasheetError as error:
+        raise CrossingError(str(error)) from None
+
+
+def read_stamp(path):
+    """Commit, date and count of changed files of the tree that the runs were made from."""
+    path = Path(path)
+    if not path.is_file():
+        raise CrossingError(f"{path} is missing")
+    words = path.read_text().split()
+    if len(words) != 3 or not words[2].isdigit():
+        raise CrossingError(f"{path} does not hold a commit, a date and a count of changed files")
+    commit, date, changed = words
+    if int(changed):
+        raise CrossingError(f"the runs were made on a tree with {changed} changed files outside doc/, which no commit holds")
+    return commit, date
+
+
+def write(run, doc=DOC, kept=KEPT):
+    run = Path(run)
+    commit, date = read_stamp(run / "stamp")
+    values = {bench: read_bench(run / bench / "spec" / "values.csv") for bench in BENCHES}
+    text = render(values, commit, date)
+    kept.mkdir(parents=True, exist_ok=True)
+    for bench in BENCHES:
+        shutil.copyfile(run / bench / "spec" / "values.csv", kept / f"{bench}.csv")
+    shutil.copyfile(run / "stamp", kept / "stamp")
+    Path(doc).write_text(text)
+    print(f"crossings: wrote {doc} from the runs at {commit}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Corners and tables of the crossing study.")
+    commands = parser.add_subparsers(dest="command", required=True)
+    commands.add_parser("corners", help="print the reference and the crossings, with commas between them")
+    ranked = commands.add_parser("least", help=f"print the {SPEECHBAND_CORNERS} corners where transfer has the least margin")
+    ranked.add_argument("values")
+    written = commands.add_parser("write", help="write doc/crossings.rst from a folder of runs")
+    written.add_argument("run")
+    args = parser.parse_args(argv)
+    try:
+        corners, specs = study()
+        if args.command == "corners":
+            print(",".join(corners))
+        elif args.command == "least":
+            print(",".join(least(read_bench(args.values), specs, corners)))
+        else:
+            write(args.run)
+    except CrossingError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
