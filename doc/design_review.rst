@@ -37,8 +37,8 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - The pFET mirror misses the 3 % copy error when hot at 3.6 V.
      - high
      - A 1:1 mirror of one 4/8 unit copies +8.0 % at ff, 85 C, 3.6 V, because its output sees about 1.95 V more than the diode.
-     - ``mirror_p`` is built of 4 series gates of 8 um (L = 32 um). It copies +2.76 % at ff_hot_high and +2.44 % at sf_hot_high after extraction. The fs, 85 C, 3.6 V crossing was not run, because the specification has no such corner for the primitives.
-     - Row ``mirror_p_copy_error`` at all six corners.
+     - ``mirror_p`` is built of 4 series gates of 8 um (L = 32 um). It copies +2.76 % at ff_hot_high and +2.44 % at sf_hot_high after extraction. The crossing study (``doc/crossings.rst``, ``make crossings`` at ``0b45dba``) ran it at all 20 crossings of process, temperature and supply. It copies +2.869 % at fs, 85 C, 3.6 V and +2.870 % at fs, -40 C, 3.6 V, the least margin of any crossing, so the supply and not the temperature sets the error. No crossing misses the row, and no size was changed.
+     - Row ``mirror_p_copy_error`` at all six corners and at the crossings ``fs_85c_3v6`` and ``fs_m40c_3v6``, which ``signoff/primitives.toml`` adds as corners. ``tests/test_crossings.py`` holds the study's page to its kept values and compares the copy error at ``fs_85c_3v0`` with a plain ngspice run of the extracted cell.
    * - 5
      - The primitive matching rows cannot be met at the first sizes.
      - high

@@ -124,7 +124,7 @@ Row                                Samples at       Sigma     Limit
 ``caparray_ratio_sigma``           tt, 27 C         0.013 %   0.1 %
 =================================  ===============  ========  =====
 
-The pFET mirror copies high when hot at 3.6 V, because its output device sees about 1.95 V more drain voltage than the diode. With four series gates the error stays at +2.76 % at ff, 85 C, 3.6 V.
+The pFET mirror copies high when hot at 3.6 V, because its output device sees about 1.95 V more drain voltage than the diode. With four series gates the error stays at +2.76 % at ff, 85 C, 3.6 V. The supply sets this error far more than the temperature does, and fs gives the most. In the crossing study (``doc/crossings.rst``) the mirror copies +2.87 % at fs and 3.6 V, both at -40 C and at 85 C, which is the least margin of any block at any crossing. ``signoff/primitives.toml`` therefore adds both points as corners (``fs_m40c_3v6`` and ``fs_85c_3v6``), so every sign-off run holds every row of the primitives there as well. They were added after the run above.
 
 The pair's offset at the corners is below 1e-7 mV, and the array's ratio error is exactly zero. Both layouts are symmetric, so the extraction gives both sides the same wiring, and a corner moves both sides alike. These rows can only catch an asymmetry in the drawing, such as the unit left out of one half by the planted fault ``caparray_unit_left_out``, which gives a ratio error of 6.3 %. The matching of real parts is in the sigma rows.
 

@@ -19,6 +19,7 @@ SPEECHBAND_CORNERS = 4
 RANKED_BENCH = "transfer"
 DOC = ROOT / "doc" / "crossings.rst"
 KEPT = ROOT / "doc" / "runs" / "crossings"
+SIGNOFF_CONFIGS = ("signoff/primitives.toml", "signoff/antibump.toml")
 
 
 class CrossingError(Exception):
@@ -28,18 +29,17 @@ class CrossingError(Exception):
 # Study
 
 def study(config=CONFIG):
-    """The reference and the crossings as {name: words} in run order, and the rows of the specification."""
+    """The reference and the crossings as {name: (process, temperature, supply, passives)} in run order, and the rows."""
     path = ROOT / config
     try:
         _, specs = load_config(path)
     except DatasheetError as error:
         raise CrossingError(str(error)) from None
-    corners = {REFERENCE: "tt, 27 C, 3.3 V (reference)"}
+    corners = {REFERENCE: ("tt", "27", "3.3", "typical")}
     for corner in tomllib.loads(path.read_text()).get("corner", []):
-        words = f"{corner['process']}, {corner['temp']:g} C, {corner['vdd']:.1f} V"
-        if "res" in corner or "cap" in corner:
-            words += f", passives {corner.get('res', 'typical')}"
-        corners[corner["name"]] = words
+        if corner.get("res", "typical") != corner.get("cap", "typical"):
+            raise CrossingError(f"crossing {corner['name']} has resistors and capacitors at different corners")
+        corners[corner["name"]] = (corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.1f}", corner.get("res", "typical"))
     if len(corners) < 2:
         raise CrossingError(f"{config} names no crossing")
     return corners, specs
@@ -144,25 +144,27 @@ def point_words(point, corner_params):
     return f"{vcm} / {'VDD' if vout == 'vdd' else vout}"
 
 
-def bench_table(bench, lines, rows, corners):
-    """A reStructuredText table of one bench: the worst line of each figure starred, misses named."""
+def bench_table(bench, lines, rows):
+    """A reStructuredText table of one bench: each value with its margin, the worst of each figure starred, misses named."""
     ranged = any(point for _, point, _ in lines)
-    header = ["Crossing", "Conditions"] + (["vcm / IOUT (V)"] if ranged else [])
+    header = ["Crossing"] + (["vcm / IOUT (V)"] if ranged else [])
+    limits = ["limit"] + ([""] if ranged else [])
     for figure, spec in rows.items():
-        unit = f" ({spec['unit']})" if spec.get("unit") else ""
-        header += [f"{figure.split('.', 1)[1]}{unit} {limit_words(spec)}", "margin"]
+        header.append(figure.split(".", 1)[1] + (f" ({spec['unit']})" if spec.get("unit") else ""))
+        limits.append(limit_words(spec))
     header.append("Status")
+    limits.append("")
     starred = {figure: worst(lines, figure) for figure in rows}
-    out = []
+    out = [limits]
     for index, (corner, point, cells) in enumerate(lines):
-        line = [corner, corners[corner]] + ([point_words(point, "1.5 / 1.65")] if ranged else [])
+        line = [corner] + ([point_words(point, "1.5 / 1.65")] if ranged else [])
         missed = []
         for figure in rows:
             if figure not in cells:
-                line += ["", ""]
+                line.append("")
                 continue
             value, distance = cells[figure]
-            line += [number(value) + (" *" if starred[figure] == index else ""), number(distance)]
+            line.append(f"{number(value)} ({number(distance)})" + (" *" if starred[figure] == index else ""))
             if distance < 0:
                 missed.append(rows[figure]["name"])
         line.append("misses " + ", ".join(missed) if missed else "met")
@@ -182,6 +184,19 @@ def summary(tables):
     return rst_table(["Block", "Figure", "Worst crossing", "Value", "Limit", "Margin"], out)
 
 
+def held(corners, configs=SIGNOFF_CONFIGS):
+    """Crossings that a sign-off configuration adds to the locked corners, as {config: [names]}."""
+    found = {}
+    for config in configs:
+        for corner in tomllib.loads((ROOT / config).read_text()).get("corner", []):
+            name = corner["name"]
+            words = (corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.1f}", corner.get("res", "typical"))
+            if corners.get(name) != words:
+                raise CrossingError(f"{config} holds corner {name}, which is not the study's crossing of that name")
+            found.setdefault(config, []).append(name)
+    return found
+
+
 def render(values, commit, date, config=CONFIG):
     """The whole of doc/crossings.rst from the values of each bench."""
     corners, specs = study(config)
@@ -196,27 +211,57 @@ def render(values, commit, date, config=CONFIG):
     chosen = sorted({corner for corner, _, _ in tables[-1][2]}, key=list(corners).index)
     if chosen != sorted(ranked, key=list(corners).index):
         raise CrossingError(f"speechband ran at {', '.join(chosen)}, but transfer has the least margin at {', '.join(ranked)}")
-    crossings = len(corners) - 1
+
+    misses = [(block, corner, point) for block, _, lines, _ in tables for corner, point, cells in lines
+              if any(distance < 0 for _, distance in cells.values())]
+    if misses:
+        outcome = f"{len(misses)} lines miss a row, the first of them {misses[0][0]} at {misses[0][1]}."
+    else:
+        outcome = "Every block meets every row of its bench at every crossing and range point."
+    kept = held(corners)
+    holding = "; ".join(f"{', '.join(f'``{name}``' for name in names)} in ``{config}``" for config, names in kept.items())
+    crossing_lines = [[name, *words] for name, words in corners.items()]
     text = [
         "Crossing study",
         "==============",
         "",
-        f"The six locked corners leave most crossings of process, temperature and supply unsimulated. This study runs the shortest bench of every block on its extracted netlist at the reference (tt, 27 C, 3.3 V) and at {crossings} crossings: each process at -40 C and 85 C and at 3.0 V and 3.6 V. At ss the resistors and capacitors are low, and at ff they are high, which is the opposite of the locked corners. The antibump's ``transfer`` bench also runs at the four ends of its ranges at every crossing, with ``vcm`` at 1.2 V and 1.7 V and ``IOUT`` at 1.2 V and at VDD. Its ``speechband`` bench runs at the {SPEECHBAND_CORNERS} crossings where ``transfer`` has the least margin, each figure's margin taken as a share of its window's half width, or of its limit where it has one. Mismatch is not sampled.",
+        "The specification's six locked corners pair each process with one temperature and one supply. "
+        f"This study runs the shortest bench of every block on its extracted netlist at the reference corner and at {len(corners) - 1} crossings, "
+        "each process at both ends of the temperature and supply ranges. "
+        "At ss the resistors and capacitors are low and at ff they are high, which is the opposite of the locked corners. "
+        "The antibump's ``transfer`` bench also runs at the four ends of its ranges at every crossing, with ``vcm`` at 1.2 V and 1.7 V and ``IOUT`` at 1.2 V and at VDD. "
+        f"Its ``speechband`` bench runs at the {SPEECHBAND_CORNERS} crossings where ``transfer`` has the least margin. "
+        "For that choice each margin is taken as a share of the row's half window, or of its limit where it has only one. "
+        "Mismatch is not sampled.",
         "",
-        f"The runs are ``make crossings`` at commit ``{commit}`` on {date}, which ran ``signoff sim {config} BENCH --corner ... --samples 0`` for each bench. Their values files are kept in ``doc/runs/crossings/``, and ``scripts/crossings.py`` writes this page from them. The study gates nothing in CI. A crossing that a block misses is mended, and is then held by a corner of that block's sign-off configuration.",
+        outcome,
+        "",
+        f"The study gates nothing, but a crossing close to a limit or once missed is held in CI as a corner of the block's sign-off configuration. Held now: {holding or 'none'}.",
+        "",
+        "Runs",
+        "----",
+        "",
+        f"The tables below come from ``make crossings`` at commit ``{commit}`` on {date}. "
+        f"It runs ``signoff sim {config} BENCH --corner ... --samples 0`` for each bench, and then ``scripts/crossings.py``, which writes this page. "
+        "The values files of the runs are kept in ``doc/runs/crossings/``. "
+        "``tests/test_crossings.py`` fails when this page differs from them, and compares ``mirror_p``'s copy error at ``fs_85c_3v0`` with a plain ngspice run of the same deck and extracted cell. "
+        "To repeat the study after a change, run ``make crossings`` on a committed tree and commit the page and the values.",
+        "",
+        rst_table(["Crossing", "Process", "Temperature (C)", "Supply (V)", "Passives"], crossing_lines),
         "",
         "Worst crossings",
         "---------------",
         "",
-        "Each line gives the crossing at which a figure has the least margin.",
+        "Each line gives the crossing at which a figure has the least margin, in the figure's unit.",
         "",
         summary(tables),
         "",
     ]
     for block, bench, lines, rows in tables:
         title = block if bench in (block, RANKED_BENCH) else f"{block} {bench}"
-        text += [title, "-" * len(title), "", f"Bench ``{bench}``. An asterisk marks the worst line of each figure, and the margin is in the figure's unit.", "",
-                 bench_table(bench, lines, rows, corners), ""]
+        text += [title, "-" * len(title), "",
+                 f"Bench ``{bench}``. Each value is followed by its margin in parentheses, and an asterisk marks the worst line of each figure.", "",
+                 bench_table(bench, lines, rows), ""]
     return "\n".join(text)
 
 

@@ -61,7 +61,7 @@ def transfer_values(supply):
 
 
 @pytest.mark.parametrize("supply, expected", [
-    ((30, 49, 31, 45, 48), ["ff_85c_3v6", "sf_85c_3v6", "fs_85c_3v6"]),
+    ((30, 49, 31, 45, 48), ["ss_m40c_3v0", "sf_85c_3v6", "fs_85c_3v6"]),
     ((48, 45, 31, 49, 30), ["fs_85c_3v6", "tt", "ss_m40c_3v0"])])
 def test_least_margin_corners_in_either_order(supply, expected):
     found = crossings.least(transfer_values(supply), [RATIO, SUPPLY], CORNERS, count=3)
@@ -95,7 +95,7 @@ def test_relative_margin_by_hand():
                                            (-2.999, "met"), (-3.001, "misses mirror_p_copy_error")])
 def test_a_figure_just_past_a_limit_is_flagged(value, status):
     lines, rows = crossings.table("mirror_p", [COPY], CORNERS, copy_values(0.5, 0.5, value, 0.5, 0.5))
-    text = crossings.bench_table("mirror_p", lines, rows, CORNERS)
+    text = crossings.bench_table("mirror_p", lines, rows)
     line = next(line for line in text.splitlines() if line.startswith("ff_85c_3v6"))
     print(line)
     assert line.rstrip().endswith(status)
@@ -105,7 +105,7 @@ def test_a_lone_minimum_just_below_is_flagged():
     values = values_of([("ratio_pos_100mv", "tt", 4.999, ""), ("ratio_pos_100mv", "ss_m40c_3v0", 5.001, "")])
     corners = {"tt": "", "ss_m40c_3v0": ""}
     lines, rows = crossings.table("transfer", [RATIO], corners, values)
-    text = crossings.bench_table("transfer", lines, rows, corners)
+    text = crossings.bench_table("transfer", lines, rows)
     assert "misses ratio_pos_100mv" in next(line for line in text.splitlines() if line.startswith("tt"))
     assert next(line for line in text.splitlines() if line.startswith("ss_m40c_3v0")).rstrip().endswith("met")
 
@@ -187,6 +187,16 @@ def test_speechband_must_run_where_transfer_has_least_margin():
     kept["speechband"] = {key: value for key, value in kept["speechband"].items() if key[1] != where[0]} | moved
     with pytest.raises(CrossingError, match="least margin"):
         crossings.render(kept, commit, date)
+
+
+def test_a_held_corner_must_be_the_study_crossing(tmp_path):
+    corners, _ = crossings.study()
+    config = tmp_path / "held.toml"
+    config.write_text('[[corner]]\nname = "fs_85c_3v6"\nprocess = "fs"\nvdd = 3.6\ntemp = 85\n')
+    assert crossings.held(corners, [config]) == {config: ["fs_85c_3v6"]}
+    config.write_text('[[corner]]\nname = "fs_85c_3v6"\nprocess = "sf"\nvdd = 3.6\ntemp = 85\n')
+    with pytest.raises(CrossingError, match="not the study's crossing"):
+        crossings.held(corners, [config])
 
 
 # The committed page

@@ -154,7 +154,18 @@ make signoff                                  # guard-ring check, then every con
 signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
 ```
 
-The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `classb.limits.toml`, `neuron.limits.toml` and `chain.limits.toml` belong to the blocks of the next release, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml` and `signoff/antibump.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield.
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `classb.limits.toml`, `neuron.limits.toml`, `chain.limits.toml` and `bandpass.limits.toml` belong to later blocks, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml` and `signoff/antibump.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
+
+### Crossing study
+
+The locked corners pair each process with one temperature and one supply. `signoff/crossings.toml` names the test instances and the antibump with the other crossings as its corners: tt, ss, ff, sf and fs, each at -40 C and 85 C and at 3.0 V and 3.6 V, with low passives at ss and high ones at ff. It gates nothing. `make crossings` runs each block's shortest bench there on the extracted cells with `signoff sim`, one run a core. The antibump's `transfer` bench runs at the four ends of its ranges too, and `speechband` runs at the four crossings where `transfer` has the least margin. `scripts/crossings.py` then writes `doc/crossings.rst` and keeps the values files in `doc/runs/crossings/`. Run it on a committed tree, because the script refuses runs made on a changed one, and commit the page and the values. On 8 cores the study took 34 s of wall time and 3 CPU minutes.
+
+```sh
+make crossings
+signoff sim signoff/crossings.toml mirror_p --corner fs_85c_3v6 --samples 0
+```
+
+Every block meets every row at every crossing in the run that the page names. A crossing close to a limit, or one that a block once missed, is held in CI as a corner of the block's sign-off configuration.
 
 `remna.checks.guard_ring` is the project's own layout check. Extraction cannot see a missing guard ring, so this check reads each GDS and fails unless every device is enclosed by a closed loop on tap, li1 and met1, contacted all the way round:
 
