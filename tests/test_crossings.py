@@ -168,6 +168,13 @@ def test_a_stamp_of_a_changed_or_garbled_tree_fails(tmp_path, text, words):
         crossings.read_stamp(tmp_path / "stamp")
 
 
+def test_a_missing_stamp_or_configuration_fails(tmp_path):
+    with pytest.raises(CrossingError, match="missing"):
+        crossings.read_stamp(tmp_path / "stamp")
+    with pytest.raises(CrossingError, match="missing"):
+        crossings.study(str(tmp_path / "crossings.toml"))
+
+
 def test_a_run_without_a_bench_fails(tmp_path):
     kept = crossings.KEPT
     for bench in crossings.BENCHES[:-1]:
