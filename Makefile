@@ -73,6 +73,8 @@ signoff: views check-rings
 	done; exit $$status
 
 # Crossing study, outside CI: each bench at every crossing in turn, every run on a core of its own
+# A missed row also ends signoff sim with 1, so its status is not read here. crossings.py fails
+# on any figure that a run did not leave.
 CROSSING_BENCHES := mirror_n mirror_p pair caparray transfer
 CROSSING_CORES ?= $(shell nproc)
 
