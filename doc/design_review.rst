@@ -92,7 +92,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - At fs, -40 C, ``vcm`` = 1.2 V and 100 mV of input the gain pair keeps about 0.13 V, and loads of 2/20 push it out of saturation while every row at 1.5 V still passes.
      - Locked rows ``*_range`` repeat every transfer figure at ``vcm`` of 1.2 V and 1.7 V with ``IOUT`` at 1.2 V and at VDD, at every corner. The transfer bench takes ``{vcm}`` and ``{vout}`` only.
-     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. After extraction at ``c7110af`` all 24 points are met: ratio 8.55 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV, supply current 41.3 nA at most.
+     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. After extraction at ``c7110af`` all 24 points are met: ratio 8.55 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV, supply current 41.3 nA at most. The crossing study (``doc/crossings.rst``, ``make crossings`` at ``0b45dba``) ran the same four points and the nominal one at all 20 crossings of process, temperature and supply on the extracted cell, and every point is met: ratio 8.49 or more (ss, 85 C, 3.6 V, ``vcm`` 1.2 V, ``IOUT`` at VDD), exponents 2.036 to 2.079, minimum within 0.0001 mV, supply current 41.4 nA at most.
    * - 14
      - The neuron's output stage spends the charge budget.
      - high

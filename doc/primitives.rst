@@ -151,12 +151,12 @@ The pair's offset is the threshold difference of its two sides, so its hand sigm
 
 .. table:: Offset sigma, hand calculation against 100 samples
 
-   ========  ======  ===========  =========  ==========  =====
-   Instance  A       Gate area    Hand       Simulated   Limit
-             (mV um) (um2)        (mV)       (mV)        (mV)
-   ========  ======  ===========  =========  ==========  =====
-   pair      12      128          1.500      1.520       2
-   ========  ======  ===========  =========  ==========  =====
+   ========  =======  ===========  =========  ==========  =====
+   Instance  A        Gate area    Hand       Simulated   Limit
+             (mV um)  (um2)        (mV)       (mV)        (mV)
+   ========  =======  ===========  =========  ==========  =====
+   pair      12       128          1.500      1.520       2
+   ========  =======  ===========  =========  ==========  =====
 
 The array's ratio sigma comes from the kit's combined MIM model, which gives each unit a relative sigma of ``M / sqrt(wc lc)``, with ``M`` = 0.47 % um (``sw_mm_cmim`` in ``models_global.spice``) and each side drawn ``dw`` = 0.15 um wider (``sw_cap_mim_dw``). A half of ``N`` units has ``1 / sqrt(N)`` of a unit's sigma, and the ratio of two halves ``sqrt(2)`` of a half's.
 
