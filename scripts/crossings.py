@@ -144,7 +144,7 @@ def point_words(point, corner_params):
     return f"{vcm} / {'VDD' if vout == 'vdd' else vout}"
 
 
-def bench_table(bench, lines, rows):
+def bench_table(lines, rows):
     """A reStructuredText table of one bench: each value with its margin, the worst of each figure starred, misses named."""
     ranged = any(point for _, point, _ in lines)
     header = ["Crossing"] + (["vcm / IOUT (V)"] if ranged else [])
@@ -261,7 +261,7 @@ def render(values, commit, date, config=CONFIG):
         title = block if bench in (block, RANKED_BENCH) else f"{block} {bench}"
         text += [title, "-" * len(title), "",
                  f"Bench ``{bench}``. Each value is followed by its margin in parentheses, and an asterisk marks the worst line of each figure.", "",
-                 bench_table(bench, lines, rows), ""]
+                 bench_table(lines, rows), ""]
     return "\n".join(text)
 
 

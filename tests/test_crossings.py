@@ -95,7 +95,7 @@ def test_relative_margin_by_hand():
                                            (-2.999, "met"), (-3.001, "misses mirror_p_copy_error")])
 def test_a_figure_just_past_a_limit_is_flagged(value, status):
     lines, rows = crossings.table("mirror_p", [COPY], CORNERS, copy_values(0.5, 0.5, value, 0.5, 0.5))
-    text = crossings.bench_table("mirror_p", lines, rows)
+    text = crossings.bench_table(lines, rows)
     line = next(line for line in text.splitlines() if line.startswith("ff_85c_3v6"))
     print(line)
     assert line.rstrip().endswith(status)
@@ -105,7 +105,7 @@ def test_a_lone_minimum_just_below_is_flagged():
     values = values_of([("ratio_pos_100mv", "tt", 4.999, ""), ("ratio_pos_100mv", "ss_m40c_3v0", 5.001, "")])
     corners = {"tt": "", "ss_m40c_3v0": ""}
     lines, rows = crossings.table("transfer", [RATIO], corners, values)
-    text = crossings.bench_table("transfer", lines, rows)
+    text = crossings.bench_table(lines, rows)
     assert "misses ratio_pos_100mv" in next(line for line in text.splitlines() if line.startswith("tt"))
     assert next(line for line in text.splitlines() if line.startswith("ss_m40c_3v0")).rstrip().endswith("met")
 
