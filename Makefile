@@ -85,12 +85,12 @@ crossings: views
 	for bench in $(CROSSING_BENCHES); do \
 	  echo "signoff sim signoff/crossings.toml $$bench"; \
 	  signoff sim signoff/crossings.toml $$bench --corner $$corners --samples 0 -j $(CROSSING_CORES) \
-	    --out build/crossings/$$bench > build/crossings/$$bench.out 2>&1; tail -n 1 build/crossings/$$bench.out; \
+	    --out build/crossings/$$bench > build/crossings/$$bench.out 2>&1; grep '^row ' build/crossings/$$bench.out || true; \
 	done
 	@corners=$$($(VENV)/bin/python scripts/crossings.py least build/crossings/transfer/spec/values.csv) || exit 1; \
 	echo "signoff sim signoff/crossings.toml speechband at $$corners"; \
 	signoff sim signoff/crossings.toml speechband --corner $$corners --samples 0 -j $(CROSSING_CORES) \
-	  --out build/crossings/speechband > build/crossings/speechband.out 2>&1; tail -n 1 build/crossings/speechband.out
+	  --out build/crossings/speechband > build/crossings/speechband.out 2>&1; grep '^row ' build/crossings/speechband.out || true
 	$(VENV)/bin/python scripts/crossings.py write build/crossings
 
 pending:

@@ -1,6 +1,7 @@
 """Crossing study tables."""
 
 import argparse
+import re
 import shutil
 import sys
 import tomllib
@@ -17,6 +18,7 @@ BLOCKS = {"mirror_n": ("mirror_n",), "mirror_p": ("mirror_p",), "pair": ("pair",
           "caparray": ("caparray",), "antibump": ("transfer", "speechband")}
 SPEECHBAND_CORNERS = 4
 RANKED_BENCH = "transfer"
+LEAST_BENCH = "speechband"
 DOC = ROOT / "doc" / "crossings.rst"
 KEPT = ROOT / "doc" / "runs" / "crossings"
 SIGNOFF_CONFIGS = ("signoff/primitives.toml", "signoff/antibump.toml")
@@ -28,6 +30,13 @@ class CrossingError(Exception):
 
 # Study
 
+def conditions(corner):
+    """Process, temperature, supply and passives of a [[corner]] entry, as the tables print them."""
+    if corner.get("res", "typical") != corner.get("cap", "typical"):
+        raise CrossingError(f"corner {corner['name']} has resistors and capacitors at different corners")
+    return corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.1f}", corner.get("res", "typical")
+
+
 def study(config=CONFIG):
     """The reference and the crossings as {name: (process, temperature, supply, passives)} in run order, and the rows."""
     path = ROOT / config
@@ -37,12 +46,20 @@ def study(config=CONFIG):
         raise CrossingError(str(error)) from None
     corners = {REFERENCE: ("tt", "27", "3.3", "typical")}
     for corner in tomllib.loads(path.read_text()).get("corner", []):
-        if corner.get("res", "typical") != corner.get("cap", "typical"):
-            raise CrossingError(f"crossing {corner['name']} has resistors and capacitors at different corners")
-        corners[corner["name"]] = (corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.1f}", corner.get("res", "typical"))
+        corners[corner["name"]] = conditions(corner)
     if len(corners) < 2:
         raise CrossingError(f"{config} names no crossing")
     return corners, specs
+
+
+def nominal(config=CONFIG):
+    """The input common mode and output voltage that every crossing holds, as "vcm / vout"."""
+    found = {(corner.get("params", {}).get("vcm"), corner.get("params", {}).get("vout"))
+             for corner in tomllib.loads((ROOT / config).read_text()).get("corner", [])}
+    if len(found) != 1 or None in next(iter(found), (None,)):
+        raise CrossingError(f"the crossings of {config} do not all hold one vcm and one vout")
+    vcm, vout = found.pop()
+    return f"{vcm:g} / {vout:g}"
 
 
 def figures(specs, bench):
@@ -93,11 +110,9 @@ def table(bench, specs, corners, values):
     """
     rows = figures(specs, bench)
     used, lines = set(), {}
-    present = sorted({where.split(" ", 1)[0] for row, where in values})
-    chosen = corners if bench != "speechband" else [corner for corner in corners if corner in present]
     for figure, group in rows.items():
         for spec in group:
-            for corner in chosen:
+            for corner in corners:
                 for point in points(spec):
                     where = f"{corner} {point}".strip()
                     if (spec["name"], where) not in values:
@@ -144,9 +159,9 @@ def point_words(point, corner_params):
     return f"{vcm} / {'VDD' if vout == 'vdd' else vout}"
 
 
-def bench_table(lines, rows):
+def bench_table(lines, rows, nominal_point=""):
     """A reStructuredText table of one bench: each value with its margin, the worst of each figure starred, misses named."""
-    ranged = any(point for _, point, _ in lines)
+    ranged = any(where for _, where, _ in lines)
     header = ["Crossing"] + (["vcm / IOUT (V)"] if ranged else [])
     limits = ["limit"] + ([""] if ranged else [])
     for figure, spec in rows.items():
@@ -156,8 +171,8 @@ def bench_table(lines, rows):
     limits.append("")
     starred = {figure: worst(lines, figure) for figure in rows}
     out = [limits]
-    for index, (corner, point, cells) in enumerate(lines):
-        line = [corner] + ([point_words(point, "1.5 / 1.65")] if ranged else [])
+    for index, (corner, where, cells) in enumerate(lines):
+        line = [corner] + ([point_words(where, nominal_point)] if ranged else [])
         missed = []
         for figure in rows:
             if figure not in cells:
@@ -190,8 +205,7 @@ def held(corners, configs=SIGNOFF_CONFIGS):
     for config in configs:
         for corner in tomllib.loads((ROOT / config).read_text()).get("corner", []):
             name = corner["name"]
-            words = (corner["process"], f"{corner['temp']:g}", f"{corner['vdd']:.1f}", corner.get("res", "typical"))
-            if corners.get(name) != words:
+            if corners.get(name) != conditions(corner):
                 raise CrossingError(f"{config} holds corner {name}, which is not the study's crossing of that name")
             found.setdefault(config, []).append(name)
     return found
@@ -200,22 +214,31 @@ def held(corners, configs=SIGNOFF_CONFIGS):
 def render(values, commit, date, config=CONFIG):
     """The whole of doc/crossings.rst from the values of each bench."""
     corners, specs = study(config)
+    missing = [bench for bench in BENCHES if bench not in values]
+    if missing:
+        raise CrossingError(f"there are no values of bench {', '.join(missing)}")
+
+    # Speech band at the least-margin crossings of transfer only
+    ranked = least(values[RANKED_BENCH], specs, corners)
+    where = {bench: corners for bench in BENCHES}
+    where[LEAST_BENCH] = {corner: words for corner, words in corners.items() if corner in ranked}
     tables = []
     for block, benches in BLOCKS.items():
         for bench in benches:
-            if bench not in values:
-                raise CrossingError(f"there are no values of bench {bench}")
-            lines, rows = table(bench, specs, corners, values[bench])
+            try:
+                lines, rows = table(bench, specs, where[bench], values[bench])
+            except CrossingError as error:
+                if bench != LEAST_BENCH:
+                    raise
+                raise CrossingError(f"{error}; {bench} must run at the corners where {RANKED_BENCH} has the least margin, "
+                                    f"{', '.join(ranked)}") from None
             tables.append((block, bench, lines, rows))
-    ranked = least(values[RANKED_BENCH], specs, corners)
-    chosen = sorted({corner for corner, _, _ in tables[-1][2]}, key=list(corners).index)
-    if chosen != sorted(ranked, key=list(corners).index):
-        raise CrossingError(f"speechband ran at {', '.join(chosen)}, but transfer has the least margin at {', '.join(ranked)}")
 
     misses = [(block, corner, point) for block, _, lines, _ in tables for corner, point, cells in lines
               if any(distance < 0 for _, distance in cells.values())]
     if misses:
-        outcome = f"{len(misses)} lines miss a row, the first of them {misses[0][0]} at {misses[0][1]}."
+        outcome = (f"{len(misses)} line{'s' * (len(misses) > 1)} of the tables miss{'es' * (len(misses) == 1)} a row, "
+                   f"the first of them {misses[0][0]} at {misses[0][1]}" + f" ({misses[0][2]})" * bool(misses[0][2]) + ".")
     else:
         outcome = "Every block meets every row of its bench at every crossing and range point."
     kept = held(corners)
@@ -261,7 +284,7 @@ def render(values, commit, date, config=CONFIG):
         title = block if bench in (block, RANKED_BENCH) else f"{block} {bench}"
         text += [title, "-" * len(title), "",
                  f"Bench ``{bench}``. Each value is followed by its margin in parentheses, and an asterisk marks the worst line of each figure.", "",
-                 bench_table(lines, rows), ""]
+                 bench_table(lines, rows, nominal(config)), ""]
     return "\n".join(text)
 
 
@@ -283,6 +306,8 @@ def read_stamp(path):
     if len(words) != 3 or not words[2].isdigit():
         raise CrossingError(f"{path} does not hold a commit, a date and a count of changed files")
     commit, date, changed = words
+    if not re.fullmatch(r"[0-9a-f]{7,40}", commit) or not re.fullmatch(r"\d{4}-\d{2}-\d{2}", date):
+        raise CrossingError(f"{path} does not hold a commit, a date and a count of changed files")
     if int(changed):
         raise CrossingError(f"the runs were made on a tree with {changed} changed files outside doc/, which no commit holds")
     return commit, date

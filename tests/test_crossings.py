@@ -34,6 +34,11 @@ def copy_values(*numbers):
     return values_of(("mirror_p_copy_error", corner, value, "%") for corner, value in zip(CORNERS, numbers))
 
 
+def kept_run():
+    values = {bench: crossings.read_bench(crossings.KEPT / f"{bench}.csv") for bench in crossings.BENCHES}
+    return values, *crossings.read_stamp(crossings.KEPT / "stamp")
+
+
 # Worst line and least margin
 
 @pytest.mark.parametrize("numbers, expected", [
@@ -161,7 +166,9 @@ def test_a_garbled_values_file_fails(tmp_path, text, words):
 
 @pytest.mark.parametrize("text, words", [("abc1234\n2026-12-23\n2\n", "2 changed files"),
                                          ("abc1234\n2026-12-23\n", "does not hold"),
-                                         ("abc1234\n2026-12-23\nmany\n", "does not hold")])
+                                         ("abc1234\n2026-12-23\nmany\n", "does not hold"),
+                                         ("HEAD\n2026-12-23\n0\n", "does not hold"),
+                                         ("abc1234\nyesterday\n0\n", "does not hold")])
 def test_a_stamp_of_a_changed_or_garbled_tree_fails(tmp_path, text, words):
     (tmp_path / "stamp").write_text(text)
     with pytest.raises(CrossingError, match=words):
@@ -187,13 +194,37 @@ def test_a_run_without_a_bench_fails(tmp_path):
 
 
 def test_speechband_must_run_where_transfer_has_least_margin():
-    kept = {bench: crossings.read_bench(crossings.KEPT / f"{bench}.csv") for bench in crossings.BENCHES}
-    commit, date = crossings.read_stamp(crossings.KEPT / "stamp")
+    kept, commit, date = kept_run()
     where = sorted({key[1] for key in kept["speechband"]})
     moved = {("square_2khz", "tt"): value for key, value in kept["speechband"].items() if key[1] == where[0]}
     kept["speechband"] = {key: value for key, value in kept["speechband"].items() if key[1] != where[0]} | moved
     with pytest.raises(CrossingError, match="least margin"):
         crossings.render(kept, commit, date)
+
+
+@pytest.mark.parametrize("value, outcome", [
+    (3.001, "1 line of the tables misses a row, the first of them mirror_p at fs_85c_3v6."),
+    (2.999, "Every block meets every row of its bench at every crossing and range point.")])
+def test_a_miss_reaches_the_page(value, outcome):
+    values, commit, date = kept_run()
+    values["mirror_p"][("mirror_p_copy_error", "fs_85c_3v6")] = (value, "%")
+    text = crossings.render(values, commit, date)
+    print(outcome if outcome in text else text[:1500])
+    assert outcome in text
+    assert ("misses mirror_p_copy_error" in text) == (value > 3)
+
+
+def test_crossings_must_share_one_nominal_point(tmp_path):
+    config = tmp_path / "crossings.toml"
+    entry = '[[corner]]\nname = "{}"\nprocess = "tt"\nvdd = 3.0\ntemp = 85\nparams = {{vcm = {}, vout = 1.65}}\n'
+    config.write_text(entry.format("tt_85c_3v0", 1.5) + entry.format("tt_85c_3v6", 1.5))
+    assert crossings.nominal(config) == "1.5 / 1.65"
+    config.write_text(entry.format("tt_85c_3v0", 1.5) + entry.format("tt_85c_3v6", 1.2))
+    with pytest.raises(CrossingError, match="one vcm and one vout"):
+        crossings.nominal(config)
+    config.write_text('[[corner]]\nname = "tt_85c_3v0"\nprocess = "tt"\nvdd = 3.0\ntemp = 85\n')
+    with pytest.raises(CrossingError, match="one vcm and one vout"):
+        crossings.nominal(config)
 
 
 def test_a_held_corner_must_be_the_study_crossing(tmp_path):
@@ -209,8 +240,7 @@ def test_a_held_corner_must_be_the_study_crossing(tmp_path):
 # The committed page
 
 def test_the_page_is_written_from_the_kept_values():
-    kept = {bench: crossings.read_bench(crossings.KEPT / f"{bench}.csv") for bench in crossings.BENCHES}
-    commit, date = crossings.read_stamp(crossings.KEPT / "stamp")
+    kept, commit, date = kept_run()
     print(f"crossings: the kept runs at {commit} of {date}")
     assert crossings.render(kept, commit, date) == crossings.DOC.read_text()
 
