@@ -81,7 +81,7 @@ Layout
 
 Each block is a ``LegRow`` or the ``DiffPair`` in its own guard rings, and the blocks are stacked with their left edges aligned: the nFET bias row at the bottom, then the four rows of antibump legs, the loads, the gain pair and the pFET bias row. The middle copies alternate between the two halves in every row, so both halves share one centroid. Each block's nets leave it on met2 to a met3 spine at the right, one line a net, and an outer p ring on ``VSS`` encloses it all.
 
-Every port is a met3 line of the spine, labelled in the top cell and given as a ``PIN`` in ``lef/antibump.lef``. The LEF covers the rest of met1 to met3 with obstructions, so a router reaches a pin from met4 through a via3 onto the line. Met4 and above are free over the whole cell. ``VSS`` is the only substrate tie, and ``VDD`` the only n-well tie besides the pair's own well on its tail. The LEF outline is the outer edge of the p ring, and the thick-oxide marker (``hvi``) of the GDS reaches 0.055 um beyond it on every side, so keep a neighbour's thin-oxide devices at the kit's spacing from that marker and not from the outline.
+Every port is a met3 line of the spine, labelled in the top cell and given as a ``PIN`` in ``lef/antibump.lef``. The LEF covers the rest of met1 to met3 with obstructions, so a router reaches a pin from met4 through a via3 onto the line. Met4 and above are free over the whole cell. ``VSS`` is the only substrate tie, and ``VDD`` the only n-well tie besides the pair's own well on its tail. The LEF outline is the cell's boundary, which covers every drawn layer, the thick-oxide marker (``hvi``) included, so a neighbour can abut it. Each pin has its direction, and ``VDD`` and ``VSS`` are ``USE POWER`` and ``USE GROUND``.
 
 Sign-off
 --------

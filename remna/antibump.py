@@ -6,6 +6,7 @@ from .kit import FINGERS_MAX
 from .primitives import DiffPair, LegRow, UnitMos
 
 PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
+PORT_DIRECTIONS = ("inout", "inout", "input", "input", "input", "output")
 
 
 @dataclass(frozen=True)

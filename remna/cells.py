@@ -182,7 +182,7 @@ LEG_ROWS = leg_cells()
 CELLS = {**UNITS, **SIZE_UNITS, **MIRRORS, **SIZE_MIRRORS, **PAIRS, **SIZE_PAIRS, **CAPARRAYS, **LEG_ROWS}
 
 
-# Antibump squaring cell, at schematic level only until its layout is drawn
+# Antibump squaring cell
 ANTIBUMP = Antibump(
     "antibump",
     pair=DiffPair("antibump_pair", UnitMos("p", w=4.0, l=8.0, fingers=2), units=2),
@@ -193,3 +193,6 @@ ANTIBUMP = Antibump(
     bias_p=UnitMos("p", w=2.0, l=20.0, fingers=2),
 )
 NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP}
+
+# Cells that a user places, whose netlists and LEFs are committed; the size grid is built and judged in build/
+PLACED = [*UNITS, *MIRRORS, *PAIRS, CAPARRAY.name, ANTIBUMP.name]

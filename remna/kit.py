@@ -132,6 +132,20 @@ RULES = {
 }
 
 
+# LEF use of the supply nets, on every cell and on a well that sits on one; every other net is a signal
+SUPPLY_USE = {"VDD": "power", "VSS": "ground"}
+
+# What a router keeps from a pin in the kit's technology LEF (sky130_fd_sc_hd__nom.tlef): the spacing to
+# metal, and to metal over 3 um wide, and the reach of the default via's pad on the pin's layer past the
+# via's centre, which can stand on the pin's edge. A LEF keeps no obstruction within the first sum of a pin,
+# and only a narrow band within the second.
+ROUTER_SPACE = {"met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+ROUTER_WIDE_SPACE = {"met1": 0.28, "met2": 0.28, "met3": 0.4, "met4": 0.4}
+ROUTER_PAD_REACH = {"met1": 0.16, "met2": 0.185, "met3": 0.19, "met4": 0.59}
+PIN_CLEARANCE = {layer: round(space + ROUTER_PAD_REACH[layer], 3) for layer, space in ROUTER_WIDE_SPACE.items()}
+PIN_NEAR_CLEARANCE = {layer: round(space + ROUTER_PAD_REACH[layer], 3) for layer, space in ROUTER_SPACE.items()}
+
+
 def snap(value, grid=RULES["grid"]):
     """Round a length in um onto the manufacturing grid."""
     return round(round(value / grid) * grid, 6)

@@ -39,7 +39,15 @@ class Canvas:
         region = db.Region(self.cell.begin_shapes_rec(self.layer(name)))
         return region.bbox().to_dtype(self.layout.dbu)
 
+    def outline(self):
+        """Draw the cell's outline on the boundary layer over every drawn layer, the markers included."""
+        boundary = self.layer("boundary")
+        if self.cell.shapes(boundary).is_empty():
+            self.cell.shapes(boundary).insert(self.cell.bbox())
+
     def write(self, path):
+        # Magic takes the outline as the cell's fixed box, which the LEF's size follows
+        self.outline()
         self.layout.write(str(path))
 
 
@@ -487,6 +495,10 @@ def draw(name, cell):
 # A pair's gate straps pass the other side's gate ends, so they keep poly.2 from the endcaps
 PAIR_STRAP_GAP = R["poly_endcap"] + R["poly_space"] + 0.01
 
+# The input bus sits close over the tail bus, so that no via pad fits between the two pins, where a router
+# that drops one there leaves spacing faults
+PAIR_INPUT_GAP = 0.3
+
 
 def pair_items(pair, order):
     """Columns and gates of one row of a pair, in x order."""
@@ -514,7 +526,7 @@ def pair_heights(width):
         "DP": width + drain,
         "DN": -drain,
         "TAIL": (width + gate, width + gate + BUS),
-        "INP": (width + gate + BUS + GATE_GAP, width + gate + 2 * BUS + GATE_GAP),
+        "INP": (width + gate + BUS + PAIR_INPUT_GAP, width + gate + 2 * BUS + PAIR_INPUT_GAP),
         "INN": (-gate - BUS, -gate),
     }
 

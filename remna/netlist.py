@@ -6,10 +6,12 @@ import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
-from .antibump import PORTS, Antibump
+from .antibump import PORT_DIRECTIONS, PORTS, Antibump
+from .kit import SUPPLY_USE
 from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
+DIRECTIONS = {"input": h.Input, "output": h.Output, "inout": h.Inout}
 
 
 def kit_device(unit: UnitMos):
@@ -45,11 +47,13 @@ def current_mirror(params: MirrorParams) -> h.Module:
     mirror = params.mirror
     nets = mirror.nets
     module = h.Module(name=mirror.name)
-    ports = {}
-    for role in ("rail", "in", "out"):
-        ports[role] = module.add(h.Port(name=nets[role]))
+    ports = {
+        "rail": module.add(h.Inout(name=nets["rail"])),
+        "in": module.add(h.Input(name=nets["in"])),
+        "out": module.add(h.Output(name=nets["out"])),
+    }
     if mirror.unit.kind == "p":
-        module.add(h.Port(name="VSS"))
+        module.add(h.Inout(name="VSS"))
     rail = ports["rail"]
 
     # Legs
@@ -71,9 +75,10 @@ class UnitParams:
 def unit_mos(params: UnitParams) -> h.Module:
     unit = params.unit
     module = h.Module()
-    ports = {name: module.add(h.Port(name=name)) for name in ("D", "G", "S", "B")}
+    ports = {"D": module.add(h.Output(name="D")), "G": module.add(h.Input(name="G"))}
+    ports.update({name: module.add(h.Inout(name=name)) for name in ("S", "B")})
     if unit.kind == "p":
-        module.add(h.Port(name="VSS"))
+        module.add(h.Inout(name="VSS"))
 
     # Fingers, each a chain of series gates
     for finger in range(unit.fingers):
@@ -90,7 +95,8 @@ class PairParams:
 def diff_pair(params: PairParams) -> h.Module:
     pair = params.pair
     module = h.Module(name=pair.name)
-    ports = {name: module.add(h.Port(name=name)) for name in ("TAIL", "INP", "INN", "DP", "DN", "VSS")}
+    directions = {"TAIL": h.Inout, "INP": h.Input, "INN": h.Input, "DP": h.Output, "DN": h.Output, "VSS": h.Inout}
+    ports = {name: module.add(direction(name=name)) for name, direction in directions.items()}
     body = ports[pair.body]
     sides = {"A": (ports["DP"], ports["INP"]), "B": (ports["DN"], ports["INN"])}
     dummy = UnitMos(pair.unit.kind, pair.unit.w, pair.unit.l)
@@ -118,9 +124,9 @@ class CapArrayParams:
 def cap_array(params: CapArrayParams) -> h.Module:
     array = params.array
     module = h.Module(name=array.name)
-    bottom = module.add(h.Port(name="BOT"))
-    tops = [module.add(h.Port(name=name)) for name in array.ports]
-    module.add(h.Port(name="VSS"))
+    bottom = module.add(h.Inout(name="BOT"))
+    tops = [module.add(h.Inout(name=name)) for name in array.ports]
+    module.add(h.Inout(name="VSS"))
 
     # Units in placement order, top plate first, and dummies with both plates on BOT
     mim = kit.MIM_M3(sky130.Sky130MimParams(w=array.w, l=array.l, mf=1))
@@ -139,7 +145,9 @@ class LegRowParams:
 def leg_row(params: LegRowParams) -> h.Module:
     row = params.row
     module = h.Module(name=row.name)
-    nets = {name: module.add(h.Port(name=name)) for name in row.nets()}
+    # Gates alone are inputs, and every net on a column, the body and VSS are both ways
+    gates = set(row.gate_nets()) - set(row.column_nets()) - {row.body, "VSS"}
+    nets = {name: module.add((h.Input if name in gates else h.Inout)(name=name)) for name in row.nets()}
 
     # Gates in row order, series gates joined by their inner nodes
     device = kit_device(UnitMos(row.kind, row.w, row.l))
@@ -160,7 +168,7 @@ class AntibumpParams:
 def antibump(params: AntibumpParams) -> h.Module:
     cell = params.cell
     module = h.Module(name=cell.name)
-    ports = {name: module.add(h.Port(name=name)) for name in PORTS}
+    ports = {name: module.add(DIRECTIONS[direction](name=name)) for name, direction in zip(PORTS, PORT_DIRECTIONS)}
     nets = {name: module.add(h.Signal(name=name)) for name in ("pgate", "tail", "outp", "outn", "loadp", "loadn",
                                                                 "common", "middle_a", "middle_b")}
     everything = {**ports, **nets}
@@ -179,8 +187,8 @@ def antibump(params: AntibumpParams) -> h.Module:
     return module
 
 
-def write(name, cell, dest=sys.stdout):
-    """Write a cell's schematic as a SPICE subcircuit of the given name."""
+def module_of(cell):
+    """The Hdl21 module of any cell."""
     if isinstance(cell, UnitMos):
         module = unit_mos(UnitParams(unit=cell))
     elif isinstance(cell, CurrentMirror):
@@ -195,5 +203,21 @@ def write(name, cell, dest=sys.stdout):
         module = antibump(AntibumpParams(cell=cell))
     else:
         raise TypeError(f"no netlist for {type(cell).__name__}")
+    return module
+
+
+def write(name, cell, dest=sys.stdout):
+    """Write a cell's schematic as a SPICE subcircuit of the given name."""
+    module = module_of(cell)
     module.name = name
     h.netlist(module, dest, fmt="spice")
+
+
+def port_table(cell):
+    """Each port's name, direction and use, in the netlist's order."""
+    rows = []
+    for name, port in module_of(cell).ports.items():
+        if port.direction == h.PortDir.NONE:
+            raise ValueError(f"port {name} has no direction")
+        rows.append((name, port.direction.name.lower(), SUPPLY_USE.get(name, "signal")))
+    return rows

@@ -7,7 +7,7 @@ from remna import LegRow
 from remna.cells import LEG_ROWS, corner_items, middle_items, spread_items
 from remna.kit import L_MAX, L_MIN, LATCH_UP_REACH, LAYERS, ROW_LEGS_MAX, W_DRAWN, W_MIN
 from remna.layout import draw_leg_row
-from test_netlist import NETLISTS, statements
+from test_netlist import netlist_of, statements
 from test_sizes import drawn, ring_reach
 
 SMALL = (("col", "S"), ("gate", "G"), ("col", "D"))
@@ -123,9 +123,9 @@ def test_devices_and_nets_of_a_row_with_series_gates_and_a_diode():
 
 
 @pytest.mark.parametrize("name", sorted(LEG_ROWS))
-def test_committed_netlist_holds_the_devices(name):
+def test_netlist_holds_the_devices(name):
     row = LEG_ROWS[name]
-    text = (NETLISTS / f"{name}.spice").read_text()
+    text = netlist_of(name).read_text()
     nodes = {line.split()[0]: line.split()[1:5] for line in statements(text) if line[0] in "xX"}
     expected = {f"x{device}": [drain, gate, source, row.body] for device, drain, gate, source in row.devices()}
     print(f"{name}: {len(expected)} devices")

@@ -1,16 +1,21 @@
-"""Committed netlists: kit devices only, sizes from the parameter set, no m= on own subcircuits."""
+"""Netlists: kit devices only, sizes from the parameter set, no m= on own subcircuits."""
 
 import re
 from pathlib import Path
 
 import pytest
 
-from remna.cells import CELLS
+from remna.cells import CELLS, PLACED
 from remna.cells import NETLISTS as SCHEMATICS
 from remna.kit import MIM
 from remna.primitives import CapArray, DiffPair, LegRow, UnitMos
 
-NETLISTS = Path(__file__).resolve().parents[1] / "netlist"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def netlist_of(name):
+    """The committed netlist of a placed cell, or the built one of a size-grid cell."""
+    return ROOT / ("netlist" if name in PLACED else "build/netlist") / f"{name}.spice"
 
 
 def statements(text):
@@ -51,13 +56,13 @@ def test_finder_flags_m_on_an_own_subcircuit():
 
 @pytest.mark.parametrize("name", sorted(SCHEMATICS))
 def test_no_m_on_own_subcircuits(name):
-    assert multiplied_own_instances((NETLISTS / f"{name}.spice").read_text()) == []
+    assert multiplied_own_instances(netlist_of(name).read_text()) == []
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_devices_follow_the_parameter_set(name):
     cell = CELLS[name]
-    found = instances((NETLISTS / f"{name}.spice").read_text())
+    found = instances(netlist_of(name).read_text())
     if isinstance(cell, CapArray):
         check_cap_array(cell, found)
         return
@@ -94,7 +99,7 @@ def check_cap_array(array, found):
         assert float(params["w"]) == pytest.approx(array.w)
         assert float(params["l"]) == pytest.approx(array.l)
         tops[name] = params
-    text = (NETLISTS / f"{array.name}.spice").read_text()
+    text = netlist_of(array.name).read_text()
     nodes = {line.split()[0]: line.split()[1:3] for line in statements(text) if line[0] in "xX"}
     for name, group, _, _ in placed:
         top = "BOT" if group is None else array.ports[group]

@@ -12,7 +12,7 @@ from remna import DiffPair, UnitMos
 from remna.cells import PAIR, PAIR_GRID, SIZE_PAIRS
 from remna.kit import L_MAX, L_MIN, LAYERS, PAIR_W_MAX, ROW_LEGS_MAX, W_MIN
 from remna.layout import draw_pair
-from test_netlist import instances
+from test_netlist import instances, netlist_of
 from test_sizes import LATCH_UP_REACH, drawn, ring_reach
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -141,13 +141,13 @@ def test_centroid_check_fails_without_an_input_pin():
 @pytest.mark.parametrize("name", ["pair", "pair_n_w4_l4_f2_s4_u2_quad", "pair_p_w12_l20_f2_s1_u2_quad"])
 def test_netlist_has_equal_sides_and_shorted_dummies(name):
     pair = PAIR if name == "pair" else SIZE_PAIRS[name]
-    found = instances((ROOT / "netlist" / f"{name}.spice").read_text())
+    found = instances(netlist_of(name).read_text())
     legs = {"INP": 0, "INN": 0, "TAIL": 0}
     for _, instance, model, params in found:
         assert model == pair.unit.model
         assert float(params["w"]) == pair.unit.w
         assert float(params["l"]) == pair.unit.l
-    text = (ROOT / "netlist" / f"{name}.spice").read_text()
+    text = netlist_of(name).read_text()
     for line in re.findall(r"^\+ (\S+ \S+ \S+ \S+) $", text, re.M):
         drain, gate, source, body = line.split()
         assert body == pair.body

@@ -177,14 +177,32 @@ Every block meets every row at every crossing in the run that the page names. A 
 
 | View | Built by | Committed as |
 |---|---|---|
-| Netlist | `make netlists` (Hdl21) | `netlist/CELL.spice` |
+| Netlist | `make netlists` (Hdl21), with a port table of directions and uses beside it | `netlist/CELL.spice` for the placed cells |
 | Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
-| LEF | `make lefs` (Magic `lef write`) | `lef/CELL.lef` |
+| LEF | `make lefs` (Magic `lef write`, then `scripts/lef_clearance.py`) | `lef/CELL.lef` for the placed cells |
 | Symbol | drawn for xschem | `symbols/antibump.sym`, with the testbench `benches/antibump_transfer.sch` |
 | Verilog-A model | `make models` (OpenVAF, into `build/osdi/antibump.osdi`) | the source `models/antibump.va` and its fitted parameters `models/antibump.mod` |
 | Datasheet | `scripts/datasheet.py` and `scripts/cell_pictures.py`, from one `signoff run signoff/antibump.toml` | `doc/antibump.rst`, its plots in `doc/figures/` and the run's values and report in `doc/runs/antibump/` |
 
-The committed netlists and LEFs are generated files. Sign-off fails when one differs from the file just built, so run `make views` and copy `build/netlist/*.spice` and `build/lef/*.lef` over them after a change of size or drawing. The cells that the Makefile builds are those of `remna/cells.py` and the antibump, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists the testbench with xschem in batch mode and holds the symbol's pins to the ports of `netlist/antibump.spice`, in order.
+The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances and the antibump (`PLACED` in `remna/cells.py`). The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py` and the antibump, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists the testbench with xschem in batch mode and holds the symbol's pins to the ports of `netlist/antibump.spice`, in order.
+
+## LEF abstracts
+
+Each LEF comes from the cell's GDS. Magic's `lef write -hide` writes every port as a `PIN` with the direction and use of the netlist's port table, and covers the rest of each metal layer with one obstruction. The port table is written by `make netlists` from the Hdl21 port directions, and `VDD` is `USE POWER`, `VSS` is `USE GROUND` and every other net, a pFET's well net included, is `USE SIGNAL`. Both supplies are `DIRECTION INOUT`.
+
+The outline is the cell's boundary (235/4), which the layout generator draws over every drawn layer, the thick-oxide and well markers included. You can therefore abut a neighbour at the outline and keep the kit's spacings.
+
+Magic cuts the obstruction back by the wide-metal spacing (0.28 um on met1 and met2) around each pin. A router that drops a via onto a pin's edge lets the via's pad overhang the pin, and then the pad sits closer than that spacing to an obstruction over 3 um wide. OpenROAD's detailed router left such faults on most of the units, mirrors and pairs, and found no access point at all on the two-row pairs of W = 4 um and L = 20 um. `scripts/lef_clearance.py` therefore rewrites the obstructions near every pin, on the pin's layer and on each layer above it:
+
+| Distance from the pin | Obstruction | met1, met2 | met3 | met4 |
+|---|---|---|---|---|
+| up to the spacing plus the pad's reach | none, so that a via from above lands anywhere on the pin | 0.30 um, 0.325 um | 0.49 um | 0.89 um |
+| up to the wide-metal spacing plus the pad's reach | a narrow band, which a router keeps at the plain spacing | 0.44 um, 0.465 um | 0.59 um | 0.99 um |
+| beyond | the wide obstruction, parted from the band by a 5 nm slit | | | |
+
+The spacings and pad reaches are those of the kit's technology LEF (`sky130_fd_sc_hd__nom.tlef`), and they are kept in `remna/kit.py`. Drawn metal of other nets inside these distances stays obstructed as drawn, and metal of the pin's own net becomes part of the pin. The band was chosen over a plain wider cut because a wider cut leaves free lanes between neighbouring pins, where the router dropped vias of its own and left spacing faults. The pins stay on the layers that the cell is drawn on, since moving them up a layer would change every layout and its extraction. For the same reason a pair's input bus sits 0.3 um over its tail bus, too close for a via pad between them.
+
+`tests/test_lef_route.py` places every cell alone in a die with OpenROAD, with the kit's technology LEF and one pin on the die's edge for each of its pins, and routes it in at most 16 detailed-route iterations. It fails on any violation, on a net left without a wire and on a missing `openroad`, and a planted fault (`tests/faults/lef_clearance_lost.patch`) that widens `mirror_n`'s obstruction back to Magic's cut must fail it. The supply pins are read as signals there, because the detailed router routes no supply net. `tests/test_lef.py` holds every pin's direction and use to the port table and every cell's GDS inside its outline.
 
 ## Using a primitive
 
