@@ -192,7 +192,7 @@ Each LEF comes from the cell's GDS. Magic's `lef write -hide` writes every port 
 
 The outline is the cell's boundary (235/4), which the layout generator draws over every drawn layer, the thick-oxide and well markers included. You can therefore abut a neighbour at the outline and keep the kit's spacings.
 
-Magic cuts the obstruction back by the wide-metal spacing (0.28 um on met1 and met2) around each pin. A router that drops a via onto a pin's edge lets the via's pad overhang the pin, and then the pad sits closer than that spacing to an obstruction over 3 um wide. OpenROAD's detailed router left such faults on most of the units, mirrors and pairs, and found no access point at all on the two-row pairs of W = 4 um and L = 20 um. `scripts/lef_clearance.py` therefore rewrites the obstructions near every pin, on the pin's layer and on each layer above it:
+Magic cuts the obstruction back by the wide-metal spacing (0.28 um on met1 and met2) around each pin. A router that drops a via onto a pin's edge lets the via's pad overhang the pin, and then the pad sits closer than that spacing to an obstruction over 3 um wide. OpenROAD's detailed router left such faults on most of the units, mirrors and pairs, and found no access point at all on four of the two-row pairs. `scripts/lef_clearance.py` therefore rewrites the obstructions near every pin, on the pin's layer and on each layer above it:
 
 | Distance from the pin | Obstruction | met1, met2 | met3 | met4 |
 |---|---|---|---|---|
