@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - The pFET mirror misses the 3 % copy error when hot at 3.6 V.
      - high
      - A 1:1 mirror of one 4/8 unit copies +8.0 % at ff, 85 C, 3.6 V, because its output sees about 1.95 V more than the diode.
-     - ``mirror_p`` is built of 4 series gates of 8 um (L = 32 um). It copies +2.76 % at ff_hot_high and +2.44 % at sf_hot_high after extraction. The crossing study (``doc/crossings.rst``, ``make crossings`` at ``0b45dba``) ran it at all 20 crossings of process, temperature and supply. It copies +2.869 % at fs, 85 C, 3.6 V and +2.870 % at fs, -40 C, 3.6 V, the least margin of any crossing, so the supply and not the temperature sets the error. No crossing misses the row, and no size was changed.
+     - ``mirror_p`` is built of 4 series gates of 8 um (L = 32 um). It copies +2.76 % at ff_hot_high and +2.44 % at sf_hot_high after extraction. The crossing study (``doc/crossings.rst``, ``make crossings`` at ``bd9ea8c``) ran it at all 20 crossings of process, temperature and supply. It copies +2.869 % at fs, 85 C, 3.6 V and +2.870 % at fs, -40 C, 3.6 V, the least margin of any crossing, so the supply and not the temperature sets the error. No crossing misses the row, and no size was changed.
      - Row ``mirror_p_copy_error`` at all six corners and at the crossings ``fs_85c_3v6`` and ``fs_m40c_3v6``, which ``signoff/primitives.toml`` adds as corners. ``tests/test_crossings.py`` holds the study's page to its kept values and compares the copy error at ``fs_85c_3v0`` with a plain ngspice run of the extracted cell.
    * - 5
      - The primitive matching rows cannot be met at the first sizes.
@@ -92,7 +92,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - At fs, -40 C, ``vcm`` = 1.2 V and 100 mV of input the gain pair keeps about 0.13 V, and loads of 2/20 push it out of saturation while every row at 1.5 V still passes.
      - Locked rows ``*_range`` repeat every transfer figure at ``vcm`` of 1.2 V and 1.7 V with ``IOUT`` at 1.2 V and at VDD, at every corner. The transfer bench takes ``{vcm}`` and ``{vout}`` only.
-     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. After extraction at ``c7110af`` all 24 points are met: ratio 8.55 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV, supply current 41.3 nA at most. The crossing study (``doc/crossings.rst``, ``make crossings`` at ``0b45dba``) ran the same four points and the nominal one at all 20 crossings of process, temperature and supply on the extracted cell, and every point is met: ratio 8.49 or more (ss, 85 C, 3.6 V, ``vcm`` 1.2 V, ``IOUT`` at VDD), exponents 2.036 to 2.079, minimum within 0.0001 mV, supply current 41.4 nA at most.
+     - The seven ``*_range`` rows at schematic level in the run at ``331780a``, all met at the 24 points: ratio 8.54 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV. After extraction at ``c7110af`` all 24 points are met: ratio 8.55 or more, exponents 2.036 to 2.079, minimum within 0.00005 mV, supply current 41.3 nA at most. The crossing study (``doc/crossings.rst``, ``make crossings`` at ``bd9ea8c``) ran the same four points and the nominal one at all 20 crossings of process, temperature and supply on the extracted cell, and every point is met: ratio 8.49 or more (ss, 85 C, 3.6 V, ``vcm`` 1.2 V, ``IOUT`` at VDD), exponents 2.036 to 2.079, minimum within 0.0001 mV, supply current 41.4 nA at most.
    * - 14
      - The neuron's output stage spends the charge budget.
      - high
@@ -123,6 +123,12 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - Without the feedback pFET the neuron either saves about 1.7 pC, which ``charge_per_spike`` cannot fail, or never switches. The class-B well fault was named at ``VREF`` = 1.8 V, where the amplifier still reaches the gate voltage.
      - The neuron's fault leaves out the leak copy, which only ``spikes_below_leak`` sees. The well fault names ``input_swing_range`` at ``VREF`` = 1.5 V and is a listed miss if no row fails.
      - Not built yet. The faults come with issues 19 and 21, and stay under ``classb:*`` and ``neuron:*`` in ``signoff/pending``.
+   * - 19
+     - The LEF abstracts could not be used by a place-and-route flow (found in use, not in the review of the plan).
+     - high
+     - OpenROAD, with the kit's ``sky130_fd_sc_hd__nom.tlef`` and each LEF placed alone with its pins on the die's edge, left a met1 spacing fault beside ``mirror_n``'s ``IBIAS`` pin, where a via pad overhung the pin within 0.28 um of an obstruction over 3 um wide. Of the 73 cells, 29 units, mirrors, pairs and one leg row had 1 to 10 such faults in 16 detailed-route iterations, and four two-row pairs (W = 4 um and L = 4 um, W = 12 um and L = 20 um, both kinds) had no access point for ``DP``, under a met2 obstruction over the whole cell. No pin had ``DIRECTION`` or ``USE``, so ``VDD`` and ``VSS`` were read as signals. The thick-oxide marker reached 0.055 um past the outline of every cell.
+     - ``scripts/lef.tcl`` gives each pin the direction and use of the netlist's port table. ``scripts/lef_clearance.py`` keeps no obstruction within the spacing plus the via pad's reach of a pin and only a narrow band within the wide-metal spacing plus that reach, on the pin's layer and each layer above it. A pair's input bus sits 0.3 um over its tail bus. Every layout draws its boundary over every drawn layer, and the LEF outline follows it.
+     - ``tests/test_lef_route.py`` routes all 73 cells clean and fails on ``tests/faults/lef_clearance_lost.patch``. ``tests/test_lef.py`` holds each pin's direction and use to the port table, ``VDD`` to ``USE POWER`` and ``VSS`` to ``USE GROUND``, and every GDS inside its outline, and fails on a marker 0.1 um past it. ``signoff`` lef, DRC, LVS and extraction pass on every cell in the runs at ``7688e72``.
 
 Found while building
 --------------------

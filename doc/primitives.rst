@@ -93,14 +93,14 @@ Instance       Kind  Built of                             Device or half       C
 =============  ====  ===================================  ===================  =========
 ``mirror_n``   n     4 legs of 5 um, 2 gates of 8 um      320 um2 of gate      1533 um2
 ``mirror_p``   p     4 legs of 6.5 um, 4 gates of 8 um    832 um2 of gate      4038 um2
-``pair``       p     2 units of 2 legs of 4 um, 8 um      128 um2 of gate      1208 um2
+``pair``       p     2 units of 2 legs of 4 um, 8 um      128 um2 of gate      1186 um2
 ``caparray``   MIM   16 units of 12.5 x 12.5 um           2500 um2 of MIM      12668 um2
 =============  ====  ===================================  ===================  =========
 
 Measured figures
 ----------------
 
-The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 at commit ``7e06468`` (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF PASS``. The cell areas above are ``CELL.area_um2`` of the same run. Every row holds at all six corners, and every sigma row over 100 samples.
+The figures below come from ``signoff run signoff/primitives.toml`` on 2026-12-22 at commit ``7e06468`` (``build/signoff/primitives/spec/values.csv``), on the netlists extracted from the layouts. That run ended in ``SIGNOFF PASS``. The cell areas above are ``CELL.area_um2`` of the same run, but for the pairs, whose input bus now sits closer over the tail bus: their areas come from ``signoff run signoff/primitives.toml`` on 2026-12-23 at commit ``7688e72``, which ended in ``SIGNOFF PASS`` and gave every row of the pairs the same figure to the printed digits. Every row holds at all six corners, and every sigma row over 100 samples.
 
 ============================  ======  ======  ======  ======  ======  ======  ======
 Figure                        tt      ss      fs      ff      ff      sf      Limit
@@ -215,14 +215,14 @@ MIM groups                  2             2               matched wiring on met4
 
 Every length must lie on the 5 nm grid, and every contact and via is centred on it, so a size between the 10 nm points draws clean too. The widest finger is set by latch-up. Magic's rules LU.2 and LU.3 want every diffusion within 15 um of a tap contact. A unit's or a mirror's ring contacts lie 1.56 um below the row and 2.76 um above it, so a finger of up to 25.7 um reaches. On a row of 64 fingers of 0.5 um, where the side rings are too far to help, 25.5 um passed Magic's full rules and 26 um failed LU.2 and LU.3. The library keeps 0.5 um below that. For a wider device, you use more fingers. ``tests/test_sizes.py`` measures both distances on drawn units and mirrors of both kinds and holds the 25 um limit, and the 26 um that fails, to the 15 um reach.
 
-A pair's buses lie between the row and its ring, whose contacts are 2.81 um below the row and 3.66 um above it, so a finger of up to 23.5 um reaches. A quad has no ring between its rows, so each row's inner edge must reach the ring on its own side, and 12.2 um does. On rows of 2 units of 2 fingers of 20 um, 23 um and 12 um passed Magic's full rules and 24 um and 12.5 um failed LU.3. ``tests/test_pair.py`` holds both limits, and both failing widths, to the reach measured on drawn pairs.
+A pair's buses lie between the row and its ring, whose contacts are 2.81 um below the row and 3.41 um above it, so a finger of up to 23.8 um reaches. A quad has no ring between its rows, so each row's inner edge must reach the ring on its own side, and 12.2 um does. On rows of 2 units of 2 fingers of 20 um, 23 um and 12 um passed Magic's full rules and 24 um and 12.5 um failed LU.3, in a drawing whose input bus still lay 0.55 um over the tail bus, 0.25 um further from the row than now. ``tests/test_pair.py`` holds both limits, and both failing widths, to the reach measured on drawn pairs.
 
 The counts have no rule of their own. Each greatest count is the largest that the size grid holds, so that every accepted count lies inside a judged one.
 
 Size grid
 ---------
 
-The size grid below is listed in ``signoff/primitives.toml``, so ``signoff`` judges its cells in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF on every run. Each cell is named by its size: ``unit``, ``mirror`` or ``pair``, kind, W, L, fingers, series, a ratio other than 1, the units a side of a pair and ``_quad`` for two rows. The areas are ``CELL.area_um2`` of the run named under Measured figures, where every cell passed all four checks.
+The size grid below is listed in ``signoff/primitives.toml``, so ``signoff`` judges its cells in DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and LEF on every run. Each cell is named by its size: ``unit``, ``mirror`` or ``pair``, kind, W, L, fingers, series, a ratio other than 1, the units a side of a pair and ``_quad`` for two rows. The areas are ``CELL.area_um2`` of the runs named under Measured figures, where every cell passed all four checks.
 
 =====  =====  =======  ======  =========  ==================  ==================  ====================  ====================
 W      L      Fingers  Series  Ratio      ``unit_n`` (um2)    ``unit_p`` (um2)    ``mirror_n`` (um2)    ``mirror_p`` (um2)
@@ -241,15 +241,15 @@ W      L      Fingers  Series  Ratio      ``unit_n`` (um2)    ``unit_p`` (um2)  
 =====  =====  =======  ======  =====  ====  ==================  ==================
 W      L      Fingers  Series  Units  Rows  ``pair_n`` (um2)    ``pair_p`` (um2)
 =====  =====  =======  ======  =====  ====  ==================  ==================
-0.42   0.5    2        1       2      1     81.0                132.4
-0.42   20     2        4       2      1     5304.9              7047.5
-23     0.5    32       1       2      1     3186.7              3529.2
-23     20     2        1       2      1     6216.7              6807.7
-0.42   0.5    2        1       32     1     807.2               1093.7
-4.005  8.005  2        2       2      1     1709.1              2120.1
-4      4      2        4       2      2     1630.3              1889.8
-12     0.5    64       1       2      2     3860.3              4222.7
-12     20     2        1       2      2     4541.8              4951.4
+0.42   0.5    2        1       2      1     78.4                129.2
+0.42   20     2        4       2      1     5131.7              6873.7
+23     0.5    32       1       2      1     3160.3              3502.2
+23     20     2        1       2      1     6165.3              6755.7
+0.42   0.5    2        1       32     1     780.9               1066.7
+4.005  8.005  2        2       2      1     1671.1              2081.5
+4      4      2        4       2      2     1589.1              1847.4
+12     0.5    64       1       2      2     3806.4              4167.5
+12     20     2        1       2      2     4478.3              4886.7
 =====  =====  =======  ======  =====  ====  ==================  ==================
 
 The capacitor arrays of the grid are named ``caparray`` with W, L, units of a group, groups and ``_nd`` for an array without dummies.
