@@ -1,6 +1,8 @@
 """LEF abstracts: pin direction and use, the clearance around the pins, and the outline over the GDS."""
 
+import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -256,3 +258,44 @@ def test_marker_past_the_outline_fails(tmp_path):
     patched = tmp_path / "antibump.gds"
     layout.write(str(patched))
     assert overhangs(patched, text) == [("75/20", 0.1)]
+
+
+# Port table read by Magic
+
+MAGIC = ["magic", "-dnull", "-noconsole", "-rcfile",
+         str(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc")]
+UNIT_N_PORTS = "D output signal\nG input signal\nS inout signal\nB inout signal\n"
+
+
+def write_lef(tmp_path, table):
+    """Run scripts/lef.tcl on unit_n with the given port table, and return its exit code and LEF."""
+    for folder in ("gds", "netlist", "lef"):
+        (tmp_path / "build" / folder).mkdir(parents=True, exist_ok=True)
+    shutil.copy(BUILD / "gds" / "unit_n.gds", tmp_path / "build" / "gds")
+    (tmp_path / "build" / "netlist" / "unit_n.ports").write_text("# unit_n: test case\n" + table)
+    done = subprocess.run([*MAGIC, str(ROOT / "scripts" / "lef.tcl")], cwd=tmp_path, capture_output=True, text=True,
+                          env={**os.environ, "CELL": "unit_n"}, timeout=300)
+    lef = tmp_path / "build" / "lef" / "unit_n.lef"
+    return done.returncode, lef.read_text() if lef.exists() else ""
+
+
+def test_magic_writes_each_pin_with_the_table_s_direction_and_use(tmp_path):
+    code, text = write_lef(tmp_path, UNIT_N_PORTS)
+    pins = lef_pins(text)
+    print(f"unit_n: {pins}")
+    assert code == 0
+    assert {name: (pin["DIRECTION"], pin["USE"]) for name, pin in pins.items()} == {
+        "D": ("OUTPUT", "SIGNAL"), "G": ("INPUT", "SIGNAL"), "S": ("INOUT", "SIGNAL"), "B": ("INOUT", "SIGNAL")}
+
+
+@pytest.mark.parametrize("table", [
+    UNIT_N_PORTS.replace("B inout signal\n", ""),
+    UNIT_N_PORTS + "NOKIT input signal\n",
+    UNIT_N_PORTS.replace("G input signal", "G sideways signal"),
+    UNIT_N_PORTS.replace("G input signal", "G input"),
+    UNIT_N_PORTS.replace("S inout signal", "S inout supply"),
+])
+def test_magic_refuses_a_port_table_that_does_not_fit(tmp_path, table):
+    code, text = write_lef(tmp_path, table)
+    assert code != 0
+    assert text == ""
