@@ -72,7 +72,7 @@ def read_macro(lines):
         elif word == "END" and pin and len(fields) == 1:
             port_ends[pin] = number - 1
         elif word == "END" and start is not None and len(fields) == 1:
-            span, start = (span or (start, number)), None
+            span, start = (start, number), None
         elif word == "END" and len(fields) == 2 and (pin or start is not None):
             raise LefError(f"line {number}: {f'PIN {pin}' if pin else 'OBS'} has no END before {line.strip()}")
     if pin or start is not None:

@@ -196,11 +196,29 @@ def test_clearance_gives_metal_of_the_pins_own_net_to_the_pin(tmp_path):
     (("RECT 0.000 0.000 10.000 0.300 ;", "RECT 0.000 0.000 10.000 ;"), "four numbers"),
     (("RECT 0.000 0.000 10.000 0.300 ;", "RECT 0.000 zero 10.000 0.300 ;"), "no box"),
     (("LAYER met1 ;\n        RECT 0.000", "LAYER li1 ;\n        RECT 0.000"), "li1"),
+    (("      LAYER met1 ;\n        RECT -5.000", "        RECT -5.000"), "before any LAYER"),
+    (("  END\nEND cell", "  END\n  OBS\n  END\nEND cell"), "a second OBS"),
+    (("  END\nEND cell", "END cell"), "OBS has no END"),
+    (("  PIN A\n", "  PIN\n"), "PIN with no name"),
 ])
 def test_clearance_refuses_a_garbled_lef(tmp_path, change, words):
     text, gds = cell_with_pin(tmp_path)
     with pytest.raises(lef_clearance.LefError, match=words):
         lef_clearance.rewrite(text.replace(*change, 1), gds)
+
+
+def test_clearance_cuts_the_layers_above_a_pin_and_not_those_below(tmp_path):
+    text, gds = cell_with_pin(tmp_path)
+    above = text.replace("  END\nEND cell", "      LAYER met2 ;\n        RECT -5.000 -5.000 15.000 5.000 ;\n  END\nEND cell")
+    cleared = obstructions(lef_clearance.rewrite(above, gds), "met2")
+    near = round(PIN_NEAR_CLEARANCE["met2"] * 1000)
+    assert (cleared & db.Region(db.Box(0, 0, 10000, 300).enlarged(near - 1, near - 1))).is_empty()
+    assert not (cleared & db.Region(db.Box(0, 0, 10000, 300).enlarged(near + 1, near + 1))).is_empty()
+
+    # A met2 pin leaves the met1 obstruction under it whole
+    below = above.replace("  PORT\n      LAYER met1 ;", "  PORT\n      LAYER met2 ;", 1)
+    whole = db.Region(db.Box(-5000, -5000, 15000, 5000))
+    assert (obstructions(lef_clearance.rewrite(below, gds), "met1") ^ whole).is_empty()
 
 
 def test_clearance_refuses_a_lef_with_no_pins_and_a_missing_gds(tmp_path):
@@ -246,6 +264,27 @@ def test_outline_covers_every_drawn_layer(name):
     gds, lef = BUILD / "gds" / f"{name}.gds", BUILD / "lef" / f"{name}.lef"
     print(f"{name}: {gds.relative_to(ROOT)} against the outline of {lef.relative_to(ROOT)}")
     assert overhangs(gds, lef.read_text()) == []
+
+
+def marker_at(tmp_path, text, box):
+    """A copy of the antibump's GDS with one more hvi box, in nm."""
+    layout = db.Layout()
+    layout.read(str(BUILD / "gds" / "antibump.gds"))
+    layout.top_cell().shapes(layout.layer(*LAYERS["hvi"])).insert(box)
+    patched = tmp_path / "antibump.gds"
+    layout.write(str(patched))
+    return overhangs(patched, text)
+
+
+def test_outline_takes_the_side_that_reaches_furthest(tmp_path):
+    text = (ROOT / "lef" / "antibump.lef").read_text()
+    box = outline(text)
+    assert marker_at(tmp_path, text, db.Box(box.left, box.bottom, box.left + 1000, box.bottom + 1000)) == []
+    assert marker_at(tmp_path, text, db.Box(box.left - 5, box.bottom, box.left + 1000, box.bottom + 1000)) == [
+        ("75/20", 0.005)]
+    assert marker_at(tmp_path, text, db.Box(box.left - 20, box.bottom - 50, box.left, box.bottom)) == [("75/20", 0.05)]
+    assert marker_at(tmp_path, text, db.Box(box.left - 50, box.bottom - 20, box.left, box.bottom)) == [("75/20", 0.05)]
+    assert marker_at(tmp_path, text, db.Box(box.left, box.top - 10, box.left + 10, box.top + 30)) == [("75/20", 0.03)]
 
 
 def test_marker_past_the_outline_fails(tmp_path):
