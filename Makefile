@@ -20,7 +20,7 @@ LEFS := $(SCHEMATICS:%=build/lef/%.lef)
 MODELS := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-SOURCES := $(wildcard remna/*.py)
+SOURCES := $(wildcard remna/*.py remna/*/*.py)
 
 .PHONY: all setup netlists layouts lefs models views committed check-rings signoff crossings test pending clean
 

@@ -2,7 +2,7 @@
 
 from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX,
                   W_DRAWN, W_MIN)
-from .antibump import Antibump
+from .blocks.antibump import Antibump
 from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 # One device of each kind, each inside its guard ring

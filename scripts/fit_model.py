@@ -9,7 +9,8 @@ from pathlib import Path
 
 import numpy
 
-from remna.figures import MODEL_SPAN, BenchError, judged_span, read_curve
+from remna.figures import BenchError, judged_span, read_curve
+from remna.figures.antibump import MODEL_SPAN
 
 ROOT = Path(__file__).resolve().parents[1]
 BOLTZMANN_OVER_CHARGE = 8.617333262e-5

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from remna import figures
-from remna.antibump import PORTS, Antibump
+from remna.figures import antibump as figures
+from remna.blocks.antibump import PORTS, Antibump
 from remna.cells import ANTIBUMP
 from remna.primitives import DiffPair, UnitMos
 from test_netlist import statements

@@ -3,11 +3,12 @@
 import klayout.db as db
 import pytest
 
-from remna.antibump import PORTS
-from remna.antibump_layout import PAIR_NETS, take_pins
+from remna.blocks.antibump import PORTS
 from remna.cells import ANTIBUMP
 from remna.kit import LAYERS
-from remna.layout import Canvas, draw
+from remna.layout import draw
+from remna.layout.antibump import PAIR_NETS, take_pins
+from remna.layout.primitives import Canvas
 
 PIN_LAYERS = ("met1", "met2", "met3", "met4")
 
@@ -47,7 +48,7 @@ def test_every_block_is_placed_once(drawn):
 
 def test_pair_pins_are_all_renamed():
     canvas = Canvas("pair_probe")
-    from remna.layout import draw_pair
+    from remna.layout.primitives import draw_pair
     draw_pair(ANTIBUMP.pair, canvas)
     nets = {net for net, _, _ in take_pins(canvas)}
     assert nets <= set(PAIR_NETS)

@@ -10,7 +10,7 @@ import pytest
 
 from remna.cells import CAP_GRID, CAP_MID, CAPARRAY, SIZE_CAPARRAYS, cap_name
 from remna.kit import CAP_MAX, CAP_MIN, CAP_UNITS_MAX, LAYERS
-from remna.layout import draw_caparray
+from remna.layout.primitives import draw_caparray
 from remna.primitives import CapArray
 from test_datasheet import hand_half, kit_file, kit_parameter
 

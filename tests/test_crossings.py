@@ -295,7 +295,7 @@ def test_one_figure_agrees_with_a_plain_ngspice_run(tmp_path):
 def test_the_kept_runs_read_what_head_holds():
     commit, _ = crossings.read_stamp(crossings.KEPT / "stamp")
     inputs = ["signoff/crossings.toml", "signoff/primitives.limits.toml", "signoff/antibump.limits.toml",
-              "remna/figures.py", *(f"netlist/{cell}.spice" for cell in ("mirror_n", "mirror_p", "pair", "caparray", "antibump")),
+              "remna/figures/__init__.py", "remna/figures/antibump.py", *(f"netlist/{cell}.spice" for cell in ("mirror_n", "mirror_p", "pair", "caparray", "antibump")),
               *(f"benches/{bench}.sp" for bench in ("mirror_n", "mirror_p", "pair", "caparray", "antibump_transfer", "antibump_speechband"))]
     changed = subprocess.run(["git", "diff", "--name-only", commit, "HEAD", "--", *inputs], cwd=ROOT,
                              capture_output=True, text=True)

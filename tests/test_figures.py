@@ -4,7 +4,7 @@ import math
 
 import pytest
 
-from remna import figures
+from remna.figures import antibump as figures
 from remna.figures import BenchError
 
 STEP = 0.0005

@@ -15,7 +15,7 @@ import pytest
 from remna.cells import MIRROR_N, MIRROR_P, UNITS
 from remna.checks import guard_ring as check
 from remna.kit import LAYERS, RULES
-from remna.layout import Canvas, Strip, draw_caparray, draw_mirror, draw_unit, guard_ring
+from remna.layout.primitives import Canvas, Strip, draw_caparray, draw_mirror, draw_unit, guard_ring
 from remna.primitives import CapArray, GuardRing
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -232,7 +232,7 @@ def test_planted_fault_is_caught(tmp_path):
 
     # Draw from the patched copy, which must shadow the project on sys.path
     path = tmp_path / "mirror_n.gds"
-    script = ("import remna.layout as layout; from remna.cells import MIRROR_N; "
+    script = ("import remna.layout.primitives as layout; from remna.cells import MIRROR_N; "
               f"print(layout.__file__); layout.draw_mirror(MIRROR_N).write({str(path)!r})")
     environment = dict(os.environ, PYTHONPATH=str(copy))
     drawn = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True,

@@ -6,7 +6,7 @@ import pytest
 from remna import LegRow
 from remna.cells import LEG_ROWS, corner_items, middle_items, spread_items
 from remna.kit import L_MAX, L_MIN, LATCH_UP_REACH, LAYERS, ROW_LEGS_MAX, W_DRAWN, W_MIN
-from remna.layout import draw_leg_row
+from remna.layout.primitives import draw_leg_row
 from test_netlist import netlist_of, statements
 from test_sizes import drawn, ring_reach
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from remna import figures
+from remna.figures import antibump as figures
 from remna.figures import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]

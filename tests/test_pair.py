@@ -11,7 +11,7 @@ import pytest
 from remna import DiffPair, UnitMos
 from remna.cells import PAIR, PAIR_GRID, SIZE_PAIRS
 from remna.kit import L_MAX, L_MIN, LAYERS, PAIR_W_MAX, ROW_LEGS_MAX, W_MIN
-from remna.layout import draw_pair
+from remna.layout.primitives import draw_pair
 from test_netlist import instances, netlist_of
 from test_sizes import LATCH_UP_REACH, drawn, ring_reach
 

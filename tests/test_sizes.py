@@ -9,7 +9,7 @@ import pytest
 from remna import CurrentMirror, UnitMos
 from remna.cells import CELLS, MIRROR_GRID, PLACED, SIZE_MIRRORS, SIZE_UNITS, UNIT_GRID, W_MID, L_MID, size_name
 from remna.kit import FINGERS_MAX, L_MAX, L_MIN, LAYERS, ROW_LEGS_MAX, SERIES_MAX, W_DRAWN, W_MIN
-from remna.layout import Canvas, draw_mirror, draw_unit
+from remna.layout.primitives import Canvas, draw_mirror, draw_unit
 from test_netlist import netlist_of, statements
 
 ROOT = Path(__file__).resolve().parents[1]

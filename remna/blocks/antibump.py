@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
-from .kit import FINGERS_MAX
-from .primitives import DiffPair, LegRow, UnitMos
+from ..kit import FINGERS_MAX
+from ..primitives import DiffPair, LegRow, UnitMos
 
 PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
 PORT_DIRECTIONS = ("inout", "inout", "input", "input", "input", "output")

@@ -4,9 +4,8 @@ import math
 
 import klayout.db as db
 
-from .antibump import Antibump
-from .kit import LAYERS, LEG_ROW_TRACK, RULES, snap
-from .primitives import CapArray, CurrentMirror, DiffPair, GuardRing, LegRow, UnitMos
+from ..kit import LAYERS, LEG_ROW_TRACK, RULES, snap
+from ..primitives import CapArray, CurrentMirror, DiffPair, GuardRing, LegRow, UnitMos
 
 R = RULES
 
@@ -474,24 +473,6 @@ def draw_caparray(array, canvas=None):
     return canvas
 
 
-def draw(name, cell):
-    """Draw a cell of any primitive from its parameter set."""
-    if isinstance(cell, UnitMos):
-        return draw_unit(name, cell)
-    if isinstance(cell, CurrentMirror):
-        return draw_mirror(cell)
-    if isinstance(cell, DiffPair):
-        return draw_pair(cell)
-    if isinstance(cell, CapArray):
-        return draw_caparray(cell)
-    if isinstance(cell, LegRow):
-        return draw_leg_row(cell)
-    if isinstance(cell, Antibump):
-        from .antibump_layout import draw_antibump
-        return draw_antibump(cell)
-    raise TypeError(f"no drawing for {type(cell).__name__}")
-
-
 # A pair's gate straps pass the other side's gate ends, so they keep poly.2 from the endcaps
 PAIR_STRAP_GAP = R["poly_endcap"] + R["poly_space"] + 0.01
 
@@ -746,3 +727,13 @@ def draw_leg_row(row, canvas=None):
         if side == "above" or net not in above:
             canvas.pin("met2", net, pin_x0, y - half, pin_x1, y + half)
     return canvas
+
+
+# Drawings by parameter set, each called with the cell's name and parameters
+DRAWERS = {
+    UnitMos: draw_unit,
+    CurrentMirror: lambda name, mirror: draw_mirror(mirror),
+    DiffPair: lambda name, pair: draw_pair(pair),
+    CapArray: lambda name, array: draw_caparray(array),
+    LegRow: lambda name, row: draw_leg_row(row),
+}

@@ -2,10 +2,10 @@
 
 import klayout.db as db
 
-from .antibump import PORTS
-from .kit import LAYERS, RULES, snap
-from .layout import Canvas, draw_leg_row, draw_pair, guard_ring, via1, via2
-from .primitives import GuardRing
+from ..blocks.antibump import PORTS, Antibump
+from ..kit import LAYERS, RULES, snap
+from ..primitives import GuardRing
+from .primitives import Canvas, draw_leg_row, draw_pair, guard_ring, via1, via2
 
 R = RULES
 
@@ -146,3 +146,7 @@ def draw_antibump(cell):
     h = R["hvi"]
     top.box("hvi", ox1 - h, oy1 - h, ox2 + h, oy2 + h)
     return top
+
+
+# Drawing by parameter set
+DRAWERS = {Antibump: lambda name, cell: draw_antibump(cell)}

@@ -1,17 +1,12 @@
 """Hdl21 generators of the primitives' schematics."""
 
-import sys
-
 import hdl21 as h
 import sky130_hdl21 as sky130
 from sky130_hdl21 import primitives as kit
 
-from .antibump import PORT_DIRECTIONS, PORTS, Antibump
-from .kit import SUPPLY_USE
-from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
+from ..primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
-DIRECTIONS = {"input": h.Input, "output": h.Output, "inout": h.Inout}
 
 
 def kit_device(unit: UnitMos):
@@ -159,65 +154,11 @@ def leg_row(params: LegRowParams) -> h.Module:
     return module
 
 
-@h.paramclass
-class AntibumpParams:
-    cell = h.Param(dtype=Antibump, desc="the cell's parameter set")
-
-
-@h.generator
-def antibump(params: AntibumpParams) -> h.Module:
-    cell = params.cell
-    module = h.Module(name=cell.name)
-    ports = {name: module.add(DIRECTIONS[direction](name=name)) for name, direction in zip(PORTS, PORT_DIRECTIONS)}
-    nets = {name: module.add(h.Signal(name=name)) for name in ("pgate", "tail", "outp", "outn", "loadp", "loadn",
-                                                                "common", "middle_a", "middle_b")}
-    everything = {**ports, **nets}
-
-    # Biasing, loads and antibump legs, each a row of whole units
-    for row in [*cell.bias_rows(), cell.load_row(), *cell.leg_rows()]:
-        block = leg_row(LegRowParams(row=row))
-        block.name = row.name
-        module.add(block(**{net: everything[net] for net in row.nets()}), name=row.name.removeprefix(f"{cell.name}_"))
-
-    # Gain stage
-    pair = diff_pair(PairParams(pair=cell.pair))
-    pair.name = cell.pair.name
-    module.add(pair(TAIL=nets["tail"], INP=ports["INP"], INN=ports["INN"], DP=nets["outp"], DN=nets["outn"],
-                    VSS=ports["VSS"]), name="pair")
-    return module
-
-
-def module_of(cell):
-    """The Hdl21 module of any cell."""
-    if isinstance(cell, UnitMos):
-        module = unit_mos(UnitParams(unit=cell))
-    elif isinstance(cell, CurrentMirror):
-        module = current_mirror(MirrorParams(mirror=cell))
-    elif isinstance(cell, DiffPair):
-        module = diff_pair(PairParams(pair=cell))
-    elif isinstance(cell, CapArray):
-        module = cap_array(CapArrayParams(array=cell))
-    elif isinstance(cell, LegRow):
-        module = leg_row(LegRowParams(row=cell))
-    elif isinstance(cell, Antibump):
-        module = antibump(AntibumpParams(cell=cell))
-    else:
-        raise TypeError(f"no netlist for {type(cell).__name__}")
-    return module
-
-
-def write(name, cell, dest=sys.stdout):
-    """Write a cell's schematic as a SPICE subcircuit of the given name."""
-    module = module_of(cell)
-    module.name = name
-    h.netlist(module, dest, fmt="spice")
-
-
-def port_table(cell):
-    """Each port's name, direction and use, in the netlist's order."""
-    rows = []
-    for name, port in module_of(cell).ports.items():
-        if port.direction == h.PortDir.NONE:
-            raise ValueError(f"port {name} has no direction")
-        rows.append((name, port.direction.name.lower(), SUPPLY_USE.get(name, "signal")))
-    return rows
+# Modules by parameter set
+GENERATORS = {
+    UnitMos: lambda unit: unit_mos(UnitParams(unit=unit)),
+    CurrentMirror: lambda mirror: current_mirror(MirrorParams(mirror=mirror)),
+    DiffPair: lambda pair: diff_pair(PairParams(pair=pair)),
+    CapArray: lambda array: cap_array(CapArrayParams(array=array)),
+    LegRow: lambda row: leg_row(LegRowParams(row=row)),
+}

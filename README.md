@@ -85,7 +85,7 @@ No other label is drawn, so a cell that places rows must connect to these pins. 
 
 ## Antibump squaring cell
 
-`antibump` is Delbruck's n-type antibump behind a pFET gain stage, built from the primitives alone (`remna/antibump.py`, with its sizes in `remna/cells.py`). The gain stage amplifies the differential input by about 2.4, because the kit's slope factor of about 0.5 leaves a plain antibump far short of a ratio of 5 at 100 mV. The antibump's outer legs sum into `IOUT`, and its middle current returns to `VDD`. The same parameter set gives the netlist (`netlist/antibump.spice`) and the layout (`build/gds/antibump.gds`, from `remna/antibump_layout.py`).
+`antibump` is Delbruck's n-type antibump behind a pFET gain stage, built from the primitives alone (`remna/blocks/antibump.py`, with its sizes in `remna/cells.py`). The gain stage amplifies the differential input by about 2.4, because the kit's slope factor of about 0.5 leaves a plain antibump far short of a ratio of 5 at 100 mV. The antibump's outer legs sum into `IOUT`, and its middle current returns to `VDD`. The same parameter set gives the netlist (`netlist/antibump.spice`) and the layout (`build/gds/antibump.gds`, from `remna/layout/antibump.py`).
 
 | Stage | Devices | Size | Block |
 |---|---|---|---|
@@ -113,7 +113,7 @@ The cell misses the 5000 um2 stretch row on area, which the datasheet gives with
 
 ### Benches and results
 
-`signoff/antibump.toml` names three benches. `benches/antibump_transfer.sp` ramps the differential input slowly from -120 mV to +120 mV and back at `{vcm}`, 48 ms each way, with `IOUT` held at `{vout}`. `benches/antibump_speechband.sp` ramps it over +-20 mV, 16 ms each way, for its quasi-static curve, and then drives a 15 mV, 2 kHz sine. Each deck writes the input (`vin`) beside the currents, every 0.5 mV of input in `transfer` and every 0.25 mV in `speechband`. `python -m remna.figures` averages the two ramps at each input, which cancels the ramp's lag, and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run, and so does an input column that is missing or does not rise and fall back through the same points.
+`signoff/antibump.toml` names three benches. `benches/antibump_transfer.sp` ramps the differential input slowly from -120 mV to +120 mV and back at `{vcm}`, 48 ms each way, with `IOUT` held at `{vout}`. `benches/antibump_speechband.sp` ramps it over +-20 mV, 16 ms each way, for its quasi-static curve, and then drives a 15 mV, 2 kHz sine. Each deck writes the input (`vin`) beside the currents, every 0.5 mV of input in `transfer` and every 0.25 mV in `speechband`. `python -m remna.figures.antibump` averages the two ramps at each input, which cancels the ramp's lag, and prints the figures: the minimum's position from a least-squares parabola through five points, the ratios at +-100 mV and +-50 mV, the exponent on each side, the largest supply current, the speech-band ratio, and a 0/1 flag for each of the symmetry and exponent rows, whose mean over 100 samples is the mismatch yield. A side whose rise from I(0) is not positive everywhere from 2 mV to 30 mV gets an exponent of 0, which fails its row at a corner and still lets a sample run yield its minimum. A judged point that does not lie inside the sweep stops the run, and so does an input column that is missing or does not rise and fall back through the same points.
 
 The third bench, `benches/antibump_model.sp`, runs the extracted cell beside its compiled Verilog-A model over +-150 mV and holds the model to the cell at tt. It is described with the model in `doc/antibump.rst`.
 
@@ -220,3 +220,19 @@ draw("my_row", row).write("my_row.gds")
 ```
 
 The netlist comes from `remna.netlist.write("my_mirror", mirror)` inside `.venv-hdl21`. The datasheet of the primitives and their test instances is `doc/primitives.rst`, the antibump's datasheet, with its behavioural model, is `doc/antibump.rst`, and `doc/design_review.rst` tracks every finding of the design review.
+
+## Code layout
+
+Netlists are written in `.venv-hdl21` and layouts are drawn in `.venv`, so the modules that hold a cell's parameters (`remna/kit.py`, `remna/primitives.py`, `remna/blocks/` and `remna/cells.py`) import neither Hdl21 nor klayout. Each view has a package of its own, with one module for the primitives and one for each block.
+
+| Package | Contents |
+|---|---|
+| `remna/kit.py`, `remna/primitives.py` | Device limits and the primitives' parameter sets |
+| `remna/blocks/` | Each block's parameter set and its rows of primitives (`antibump.py`) |
+| `remna/netlist/` | Hdl21 generators (`primitives.py`, `antibump.py`), with `write`, `port_table` and `module_of` in the package |
+| `remna/layout/` | klayout.db drawing (`primitives.py`, `antibump.py`), with `draw` in the package |
+| `remna/figures/` | The benches' post scripts, one module a block (`python -m remna.figures.antibump transfer`), with the shared readers in the package |
+| `remna/checks/` | The project's own layout checks |
+| `remna/cells.py`, `remna/build.py` | Test instances, the size grid and the build entry point |
+
+`module_of` and `draw` look a parameter set up in the tables `GENERATORS` and `DRAWERS`, which each package's `__init__.py` merges from its modules. To add a block, you write one module in each package and add its table to the merge in `__init__.py`. A drawing or generator module never imports the package that dispatches to it.
