@@ -10,7 +10,7 @@ The study gates nothing, but a crossing close to a limit or once missed is held 
 Runs
 ----
 
-The tables below come from ``make crossings`` at commit ``bd9ea8c`` on 2026-12-23. It runs ``signoff sim signoff/crossings.toml BENCH --corner ... --samples 0`` for each bench, and then ``scripts/crossings.py``, which writes this page. The values files of the runs are kept in ``doc/runs/crossings/``. ``tests/test_crossings.py`` fails when this page differs from them, and compares ``mirror_p``'s copy error at ``fs_85c_3v0`` with a plain ngspice run of the same deck and extracted cell. To repeat the study after a change, run ``make crossings`` on a committed tree and commit the page and the values.
+The tables below come from ``make crossings`` at commit ``da3cff1`` on 2026-12-23. It runs ``signoff sim signoff/crossings.toml BENCH --corner ... --samples 0`` for each bench, and then ``scripts/crossings.py``, which writes this page. The values files of the runs are kept in ``doc/runs/crossings/``. ``tests/test_crossings.py`` fails when this page differs from them, and compares ``mirror_p``'s copy error at ``fs_85c_3v0`` with a plain ngspice run of the same deck and extracted cell. To repeat the study after a change, run ``make crossings`` on a committed tree and commit the page and the values.
 
 ===========  =======  ===============  ==========  ========
 Crossing     Process  Temperature (C)  Supply (V)  Passives
