@@ -3,20 +3,21 @@
 PYTHON ?= python3.11
 VENV := .venv
 HDL := .venv-hdl21
-CONFIGS := primitives antibump
+CONFIGS := primitives antibump classb
 
 # Test instances and the size grid, from remna/cells.py, and the cells built from them
 CELLS := $(shell $(PYTHON) -c 'from remna.cells import CELLS; print(*CELLS)')
 SCHEMATICS := $(shell $(PYTHON) -c 'from remna.cells import NETLISTS; print(*NETLISTS)')
 PLACED := $(shell $(PYTHON) -c 'from remna.cells import PLACED; print(*PLACED)')
+DRAWN := $(shell $(PYTHON) -c 'from remna.cells import DRAWN; print(*DRAWN)')
 ifeq ($(strip $(CELLS)),)
 $(error cannot read the cell list from remna/cells.py with $(PYTHON))
 endif
 
 NETLISTS := $(SCHEMATICS:%=build/netlist/%.spice)
 PORT_TABLES := $(SCHEMATICS:%=build/netlist/%.ports)
-LAYOUTS := $(SCHEMATICS:%=build/gds/%.gds)
-LEFS := $(SCHEMATICS:%=build/lef/%.lef)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+LEFS := $(DRAWN:%=build/lef/%.lef)
 MODELS := $(patsubst models/%.va,build/osdi/%.osdi,$(wildcard models/*.va))
 PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -59,7 +60,8 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.ports scripts/lef.tcl scripts/l
 
 # Copy the built netlists and LEFs of the cells that a user places over the committed ones
 committed: netlists lefs
-	for cell in $(PLACED); do cp build/netlist/$$cell.spice netlist/ && cp build/lef/$$cell.lef lef/ || exit 1; done
+	for cell in $(PLACED); do cp build/netlist/$$cell.spice netlist/ || exit 1; done
+	for cell in $(filter $(DRAWN),$(PLACED)); do cp build/lef/$$cell.lef lef/ || exit 1; done
 
 # Verilog-A models, compiled for ngspice; a failed compile leaves no old model behind
 models: $(MODELS)

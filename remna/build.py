@@ -3,7 +3,7 @@
 import argparse
 from pathlib import Path
 
-from .cells import CELLS, NETLISTS
+from .cells import DRAWN, NETLISTS
 
 
 def netlists(folder):
@@ -28,7 +28,7 @@ def netlists(folder):
 def layouts(folder):
     from .layout import draw
 
-    for name, cell in NETLISTS.items():
+    for name, cell in DRAWN.items():
         canvas = draw(name, cell)
         canvas.write(folder / f"{name}.gds")
         print(f"wrote {folder / name}.gds")

@@ -3,6 +3,7 @@
 from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, PAIR_W_MAX, ROW_LEGS_MAX, SERIES_MAX,
                   W_DRAWN, W_MIN)
 from .blocks.antibump import Antibump
+from .blocks.classb import ClassB
 from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 # One device of each kind, each inside its guard ring
@@ -192,7 +193,27 @@ ANTIBUMP = Antibump(
     bias_n=UnitMos("n", w=2.0, l=20.0, fingers=2),
     bias_p=UnitMos("p", w=2.0, l=20.0, fingers=2),
 )
-NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP}
 
-# Cells that a user places, whose netlists and LEFs are committed; the size grid is built and judged in build/
-PLACED = [*UNITS, *MIRRORS, *PAIRS, CAPARRAY.name, ANTIBUMP.name]
+# Class-B current mirror, at schematic level until it is drawn. The output mirror's 320 um2 a device
+# holds the gain sigma near 1.5% at -40 C, and its narrow series units keep the drain on IOUT small
+# (doc/classb.rst). The tail at IBIAS / 4 and 2 pF on the gate node hold the ringing at 40 pA.
+CLASSB = ClassB(
+    "classb",
+    bias=UnitMos("n", w=2.0, l=8.0),
+    divide=4,
+    pair=DiffPair("classb_pair", UnitMos("n", w=2.0, l=8.0, fingers=2), units=2),
+    load=CurrentMirror("classb_load", UnitMos("p", w=2.0, l=8.0, fingers=2)),
+    turn=CurrentMirror("classb_turn", UnitMos("n", w=2.0, l=8.0, fingers=2)),
+    source=UnitMos("n", w=4.0, l=0.5, fingers=2),
+    sink=UnitMos("p", w=4.0, l=4.0),
+    output=CurrentMirror("classb_output", UnitMos("n", w=2.0, l=20.0, fingers=2, series=4)),
+    compensation=CapArray("classb_compensation", w=11.0, l=11.0, units=4, groups=2, dummies=False),
+)
+NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB}
+
+# Cells with a layout and a LEF
+DRAWN = {name: cell for name, cell in NETLISTS.items() if name != CLASSB.name}
+
+# Cells that a user places, whose netlists (and LEFs, where drawn) are committed; the size grid is built
+# and judged in build/
+PLACED = [*UNITS, *MIRRORS, *PAIRS, CAPARRAY.name, ANTIBUMP.name, CLASSB.name]

@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from remna.cells import NETLISTS, PLACED
+from remna.cells import DRAWN, PLACED
 from remna.kit import LAYERS, PIN_CLEARANCE, PIN_NEAR_CLEARANCE
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -70,11 +70,11 @@ def test_every_committed_pin_has_a_direction_and_use(path):
 
 
 def test_committed_lefs_are_those_of_the_placed_cells():
-    assert sorted(path.stem for path in (ROOT / "lef").glob("*.lef")) == sorted(PLACED)
+    assert sorted(path.stem for path in (ROOT / "lef").glob("*.lef")) == sorted(set(PLACED) & set(DRAWN))
     assert sorted(path.stem for path in (ROOT / "netlist").glob("*.spice")) == sorted(PLACED)
 
 
-@pytest.mark.parametrize("name", sorted(NETLISTS))
+@pytest.mark.parametrize("name", sorted(DRAWN))
 def test_pins_take_the_direction_and_use_of_the_port_table(name):
     pins = lef_pins((BUILD / "lef" / f"{name}.lef").read_text())
     table = port_table(name)
@@ -259,7 +259,7 @@ def overhangs(gds, text):
     return found
 
 
-@pytest.mark.parametrize("name", sorted(NETLISTS))
+@pytest.mark.parametrize("name", sorted(DRAWN))
 def test_outline_covers_every_drawn_layer(name):
     gds, lef = BUILD / "gds" / f"{name}.gds", BUILD / "lef" / f"{name}.lef"
     print(f"{name}: {gds.relative_to(ROOT)} against the outline of {lef.relative_to(ROOT)}")

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from remna.cells import NETLISTS, PLACED
+from remna.cells import DRAWN, PLACED
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tests" / "route_lef.tcl"
@@ -50,7 +50,7 @@ def route(name, lef, folder):
     return violations, opened
 
 
-@pytest.mark.parametrize("name", sorted(NETLISTS))
+@pytest.mark.parametrize("name", sorted(DRAWN))
 def test_every_lef_routes_clean(name, tmp_path):
     assert route(name, lef_of(name), tmp_path) == (0, 0)
 

@@ -5,10 +5,10 @@ import sys
 import hdl21 as h
 
 from ..kit import SUPPLY_USE
-from . import antibump, primitives
+from . import antibump, classb, primitives
 
 # Generators by parameter set, merged from the primitives and each block
-GENERATORS = {**primitives.GENERATORS, **antibump.GENERATORS}
+GENERATORS = {**primitives.GENERATORS, **antibump.GENERATORS, **classb.GENERATORS}
 
 
 def module_of(cell):
