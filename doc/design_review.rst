@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is laid out and signed off after extraction.
+Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is laid out and signed off after extraction, and the class-B mirror is built at schematic level.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -104,25 +104,25 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - With both output devices off and an ideal amplifier, gmin and source stepping failed and ngspice kept a false point with 71 nA at ``IOUT``, still about 10 pA after 5 ms.
      - Each class-B deck draws 1 nA out of ``IIN`` first, steps to zero and settles before its stimulus, and prints a failing value when V(IIN) or ``IOUT`` is off at the start.
-     - Not built yet. The class-B benches come with issue 19, and stay under ``classb:*`` in ``signoff/pending``.
+     - Every class-B deck starts from 1 nA drawn out of ``IIN`` and ``remna.figures.classb`` checks the start at t = 0 and after the zero hold. ``tests/test_classb_benches.py`` starts the static bench from zero input with the output diode charged as at the false point (planted with ``.ic``, because the cell's own operating point at zero input converged at every corner and range point) and sees the failing value of every figure. ``tests/test_classb_figures.py`` fails V(IIN) 51 mV off and ``IOUT`` at 2.1 pA at either point of the start, in each bench. No run was voided at any corner, range point or sample in the class-B run at ``9cef4e6`` on the schematic. The runs after extraction come with the layout (issue 20) and stand in ``signoff/pending``.
    * - 16
      - The class-B loop rings at small currents, and a row on ``IOUT`` cannot see it.
      - medium
      - A step from 50 pA to 100 pA rang by 78 % of its first excursion on V(IIN), and from 20 pA to 40 pA by 30 %, while ``IOUT`` showed no overshoot behind the output diode's pole.
      - Rows ``ring_100pa`` and ``ring_40pa`` on V(IIN), at most 25 % each, and a compensated amplifier output.
-     - Not built yet. Both rows come with issue 19, and stay under ``classb:*`` in ``signoff/pending``.
+     - The gate node carries about 2 pF of MIM and the tail runs at ``IBIAS`` / 4. In the class-B run at ``9cef4e6`` on the schematic the step from 20 pA to 40 pA rings by 3.5 % to 14.3 % and the step from 50 pA to 100 pA by 2.0 % or less over the six corners. ``tests/test_classb_figures.py`` holds the ring figure to 100 exp(-a pi / w) on a damped cosine and fails a swing that grows past its first excursion. The rows after extraction come with the layout (issue 20) and stand in ``signoff/pending``.
    * - 17
      - The class-B idle output equals the neuron's leak.
      - medium
      - An idle output of 8 pA, a leak copy 5 % low and 2 pA of junction leakage at 85 C leave +0.5 pA on 1 pF, a false spike about every 2.4 s with no input.
      - ``zero_output`` and ``blocked_10na`` allow 2 pA, the output mirror is built of series units, and a chain bench holds the pair to no spike in 0.5 s at zero and at -10 nA input.
-     - Not built yet. The rows come with issue 19, the chain bench with issue 22, and both stay under ``classb:*`` and ``chain:*`` in ``signoff/pending``.
+     - The output mirror is 2 fingers of 4 series gates of 2/20 a device, with one 2 um drain column on ``IOUT``. In the class-B run at ``9cef4e6`` on the schematic ``zero_output`` reads at most 0.618 pA and ``blocked_10na`` at most 0.614 pA (0.619 pA over the range points), the netlist's drain leakage at 85 C. ``tests/test_classb_benches.py`` holds both to a run at gmin 1e-16 within 0.02 pA and to operating points with the input held by a DC source within 2 %. The rows after extraction come with the layout (issue 20), and the chain bench with issue 22, under ``classb:spec:*`` rows and ``chain:*`` in ``signoff/pending``.
    * - 18
      - Two planted faults of the plan fail other rows than the ones named.
      - medium
      - Without the feedback pFET the neuron either saves about 1.7 pC, which ``charge_per_spike`` cannot fail, or never switches. The class-B well fault was named at ``VREF`` = 1.8 V, where the amplifier still reaches the gate voltage.
      - The neuron's fault leaves out the leak copy, which only ``spikes_below_leak`` sees. The well fault names ``input_swing_range`` at ``VREF`` = 1.5 V and is a listed miss if no row fails.
-     - Not built yet. The faults come with issues 19 and 21, and stay under ``classb:*`` and ``neuron:*`` in ``signoff/pending``.
+     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``) is a listed miss: on a patched copy of ``9cef4e6``, ``input_swing_range`` read at most 19.1 mV on the schematic (ss_cold_low, ``VREF`` at 1.5 V, against 11.3 mV without the fault), inside 50 mV, and it stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror is caught by ``gain_10na`` at every corner (1.10 to 1.12). The neuron's fault comes with issue 21 and stays under ``neuron:*``.
    * - 19
      - The LEF abstracts could not be used by a place-and-route flow (found in use, not in the review of the plan).
      - high
@@ -139,3 +139,5 @@ Bias stacks and the DC sweep. The first antibump netlist built its bias copies o
 
 
 The extracted netlist and the DC sweep. A transfer run on the extracted antibump takes about 25 s against 5 s on the schematic, with the same devices and nets. Most of the extra Newton steps fall beyond +-70 mV, where one middle half's inner node is held only by off devices. Putting the extracted devices in the schematic's order cut the steps in that range from 11,466 to 2,365 (979 on the schematic), so the cause is the order in which Magic writes the devices. The tolerances, ``itl2``, ``gminsteps``, ``rshunt`` and the KLU solver changed nothing. The benches now take their quasi-static curves from slow ramps instead (finding 6), which avoid the restarts.
+
+The class-B output probe and the trapezoidal rule. With ngspice's default trapezoidal integration the current through the probe on ``IOUT`` alternated from one time step to the next in the class-B probe transients, by 9 % peak to peak at 100 pA and 16 % at 10 nA on a mismatch sample, while V(IIN) stayed still, so a figure read at one point depended on which step it fell on. Gear integration (``method=gear`` in the configuration's ``[spice] options``) removed the alternation, and ``tests/test_classb_benches.py`` holds the settled gains of the static bench to operating points of the same inputs within 0.1 % at 10 nA and 0.2 % at 100 pA.

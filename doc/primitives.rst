@@ -270,4 +270,4 @@ The W = 2 um mirrors are the size at which the column contacts once left m1.5 sh
 Not built yet
 -------------
 
-Cascoded mirrors are refused in this release, and ratios other than 1:1 are judged in DRC, LVS and LEF but have no bench. The size cells of the pair and of the array are judged in DRC, LVS, extraction and LEF only, and only the test instances have benches. The antibump cell is on ``signoff/pending``.
+Cascoded mirrors are refused in this release, and ratios other than 1:1 are judged in DRC, LVS and LEF but have no bench. The size cells of the pair and of the array are judged in DRC, LVS, extraction and LEF only, and only the test instances have benches. The antibump is signed off in ``doc/antibump.rst``.

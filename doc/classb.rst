@@ -1,0 +1,207 @@
+Class-B current mirror (draft)
+==============================
+
+The class-B current mirror is the half-wave rectifier between the band-pass filter and the neuron of the speech detector (*Design of Micropower Microphone and Speech Detection Circuits*, section 3.4). A current that flows into ``IIN`` leaves the cell again through ``IOUT``, and a current drawn out of ``IIN`` is supplied by the cell and not passed on. An amplifier holds ``IIN`` at ``VREF``, so the source that drives the cell sees a virtual ground, and the amplifier's output, not the input node, crosses the dead zone between the two output devices.
+
+This draft covers the cell at schematic level. The layout, the extraction, the LEF, the symbol and the full datasheet follow once the cell is drawn, and every row after extraction stands in ``signoff/pending`` until then.
+
+Design
+------
+
+The cell is built from the primitives alone (``remna/blocks/classb.py``, sizes in ``remna/cells.py``). Its netlist is ``netlist/classb.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Stage
+     - Devices
+     - Size
+   * - Bias
+     - nFET diode on ``IBIAS`` and its copy into the amplifier's tail, in one leg row (``classb_bias``)
+     - 8 diode gates and 2 tail gates of 2/8, so the tail carries ``IBIAS`` / 4
+   * - Amplifier
+     - nFET ``DiffPair`` with ``VREF`` on side A and ``IIN`` on side B, two pFET mirrors from its drains, the side-A copy straight onto the gate node and the side-B copy through an nFET mirror
+     - pair of 2 units a side of 2 fingers of 2/8 (64 um2 a side), mirrors of 2 fingers of 2/8
+   * - Compensation
+     - ``CapArray`` with both groups on the gate node and the bottom plate on ``VSS``
+     - 8 MIM units of 11 um by 11 um, about 2 pF, no dummies
+   * - Sourcing device
+     - nFET, drain on ``VDD``, gate on the gate node, source on ``IIN``
+     - 2 fingers of 4/0.5
+   * - Sinking device
+     - pFET, gate on the gate node, source and n-well on ``IIN``, drain on the output diode
+     - 4/4
+   * - Output
+     - nFET ``CurrentMirror`` 1:1 from the diode into ``IOUT``
+     - 2 fingers of 4 series gates of 2/20 a device (320 um2), one drain column of 2 um on ``IOUT``
+
+The sinking pFET's well sits on its source, so it has no body effect. The sourcing nFET's body is on ``VSS`` and its threshold rises by about 0.4 V at ``VREF``, which the amplifier's output reaches because it swings from near ``VSS`` to near ``VDD``.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Description
+   * - ``VDD``
+     - supply
+     - 3.0 V to 3.6 V
+   * - ``VSS``
+     - supply
+     - Ground, the only substrate tie
+   * - ``IIN``
+     - input
+     - Bidirectional current, held near ``VREF``. A current into the pin is positive.
+   * - ``VREF``
+     - input
+     - Voltage at which ``IIN`` is held, 1.5 V to 1.8 V, no DC current
+   * - ``IBIAS``
+     - input
+     - 1 nA reference current flowing into the cell
+   * - ``IOUT``
+     - output
+     - Current sunk by the cell, equal to the current into ``IIN`` and zero when current is drawn out of ``IIN``, 0.5 V to ``VDD``
+
+You bias the cell with 1 nA into ``IBIAS`` and a quiet ``VREF``. The amplifier's tail then carries 0.25 nA.
+
+Hand calculations
+-----------------
+
+**Gain sigma.** The gain is the output mirror's copy error, because the loop forces the sinking pFET's current to equal the input. The kit's nFET mismatch coefficient of 8.2 mV um gives a threshold difference of 8.2 x sqrt(2) / sqrt(320) = 0.65 mV for two devices of 320 um2. The copy error per mV of threshold difference is kappa / UT, 1.80 %/mV at 27 C and 2.32 %/mV at -40 C, so the gain sigma is 1.17 % at 27 C and 1.50 % at -40 C, within 0.8 of the 2 % limit at the colder temperature, which sets the size. The run below measured 0.90 % and 1.14 % over 100 samples.
+
+**Output devices of series units.** Each output device is 2 fingers of 4 series gates of 2/20 um. The area gives the sigma above, while the finger width keeps the drain on ``IOUT`` to one diffusion column 2 um wide, and the length of 80 um a finger keeps the device's own conduction at a gate voltage near 0 about 16 times below that of a single 16/20 device (about 4 pA at ff, 85 C by hand). What remains at 85 C is the junction leakage of the drain on ``IOUT``. The netlist carries 1.16 um2 of drain area and 9.2 um of perimeter there, which the kit's model leaks at about 0.55 pA by the plan's figures (0.45 pA for 1 um2 and 5 um, 0.93 pA for 2 um2 and 9 um). The run below measured 0.60 pA to 0.62 pA at the three hot corners, against the 2 pA limit.
+
+**Supply current.** With no input the reference (1 nA), the tail (0.25 nA) and the two copies of the tail's halves into the gate node and the nFET mirror (0.25 nA together) return to ``VSS``, 1.50 nA by hand. The run below measured 1.53 nA to 1.58 nA. ``tests/test_classb_benches.py`` holds the figure at tt within 10 % of the hand value.
+
+**Compensation.** The loop is the amplifier's integrator on the gate node times the pole of the sinking pFET at ``IIN``. The amplifier's unity-gain frequency is gm / C, with gm = kappa x 0.125 nA / UT = 2.2 nS and about 2.1 pF on the gate node, or about 1.0e3 rad/s. The pole at ``IIN`` is kappa_p I / UT over about 0.3 pF (the source's 200 fF and the pair's gate), 2.6e3 rad/s at 40 pA, so the crossover lies below the pole and the step from 20 pA to 40 pA rings by 3.5 % to 14.3 % in the run below. The step from 50 pA to 100 pA, where the pole is 2.5 times higher, rings by 2 % or less.
+
+**Dead-zone crossing.** The same ratio of tail current to gate capacitance limits how fast the gate node slews across the dead zone, about 0.8 V at 0.25 nA / 2.1 pF, or 7 ms. At 16 Hz this leaves the mean output within 1.1 % of the input's, while a 160 Hz sine reverses within 3.1 ms, before the gate node has crossed, and passes almost nothing. The 160 Hz stretch row is missed (below). Faster slewing at the same crossover needs an amplifier whose output current grows beyond its small-signal gm, which this draft does not try.
+
+Benches
+-------
+
+Every deck starts from 1 nA drawn out of ``IIN``, where the sourcing device closes the loop, steps to zero, holds for 99 ms and only then applies its stimulus. After the start, V(IIN) settles within 0.5 mV in at most 53 ms and ``IOUT`` in 8 ms at the six corners. ``remna.figures.classb`` checks V(IIN) and ``IOUT`` at t = 0 and at the end of the hold, and prints a failing value for every figure of the run when V(IIN) is more than 50 mV from ``vref`` or ``IOUT`` exceeds 2 pA there. ``tests/test_classb_benches.py`` starts the static bench from zero input with the output diode charged as at the false operating point that the review's probe found, and must see those failing values. The cell's own operating point at zero input converged at every corner and range point, so the charge is planted with ``.ic``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 86
+
+   * - Bench
+     - What it does
+   * - ``static``
+     - Holds ``IIN`` at -10 nA, -1 nA, -100 pA, +100 pA, +1 nA and +10 nA after the zero hold, a transient staircase that only climbs, so no step turns a sunk current off. Each level is held for 1.9 times its settling time or longer, as measured at the six corners and listed in the deck's comment. The figures are read at the end of each level. A mismatch sample runs the start and one step from 0 to +10 nA (settled in 9 ms, held for 20 ms).
+   * - ``rectify``
+     - Drives a 100 pA and a 10 nA sine at 16 Hz and a 100 pA sine at 160 Hz, each in a transient of its own, and averages ``IOUT`` over two whole periods after two periods of settling.
+   * - ``ring``
+     - Steps ``IIN`` from 20 pA to 40 pA and from 50 pA to 100 pA, each level held for 50 ms, and judges V(IIN): the largest excursion past its settled value opposite to its first excursion, over the first excursion.
+
+Results at schematic level
+--------------------------
+
+All figures below come from ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` (``SIGNOFF OPEN``: every row met on the schematic, the rows after extraction pending), whose values file is kept in ``doc/runs/classb/values.csv``. The configuration took 5.9 CPU minutes, faults included, and 63 s on 8 cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Row (limit)
+     - tt
+     - ss_cold_low
+     - fs_cold_low
+     - ff_hot_low
+     - ff_hot_high
+     - sf_hot_high
+   * - ``gain_10na`` (0.97 to 1.03)
+     - 1.0024
+     - 1.0022
+     - 1.0021
+     - 1.0025
+     - 1.0025
+     - 1.0026
+   * - ``gain_100pa`` (0.95 to 1.05)
+     - 1.0040
+     - 1.0038
+     - 1.0037
+     - 0.9936
+     - 0.9936
+     - 0.9939
+   * - ``blocked_10na`` (2 pA)
+     - 0.005
+     - 0.004
+     - 0.004
+     - 0.600
+     - 0.600
+     - 0.614
+   * - ``zero_output`` (2 pA)
+     - 0.005
+     - 0.004
+     - 0.004
+     - 0.603
+     - 0.603
+     - 0.618
+   * - ``input_swing`` (50 mV)
+     - 10.4
+     - 12.4
+     - 12.5
+     - 9.2
+     - 8.7
+     - 8.7
+   * - ``supply_current`` (5 nA)
+     - 1.55
+     - 1.53
+     - 1.54
+     - 1.56
+     - 1.58
+     - 1.57
+   * - ``rectified_100pa`` (0.9 to 1.1)
+     - 1.002
+     - 0.989
+     - 0.990
+     - 0.994
+     - 0.994
+     - 0.994
+   * - ``rectified_10na`` (0.95 to 1.05)
+     - 1.003
+     - 1.002
+     - 1.002
+     - 1.003
+     - 1.003
+     - 1.003
+   * - ``ring_100pa`` (25 %)
+     - 0.02
+     - 0.00
+     - 0.00
+     - 1.49
+     - 1.98
+     - 0.69
+   * - ``ring_40pa`` (25 %)
+     - 7.7
+     - 3.5
+     - 5.5
+     - 13.4
+     - 14.3
+     - 11.5
+   * - ``rectified_100pa_160hz`` (stretch, 0.9 to 1.1)
+     - -0.001
+     - 0.000
+     - 0.000
+     - 0.387
+     - 0.478
+     - 0.210
+
+Over the 24 range points (``vref`` at 1.5 V and 1.8 V, ``IOUT`` at 0.5 V and at ``VDD``, at every corner) ``gain_10na`` lies from 0.9978 to 1.0090, ``gain_100pa`` from 0.9896 to 1.0096, ``blocked_10na`` reaches 0.619 pA and ``input_swing`` 13.8 mV. The gain sigma at 10 nA over 100 samples is 0.90 % at 27 C and 1.14 % at -40 C, against 2 %.
+
+Planted faults
+--------------
+
+The output mirror at 1:1.1 (``tests/faults/classb_output_ratio.patch``, output legs 2.2 um wide) fails ``gain_10na`` at every corner, with gains of 1.10 to 1.12. The sinking pFET's well on ``VDD`` (``tests/faults/classb_sink_well_on_vdd.patch``) is a listed miss. Its threshold rises with body effect, but the amplifier still reaches the gate voltage. ``signoff`` does not simulate a fault whose row already fails without it, as every row after extraction does here, so the fault was run with ``signoff sim signoff/classb.toml static --schematic`` on a patched copy of commit ``9cef4e6``. There ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``vref`` at 1.5 V) against 11.3 mV without the fault, inside the 50 mV limit, and no other static row failed. It stays on ``signoff/pending`` with that figure.
+
+Not yet done
+------------
+
+The cell has no layout, so DRC, LVS, extraction, the LEF and the area row are not judged, and every binding row waits in ``signoff/pending`` for its run after extraction. The junction leakage of the drawn drains at 85 C is larger than the netlist's estimate and is judged only then. The ring-gap fault of the cell's outer ring comes with the layout.
