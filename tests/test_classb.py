@@ -2,17 +2,16 @@
 
 import dataclasses
 import math
-import re
 from collections import Counter
 from pathlib import Path
 
 import pytest
 
-from remna.blocks.classb import OUTPUT_W_MAX, PORTS, ClassB
+from remna.blocks.classb import OUTPUT_W_MAX, PORTS
 from remna.cells import CLASSB
 from remna.kit import DEVICES, MIM
 from remna.primitives import CurrentMirror, UnitMos
-from test_netlist import statements
+from test_antibump import subcircuits
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "classb.spice"
@@ -20,23 +19,6 @@ NETLIST = ROOT / "netlist" / "classb.spice"
 # Mismatch coefficient of the nFET and the copy error per mV at -40 C (doc/classb.rst)
 AVT_N = 8.2
 COPY_ERROR_COLD = 2.32
-
-
-def subcircuits(text):
-    """{name: (ports, [(instance, nets, cell, parameters)])}."""
-    found, current = {}, None
-    for line in statements(text):
-        words = line.split()
-        if words[0].upper() == ".SUBCKT":
-            current = words[1]
-            found[current] = (words[2:], [])
-        elif words[0].upper() == ".ENDS":
-            current = None
-        elif current and words[0][0] in "xX":
-            parameters = dict(re.findall(r"(\w+)\s*=\s*'?([^'\s]+)'?", line))
-            plain = [word for word in words[1:] if "=" not in word]
-            found[current][1].append((words[0], plain[:-1], plain[-1], parameters))
-    return found
 
 
 def flatten(cells, name, nets=None, prefix=""):
@@ -75,20 +57,17 @@ def test_only_kit_devices(devices):
     assert {model for _, model, _, _ in devices} == {*DEVICES.values(), MIM}
 
 
-def test_sinking_pfet_has_source_and_well_on_iin(devices):
-    sink = under(devices, "sink")
-    assert len(sink) == CLASSB.sink.devices
-    for _, model, (drain, gate, source, body), _ in sink:
-        assert model == DEVICES["p"]
-        assert (drain, gate, source, body) == ("diode", "gate", "IIN", "IIN")
-
-
-def test_sourcing_nfet_from_vdd_into_iin(devices):
-    source = under(devices, "source")
-    assert len(source) == CLASSB.source.devices
-    for _, model, (drain, gate, source_net, body), _ in source:
-        assert model == DEVICES["n"]
-        assert (drain, gate, source_net, body) == ("VDD", "gate", "IIN", "VSS")
+@pytest.mark.parametrize("role, kind, nets", [
+    ("sink", "p", ("diode", "gate", "IIN", "IIN")),
+    ("source", "n", ("VDD", "gate", "IIN", "VSS")),
+])
+def test_output_devices_meet_at_iin(devices, role, kind, nets):
+    found = under(devices, role)
+    print(f"{role}: {len(found)} gates, drain, gate, source and body {sorted({tuple(n) for _, _, n, _ in found})}")
+    assert len(found) == getattr(CLASSB, role).devices
+    for _, model, connections, _ in found:
+        assert model == DEVICES[kind]
+        assert tuple(connections) == nets
 
 
 def test_amplifier_has_vref_on_the_side_copied_straight_to_the_gate(devices):

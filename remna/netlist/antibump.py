@@ -3,9 +3,7 @@
 import hdl21 as h
 
 from ..blocks.antibump import PORT_DIRECTIONS, PORTS, Antibump
-from .primitives import LegRowParams, PairParams, diff_pair, leg_row
-
-DIRECTIONS = {"input": h.Input, "output": h.Output, "inout": h.Inout}
+from .primitives import DIRECTIONS, LegRowParams, PairParams, diff_pair, leg_row
 
 
 @h.paramclass

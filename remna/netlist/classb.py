@@ -3,8 +3,7 @@
 import hdl21 as h
 
 from ..blocks.classb import PORT_DIRECTIONS, PORTS, ClassB
-from .antibump import DIRECTIONS
-from .primitives import (CapArrayParams, LegRowParams, MirrorParams, PairParams, UnitParams, cap_array,
+from .primitives import (DIRECTIONS, CapArrayParams, LegRowParams, MirrorParams, PairParams, UnitParams, cap_array,
                          current_mirror, diff_pair, leg_row, unit_mos)
 
 

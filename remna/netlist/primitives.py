@@ -6,6 +6,7 @@ from sky130_hdl21 import primitives as kit
 
 from ..primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
+DIRECTIONS = {"input": h.Input, "output": h.Output, "inout": h.Inout}
 KIT_MOS = {"n": kit.NMOS_5p5V_D10_STD, "p": kit.PMOS_5p5V_D10_STD}
 
 
