@@ -92,9 +92,9 @@ def test_static_figures_against_operating_points(tmp_path):
     print("running the static bench at ff, 85 C, 3.6 V")
     run_deck(tmp_path / "stair", STATIC.read_text(), FF_HOT)
     found = dict(figures.static(tmp_path / "stair"))
-    print("running operating points at -10 nA, 0, +100 pA and +10 nA")
+    print("running operating points at each level of the staircase")
     points = {current: (output, swing) for current, output, swing in
-              operating_points(tmp_path / "points", [-10e-9, 0.0, 100e-12, 10e-9], FF_HOT)}
+              operating_points(tmp_path / "points", [0.0, *figures.STAIRCASE], FF_HOT)}
     for name, value in found.items():
         print(f"{name}: staircase {value:.6g}")
     print(f"points: {points}")
@@ -102,7 +102,7 @@ def test_static_figures_against_operating_points(tmp_path):
     assert found["gain_100pa"] == pytest.approx(points[100e-12][0] / 100e-12, rel=2e-3)
     assert found["blocked_10na_pa"] == pytest.approx(1e12 * points[-10e-9][0], rel=0.02)
     assert found["zero_output_pa"] == pytest.approx(1e12 * points[0.0][0], rel=0.02)
-    assert found["input_swing_mv"] >= 1000 * max(abs(swing) for _, swing in points.values()) - 0.5
+    assert found["input_swing_mv"] == pytest.approx(1000 * max(abs(swing) for _, swing in points.values()), abs=0.2)
 
 
 # Supply current against the bias branches by hand: the reference, the tail and the two copies of the tail
