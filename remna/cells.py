@@ -194,7 +194,7 @@ ANTIBUMP = Antibump(
     bias_p=UnitMos("p", w=2.0, l=20.0, fingers=2),
 )
 
-# Class-B current mirror, at schematic level until it is drawn. The output mirror's 320 um2 a device
+# Class-B current mirror. The output mirror's 320 um2 a device
 # holds the gain sigma near 1.5% at -40 C, and its narrow series units keep the drain on IOUT small
 # (doc/classb.rst). The tail at IBIAS / 4 and 2 pF on the gate node hold the ringing at 40 pA.
 CLASSB = ClassB(
@@ -212,7 +212,7 @@ CLASSB = ClassB(
 NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB}
 
 # Cells with a layout and a LEF
-DRAWN = {name: cell for name, cell in NETLISTS.items() if name != CLASSB.name}
+DRAWN = NETLISTS
 
 # Cells that a user places, whose netlists (and LEFs, where drawn) are committed; the size grid is built
 # and judged in build/

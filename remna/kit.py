@@ -125,6 +125,7 @@ RULES = {
     "met_space": 0.3,
     "via3": 0.2,                # via3.1
     "via3_space": 0.2,          # via3.2
+    "met3_via3_two": 0.09,      # via3.5, on two adjacent sides
     "met4_via3": 0.065,         # m4.3
     "capm_via3": 0.14,          # capm.4 and capm.5
     "capm_space": 1.2,          # capm.2a is 0.84, kept at capm.2b's 1.2

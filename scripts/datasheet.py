@@ -93,8 +93,8 @@ def margin(spec, values):
 
 # Run
 
-def read_values(path):
-    """Figures of a run's values.csv, keyed by (row, where)."""
+def read_values(path, netlist=False):
+    """Figures of a run's values.csv, keyed by (row, where), as (value, unit) or (value, unit, netlist)."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
@@ -106,7 +106,7 @@ def read_values(path):
     for number_, line in enumerate(lines[1:], start=2):
         if len(line) != len(VALUES_HEADER):
             raise DatasheetError(f"{path} line {number_} has {len(line)} fields, not {len(VALUES_HEADER)}")
-        row, where, text, unit, _ = line
+        row, where, text, unit, simulated = line
         try:
             value = float(text)
         except ValueError:
@@ -115,7 +115,9 @@ def read_values(path):
             raise DatasheetError(f"{path} line {number_} has the value '{text}', not finite")
         if (row, where) in values:
             raise DatasheetError(f"{path} line {number_} repeats {row} at {where}")
-        values[(row, where)] = (value, unit)
+        if netlist and not simulated:
+            raise DatasheetError(f"{path} line {number_} names no netlist")
+        values[(row, where)] = (value, unit, simulated) if netlist else (value, unit)
     if not values:
         raise DatasheetError(f"{path} holds no figure")
     return values
@@ -157,11 +159,28 @@ def statuses(report):
     """signoff's word on each row: met or missed for a binding row, as its note says for a stretch row."""
     spec = report["checks"]["spec"]
     found = {item["name"]: "met" if item["status"] == "pass" else "missed" for item in spec["items"]}
+
+    # Judge a cell without a layout by the NAME/schematic items, because each row's own item fails for want of one
+    for item in spec["items"]:
+        if item["name"].endswith("/schematic"):
+            found[item["name"].removesuffix("/schematic")] = (
+                f"{'met' if item['status'] == 'pass' else 'missed'} on the schematic")
+
     for note in spec.get("notes", []):
-        match = re.match(r"stretch row (\w+), (met|missed|measured):", note)
+        match = re.match(r"stretch row ([\w.+-]+), ((?:not )?measured|met|missed)( on the schematic)?:", note)
         if match:
-            found[match.group(1)] = f"{match.group(2)} (stretch)"
+            found[match.group(1)] = f"{match.group(2)}{match.group(3) or ''} (stretch)"
     return found
+
+
+def status_of(spec, least, found):
+    """The report's word on a row, which must agree with the sign of its least margin."""
+    status = found.get(spec["name"])
+    if status is None:
+        raise DatasheetError(f"the report has no word on row {spec['name']}")
+    if least is not None and status.startswith("met") == (least < 0):
+        raise DatasheetError(f"row {spec['name']} is {status} in the report, but its margin is {least:g}")
+    return status
 
 
 # Tables
@@ -193,14 +212,6 @@ def tables(specs, corners, values, found):
         used.add((row, where))
         return values[(row, where)][0]
 
-    def status_of(spec, least):
-        status = found.get(spec["name"])
-        if status is None:
-            raise DatasheetError(f"the report has no word on row {spec['name']}")
-        if least is not None and status.startswith("met") == (least < 0):
-            raise DatasheetError(f"row {spec['name']} is {status} in the report, but its margin is {least:g}")
-        return status
-
     for spec in specs:
         name = spec["name"]
         keys = [key for key in values if key[0] == name]
@@ -219,7 +230,7 @@ def tables(specs, corners, values, found):
             else:
                 cells = {column: take(name, column) for column in columns if (name, column) in values}
             least = margin(spec, list(cells.values()))
-            result[table].append((spec, cells, least, status_of(spec, least)))
+            result[table].append((spec, cells, least, status_of(spec, least, found)))
 
         # One line a point of the input common mode and output range
         elif table == "range":
@@ -229,7 +240,7 @@ def tables(specs, corners, values, found):
                          if (name, f"{corner} {point}") in values}
                 lines.append((point, cells, margin(spec, list(cells.values()))))
             least = min(line[2] for line in lines)
-            status = status_of(spec, least)
+            status = status_of(spec, least, found)
             result["range"] += [(spec, point, cells, line_margin, status) for point, cells, line_margin in lines]
 
         # Mismatch yield and area, each one figure
@@ -237,7 +248,7 @@ def tables(specs, corners, values, found):
             for key in keys:
                 value = take(*key)
                 least = margin(spec, [value])
-                result["other"].append((spec, key[1], value, least, status_of(spec, least)))
+                result["other"].append((spec, key[1], value, least, status_of(spec, least, found)))
 
         for key in keys:
             if values[key][1] != unit:
@@ -420,9 +431,9 @@ def save(figure, output, source):
 
 # Datasheet
 
-def replace_block(text, name, body):
+def replace_block(text, name, body, marker=MARKER):
     """The text with the generated block of that name replaced."""
-    begin, end = MARKER.format("begin", name), MARKER.format("end", name)
+    begin, end = marker.format("begin", name), marker.format("end", name)
     pattern = re.compile(rf"^{re.escape(begin)}\n.*?^{re.escape(end)}$", re.MULTILINE | re.DOTALL)
     if len(pattern.findall(text)) != 1:
         raise DatasheetError(f"the datasheet has no single block {name} between '{begin}' and '{end}'")
@@ -440,7 +451,19 @@ def run_of(run_folder, revision="HEAD"):
                            capture_output=True, text=True)
     if found.returncode != 0:
         raise DatasheetError(f"{revision} is no commit of this repository")
-    stamp = (Path(run_folder) / "report.json").stat().st_mtime
+    report = Path(run_folder).resolve() / "report.json"
+    stamp = report.stat().st_mtime
+
+    # Date a kept report that is unchanged by the commit that kept it, because a checkout dates the file
+    # itself, and the run cannot be later than that commit
+    if report.is_relative_to(ROOT):
+        name = str(report.relative_to(ROOT))
+        tracked = subprocess.run(["git", "ls-files", "--error-unmatch", name], cwd=ROOT, capture_output=True)
+        changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", name], cwd=ROOT, capture_output=True)
+        if tracked.returncode == 0 and changed.returncode == 0:
+            kept = subprocess.run(["git", "log", "-1", "--format=%at", "--", name], cwd=ROOT, capture_output=True,
+                                  text=True, check=True).stdout.strip()
+            stamp = int(kept)
     return found.stdout.strip(), datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
 
 

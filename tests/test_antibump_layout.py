@@ -7,8 +7,8 @@ from remna.blocks.antibump import PORTS
 from remna.cells import ANTIBUMP
 from remna.kit import LAYERS
 from remna.layout import draw
-from remna.layout.antibump import PAIR_NETS, take_pins
-from remna.layout.primitives import Canvas
+from remna.layout.antibump import PAIR_NETS
+from remna.layout.primitives import Canvas, take_pins
 
 PIN_LAYERS = ("met1", "met2", "met3", "met4")
 

@@ -1,20 +1,51 @@
-"""Antibump symbol and transfer testbench."""
+"""Cell symbols and their testbenches."""
 
+import importlib
 import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 import pytest
 from test_netlist import statements as spice_statements
 
 ROOT = Path(__file__).resolve().parents[1]
-SYMBOL = Path("symbols/antibump.sym")
-BENCH = Path("benches/antibump_transfer.sch")
-CELL = "antibump"
 INSTANCE = "xdut"
-DIRECTIONS = {"VDD": "inout", "VSS": "inout", "INP": "in", "INN": "in", "IBIAS": "in", "IOUT": "out"}
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    symbol: Path
+    bench: Path
+    deck: Path
+    netlist: Path
+    directions: dict
+
+    def inputs(self):
+        return [name for name, direction in self.directions.items() if direction == "in"]
+
+
+CELLS = [
+    Cell(
+        name="antibump",
+        symbol=Path("symbols/antibump.sym"),
+        bench=Path("benches/antibump_transfer.sch"),
+        deck=Path("benches/antibump_transfer.sp"),
+        netlist=Path("netlist/antibump.spice"),
+        directions={"VDD": "inout", "VSS": "inout", "INP": "in", "INN": "in", "IBIAS": "in", "IOUT": "out"},
+    ),
+    Cell(
+        name="classb",
+        symbol=Path("symbols/classb.sym"),
+        bench=Path("benches/classb_static.sch"),
+        deck=Path("benches/classb_static.sp"),
+        netlist=Path("netlist/classb.spice"),
+        directions={"VDD": "inout", "VSS": "inout", "IIN": "in", "VREF": "in", "IBIAS": "in", "IOUT": "out"},
+    ),
+]
 
 
 class CheckError(Exception):
@@ -45,7 +76,7 @@ def symbol_pins(symbol):
     return pins
 
 
-def check_symbol_pins(symbol, ports):
+def check_symbol_pins(symbol, ports, cell):
     pins = symbol_pins(symbol)
     names = [name for name, _ in pins]
 
@@ -55,15 +86,16 @@ def check_symbol_pins(symbol, ports):
             raise CheckError(f"{symbol}: pin {port} is missing")
     for name in names:
         if name not in ports:
-            raise CheckError(f"{symbol}: pin {name} is no port of {CELL}")
+            raise CheckError(f"{symbol}: pin {name} is no port of {cell.name}")
     if len(names) != len(ports):
         raise CheckError(f"{symbol}: {len(names)} pins ({' '.join(names)}) for {len(ports)} ports")
     for position, (port, name) in enumerate(zip(ports, names), 1):
         if port != name:
             raise CheckError(f"{symbol}: pin {position} is {name}, expected {port}")
     for name, direction in pins:
-        if direction != DIRECTIONS.get(name):
-            raise CheckError(f"{symbol}: pin {name} has dir={direction}, expected {DIRECTIONS.get(name)}")
+        expected = cell.directions.get(name)
+        if direction != expected:
+            raise CheckError(f"{symbol}: pin {name} has dir={direction}, expected {expected}")
     return pins
 
 
@@ -130,14 +162,15 @@ def check_instance(netlist, ports, cell, symbol=None):
     return nodes
 
 
-def check_bench(library, outdir, home):
-    ports = subcircuit_ports(ROOT / "netlist/antibump.spice", CELL)
-    symbol = Path(library) / SYMBOL
-    netlist, status = netlist_bench(Path(library) / BENCH, library, outdir, home)
+def check_bench(cell, library, outdir, home):
+    ports = subcircuit_ports(ROOT / cell.netlist, cell.name)
+    symbol = Path(library) / cell.symbol
+    netlist, status = netlist_bench(Path(library) / cell.bench, library, outdir, home)
 
     # Run every check and report all that fail
-    problems = [] if status == 0 else [f"xschem exited {status} on {BENCH}"]
-    for check, arguments in ((check_symbol_pins, (symbol, ports)), (check_instance, (netlist, ports, CELL, symbol))):
+    problems = [] if status == 0 else [f"xschem exited {status} on {cell.bench}"]
+    checks = ((check_symbol_pins, (symbol, ports, cell)), (check_instance, (netlist, ports, cell.name, symbol)))
+    for check, arguments in checks:
         try:
             check(*arguments)
         except CheckError as error:
@@ -147,6 +180,11 @@ def check_bench(library, outdir, home):
     return instance_words(netlist, INSTANCE)[1:-1]
 
 
+@pytest.fixture(params=CELLS, ids=[cell.name for cell in CELLS])
+def cell(request):
+    return request.param
+
+
 @pytest.fixture
 def home(tmp_path):
     path = tmp_path / "home"
@@ -154,122 +192,145 @@ def home(tmp_path):
     return path
 
 
-def faulty_library(tmp_path, symbol_text=None, bench_text=None):
+def faulty_library(tmp_path, cell, symbol_text=None, bench_text=None):
     library = tmp_path / "library"
-    (library / SYMBOL.parent).mkdir(parents=True)
-    (library / BENCH.parent).mkdir(parents=True)
+    (library / cell.symbol.parent).mkdir(parents=True)
+    (library / cell.bench.parent).mkdir(parents=True, exist_ok=True)
     if symbol_text is not None:
-        (library / SYMBOL).write_text(symbol_text)
-    (library / BENCH).write_text((ROOT / BENCH).read_text() if bench_text is None else bench_text)
+        (library / cell.symbol).write_text(symbol_text)
+    (library / cell.bench).write_text((ROOT / cell.bench).read_text() if bench_text is None else bench_text)
     return library
 
 
-def symbol_lines():
-    return (ROOT / SYMBOL).read_text().splitlines(keepends=True)
+def symbol_text(cell):
+    return (ROOT / cell.symbol).read_text()
+
+
+def symbol_lines(cell):
+    return symbol_text(cell).splitlines(keepends=True)
 
 
 def pin_line(lines, name):
     return next(index for index, line in enumerate(lines) if line.startswith("B 5") and f"name={name} " in line)
 
 
-def run_fault(tmp_path, home, library, *messages):
-    print(f"netlisting the faulty copy in {library}")
+def run_fault(tmp_path, home, cell, library, *messages):
+    print(f"netlisting the faulty copy of {cell.name} in {library}")
     with pytest.raises(CheckError) as raised:
-        check_bench(library, tmp_path, home)
+        check_bench(cell, library, tmp_path, home)
     print(f"refused: {raised.value}")
     for message in messages:
         assert re.search(message, str(raised.value)), message
 
 
-def test_ports_of_the_cell():
-    print("reading .SUBCKT antibump")
-    ports = subcircuit_ports(ROOT / "netlist/antibump.spice", CELL)
-    assert ports == list(DIRECTIONS)
+def test_ports_of_the_cell(cell):
+    print(f"reading .SUBCKT {cell.name}")
+    ports = subcircuit_ports(ROOT / cell.netlist, cell.name)
+    assert ports == list(cell.directions)
 
 
-def test_symbol_pins_follow_the_ports():
-    print(f"reading the pins of {SYMBOL}")
-    ports = subcircuit_ports(ROOT / "netlist/antibump.spice", CELL)
-    pins = check_symbol_pins(ROOT / SYMBOL, ports)
+def test_directions_follow_the_generator(cell):
+    print(f"reading the port table of remna.blocks.{cell.name}")
+    block = importlib.import_module(f"remna.blocks.{cell.name}")
+    short = {"input": "in", "output": "out", "inout": "inout"}
+    table = {name: short[direction] for name, direction in zip(block.PORTS, block.PORT_DIRECTIONS)}
+    assert table == cell.directions
+
+
+def test_symbol_pins_follow_the_ports(cell):
+    print(f"reading the pins of {cell.symbol}")
+    ports = subcircuit_ports(ROOT / cell.netlist, cell.name)
+    pins = check_symbol_pins(ROOT / cell.symbol, ports, cell)
     print("pins: " + " ".join(f"{name}({direction})" for name, direction in pins))
 
 
-def test_bench_instance_follows_the_ports(tmp_path, home):
-    print(f"netlisting {BENCH} with xschem")
-    nodes = check_bench(ROOT, tmp_path, home)
-    print(f"{INSTANCE} {' '.join(nodes)} {CELL}")
+def test_bench_instance_follows_the_ports(cell, tmp_path, home):
+    print(f"netlisting {cell.bench} with xschem")
+    nodes = check_bench(cell, ROOT, tmp_path, home)
+    print(f"{INSTANCE} {' '.join(nodes)} {cell.name}")
 
 
-def test_bench_netlist_carries_the_deck(tmp_path, home):
-    print(f"netlisting {BENCH} with xschem")
-    netlist, status = netlist_bench(ROOT / BENCH, ROOT, tmp_path, home)
+def test_bench_netlist_carries_the_deck(cell, tmp_path, home):
+    print(f"netlisting {cell.bench} with xschem")
+    netlist, status = netlist_bench(ROOT / cell.bench, ROOT, tmp_path, home)
     assert status == 0
     written = [" ".join(words) for words in statements(netlist.read_text())]
 
     # Every element, option, parameter and control line of the deck must appear
-    deck = [" ".join(words) for words in statements((ROOT / "benches/antibump_transfer.sp").read_text())]
+    deck = [" ".join(words) for words in statements((ROOT / cell.deck).read_text())]
     missing = [line for line in deck if line not in written and line != ".end"]
     print(f"{len(deck)} deck lines, {len(missing)} missing")
     assert missing == []
 
 
-def test_missing_pin_is_refused(tmp_path, home):
-    lines = symbol_lines()
+def test_missing_pin_is_refused(cell, tmp_path, home):
+    lines = symbol_lines(cell)
     del lines[pin_line(lines, "IBIAS")]
-    library = faulty_library(tmp_path, symbol_text="".join(lines))
-    run_fault(tmp_path, home, library, "pin IBIAS is missing", "port IBIAS has no node ibias")
+    library = faulty_library(tmp_path, cell, symbol_text="".join(lines))
+    run_fault(tmp_path, home, cell, library, "pin IBIAS is missing", "port IBIAS has no node ibias")
 
 
-def test_misnamed_pin_is_refused(tmp_path, home):
-    text = (ROOT / SYMBOL).read_text().replace("name=IOUT ", "name=IOUTX ")
-    run_fault(tmp_path, home, faulty_library(tmp_path, symbol_text=text), "pin IOUT is missing")
+def test_misnamed_pin_is_refused(cell, tmp_path, home):
+    text = symbol_text(cell).replace("name=IOUT ", "name=IOUTX ")
+    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell, symbol_text=text), "pin IOUT is missing")
 
 
-def test_swapped_inputs_are_refused(tmp_path, home):
-    lines = symbol_lines()
-    first, second = pin_line(lines, "INP"), pin_line(lines, "INN")
+def test_swapped_inputs_are_refused(cell, tmp_path, home):
+    lines = symbol_lines(cell)
+    former, latter = cell.inputs()[:2]
+    position = list(cell.directions).index(former) + 1
+    first, second = pin_line(lines, former), pin_line(lines, latter)
     lines[first], lines[second] = lines[second], lines[first]
 
-    # Swap the pin numbers with the lines, so that xschem netlists INN before INP
-    lines[first] = lines[first].replace("sim_pinnumber=4", "sim_pinnumber=3")
-    lines[second] = lines[second].replace("sim_pinnumber=3", "sim_pinnumber=4")
-    library = faulty_library(tmp_path, symbol_text="".join(lines))
-    run_fault(tmp_path, home, library, "pin 3 is INN, expected INP", "node 3 is inn, port INP expects inp")
+    # Swap the pin numbers with the lines, so that xschem netlists the latter input first
+    lines[first] = lines[first].replace(f"sim_pinnumber={position + 1}", f"sim_pinnumber={position}")
+    lines[second] = lines[second].replace(f"sim_pinnumber={position}", f"sim_pinnumber={position + 1}")
+    library = faulty_library(tmp_path, cell, symbol_text="".join(lines))
+    run_fault(
+        tmp_path, home, cell, library,
+        f"pin {position} is {latter}, expected {former}",
+        f"node {position} is {latter.lower()}, port {former} expects {former.lower()}",
+    )
 
 
-def test_swapped_pin_numbers_are_refused(tmp_path, home):
-    lines = symbol_lines()
-    first, second = pin_line(lines, "INP"), pin_line(lines, "INN")
-    lines[first] = lines[first].replace("sim_pinnumber=3", "sim_pinnumber=4")
-    lines[second] = lines[second].replace("sim_pinnumber=4", "sim_pinnumber=3")
-    library = faulty_library(tmp_path, symbol_text="".join(lines))
-    run_fault(tmp_path, home, library, "node 3 is inn, port INP expects inp")
+def test_swapped_pin_numbers_are_refused(cell, tmp_path, home):
+    lines = symbol_lines(cell)
+    former, latter = cell.inputs()[:2]
+    position = list(cell.directions).index(former) + 1
+    first, second = pin_line(lines, former), pin_line(lines, latter)
+    lines[first] = lines[first].replace(f"sim_pinnumber={position}", f"sim_pinnumber={position + 1}")
+    lines[second] = lines[second].replace(f"sim_pinnumber={position + 1}", f"sim_pinnumber={position}")
+    library = faulty_library(tmp_path, cell, symbol_text="".join(lines))
+    run_fault(
+        tmp_path, home, cell, library,
+        f"node {position} is {latter.lower()}, port {former} expects {former.lower()}",
+    )
 
 
-def test_wrong_direction_is_refused(tmp_path, home):
-    text = (ROOT / SYMBOL).read_text().replace("name=IOUT dir=out", "name=IOUT dir=in")
-    run_fault(tmp_path, home, faulty_library(tmp_path, symbol_text=text), "pin IOUT has dir=in")
+def test_wrong_direction_is_refused(cell, tmp_path, home):
+    text = symbol_text(cell).replace("name=IOUT dir=out", "name=IOUT dir=in")
+    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell, symbol_text=text), "pin IOUT has dir=in")
 
 
-def test_missing_symbol_is_refused(tmp_path, home):
-    run_fault(tmp_path, home, faulty_library(tmp_path), "symbol .* not found", "no symbol for xdut")
+def test_missing_symbol_is_refused(cell, tmp_path, home):
+    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell), "symbol .* not found", "no symbol for xdut")
 
 
-def test_missing_schematic_is_refused(tmp_path, home):
-    library = faulty_library(tmp_path, symbol_text=(ROOT / SYMBOL).read_text())
-    (library / BENCH).unlink()
-    run_fault(tmp_path, home, library, "xschem wrote no netlist")
+def test_missing_schematic_is_refused(cell, tmp_path, home):
+    library = faulty_library(tmp_path, cell, symbol_text=symbol_text(cell))
+    (library / cell.bench).unlink()
+    run_fault(tmp_path, home, cell, library, "xschem wrote no netlist")
 
 
-def test_garbled_schematic_is_refused(tmp_path, home):
-    text = (ROOT / BENCH).read_text()
+def test_garbled_schematic_is_refused(cell, tmp_path, home):
+    text = (ROOT / cell.bench).read_text()
     cut = text.index("{name=xdut}") + len("{name=x")
-    library = faulty_library(tmp_path, symbol_text=(ROOT / SYMBOL).read_text(), bench_text=text[:cut])
-    run_fault(tmp_path, home, library, "0 xdut lines")
+    library = faulty_library(tmp_path, cell, symbol_text=symbol_text(cell), bench_text=text[:cut])
+    run_fault(tmp_path, home, cell, library, "0 xdut lines")
 
 
-def test_missing_netlist_is_refused(tmp_path):
+def test_missing_netlist_is_refused(cell, tmp_path):
     print("reading a netlist that was never written")
     with pytest.raises(CheckError, match="netlist .* not found") as raised:
-        check_instance(tmp_path / "bench.spice", list(DIRECTIONS), CELL)
+        check_instance(tmp_path / "bench.spice", list(cell.directions), cell.name)
     print(f"refused: {raised.value}")

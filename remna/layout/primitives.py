@@ -729,6 +729,123 @@ def draw_leg_row(row, canvas=None):
     return canvas
 
 
+# Blocks joined by a met3 spine, in um
+SPINE_GAP = 1.0
+SPINE_WIDTH = 0.4
+SPINE_PITCH = 1.0
+STUB = 0.2              # escape width, narrow enough to pass the via2 pad of a track 0.4 um away
+SPINE_MIN = 1.0         # least length of a spine line (m3.6)
+PIN_LAYERS = ("met1", "met2", "met3", "met4")
+
+
+def take_pins(canvas):
+    """Remove a block's labels and pin shapes, and return its pins as (net, layer, box) in the block's um."""
+    layout, cell = canvas.layout, canvas.cell
+    pins = []
+    for layer in PIN_LAYERS:
+        labels = cell.shapes(layout.layer(*LAYERS[f"{layer}_label"]))
+        boxes = cell.shapes(layout.layer(*LAYERS[f"{layer}_pin"]))
+        shapes = [shape.dbox for shape in boxes.each()]
+        for text in labels.each():
+            point = text.dtext.trans.disp
+            inside = [box for box in shapes if box.contains(db.DPoint(point.x, point.y))]
+            if len(inside) != 1:
+                raise ValueError(f"{cell.name}: label {text.dtext.string} is on {len(inside)} pin shapes of {layer}")
+            pins.append((text.dtext.string, layer, inside[0]))
+        labels.clear()
+        boxes.clear()
+    return pins
+
+
+def outer_ring(canvas):
+    """Outer edge of a block's tap, as a box in the block's um."""
+    region = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("tap")))
+    return region.bbox().to_dtype(canvas.layout.dbu)
+
+
+def on_ring(canvas, box):
+    """Whether a box in the block's um lies wholly on its tap, as a side of a guard ring does."""
+    tap = db.Region(canvas.cell.begin_shapes_rec(canvas.layer("tap")))
+    return (db.Region(box.to_itype(canvas.layout.dbu)) - tap).is_empty()
+
+
+def escapes(top, block, pins, dx, dy):
+    """Ends of a placed block's met1 and met2 pins as (net, x, y) in the top cell, where the spine's stubs start.
+
+    A met1 pin gets a via1 at its right end, and a met2 pin is met at its left end. A ring side is left
+    out, because the ring is reached through its corner.
+    """
+    ends = []
+    for net, layer, pin in pins:
+        if layer == "met1" and on_ring(block, pin):
+            continue
+        pin = pin.moved(dx, dy)
+        if layer == "met1":
+            yc = pin.center().y
+            x = snap(pin.right - R["via"] / 2 - R["met_via"])
+            via1(top, x, yc)
+            ends.append((net, x, yc))
+        elif layer == "met2":
+            ends.append((net, pin.left, pin.center().y))
+    return ends
+
+
+def corner(top, ring):
+    """A via1 on the lower right corner of a placed ring's tap box, and its centre."""
+    x = snap(ring.right - R["ring_tap"] / 2)
+    y = snap(ring.bottom + R["ring_tap"] / 2)
+    via1(top, x, y)
+    return x, y
+
+
+def spine_nets(ends, ports, shared=()):
+    """Nets that get a spine line: the ports first, then every other net with ends in more than one block or in
+    shared, which leaves the stack.
+
+    ends holds (net, x, y, block).
+    """
+    blocks_of = {}
+    for net, _, _, block in ends:
+        blocks_of.setdefault(net, set()).add(block)
+    missing = [net for net in ports if net not in blocks_of and net not in shared]
+    if missing:
+        raise ValueError(f"no block has a pin on {', '.join(missing)}")
+    others = {net for net, where in blocks_of.items() if len(where) > 1 or net in shared}
+    return list(ports) + sorted(others - set(ports))
+
+
+def spine_places(nets, x0):
+    """x of each net's spine line, right of x0 in the order given."""
+    return {net: snap(x0 + SPINE_GAP + SPINE_PITCH * index) for index, net in enumerate(nets)}
+
+
+def stubs(top, ends, spine_x):
+    """Met2 stubs from each end to its net's spine line, a via2 there, and the span of each line's vias."""
+    reach = {}
+    for net, x, yc, _ in ends:
+        if net not in spine_x:
+            continue
+        xs = spine_x[net]
+        top.box("met2", x, yc - STUB / 2, xs + R["via2"] / 2 + R["met2_via2_end"], yc + STUB / 2)
+        via2(top, xs, yc)
+        low, high = reach.get(net, (yc, yc))
+        reach[net] = (min(low, yc), max(high, yc))
+    return reach
+
+
+def spine_lines(top, spine_x, reach, ports):
+    """Draw the spine lines over their vias, each port labelled on its line."""
+    half = SPINE_WIDTH / 2
+    for net, xs in spine_x.items():
+        low, high = reach[net]
+        if high - low < SPINE_MIN:
+            low, high = (low + high - SPINE_MIN) / 2, (low + high + SPINE_MIN) / 2
+        pad = R["via2"] / 2 + R["met3_via2"]
+        top.box("met3", xs - half, low - pad, xs + half, high + pad)
+        if net in ports:
+            top.pin("met3", net, xs - half, low - pad, xs + half, high + pad)
+
+
 # Drawings by parameter set, each called with the cell's name and parameters
 DRAWERS = {
     UnitMos: draw_unit,
