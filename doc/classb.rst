@@ -1,14 +1,12 @@
-Class-B current mirror (draft)
-==============================
+Class-B current mirror
+======================
 
 The class-B current mirror is the half-wave rectifier between the band-pass filter and the neuron of the speech detector (*Design of Micropower Microphone and Speech Detection Circuits*, section 3.4). A current that flows into ``IIN`` leaves the cell again through ``IOUT``, and a current drawn out of ``IIN`` is supplied by the cell and not passed on. An amplifier holds ``IIN`` at ``VREF``, so the source that drives the cell sees a virtual ground, and the amplifier's output, not the input node, crosses the dead zone between the two output devices.
-
-This draft covers the cell at schematic level. The layout, the extraction, the LEF, the symbol and the full datasheet follow once the cell is drawn, and every row after extraction stands in ``signoff/pending`` until then.
 
 Design
 ------
 
-The cell is built from the primitives alone (``remna/blocks/classb.py``, sizes in ``remna/cells.py``). Its netlist is ``netlist/classb.spice``.
+The cell is built from the primitives alone (``remna/blocks/classb.py``, sizes in ``remna/cells.py``). The same parameter set gives its netlist (``netlist/classb.spice``) and its layout (``remna/layout/classb.py``).
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +65,21 @@ Ports
      - output
      - Current sunk by the cell, equal to the current into ``IIN`` and zero when current is drawn out of ``IIN``, 0.5 V to ``VDD``
 
-You bias the cell with 1 nA into ``IBIAS`` and a quiet ``VREF``. The amplifier's tail then carries 0.25 nA.
+You bias the cell with 1 nA into ``IBIAS`` and a quiet ``VREF``. The amplifier's tail then carries 0.25 nA. ``VREF`` draws no current, so a divider or a follower of any impedance serves, but noise on it reaches ``IIN`` directly.
+
+Layout
+------
+
+.. figure:: figures/classb_layout.png
+   :width: 100%
+
+   The class-B mirror as drawn by ``make layouts`` (``build/gds/classb.gds``), rendered by ``scripts/cell_pictures.py --cell classb``.
+
+Each stage is one primitive in its own guard rings: the bias leg row, the pair, the two pFET load mirrors, the nFET turn mirror, the sourcing and sinking devices, the output mirror and the capacitor array. The sinking pFET sits in an n ring of its own on ``IIN``, inside a p ring on ``VSS``. The output mirror's two devices take 160 um of series gate each, so the mirror is a row 368 um long along the bottom of the cell. The other blocks stand above it in five columns, from the left the capacitor array, the bias row under the pair, the two load mirrors, the turn mirror under the sinking device, and the sourcing device. Each column's nets leave its blocks on met2 to a met3 spine at its right, and the spines are joined by a channel of met2 lines above the output mirror. The last spine also reaches the output mirror, and each port is labelled on its line there, in the netlist's order. An outer p ring on ``VSS`` encloses the cell.
+
+The cell is 379.3 um by 38.0 um. The capacitor array's 8 MIM units and the output mirror take about 4,600 um2 of it, and the blocks together about 7,500 um2, so the 3,000 um2 stretch row is missed by far. A shorter output mirror would need wider fingers, whose drain on ``IOUT`` leaks more at 85 C, or shorter gates, which conduct more at a gate voltage near 0.
+
+The cell's views are the netlist, the layout, the LEF abstract ``lef/classb.lef`` (written by Magic and cut back around the pins as the other cells' are) and the xschem symbol ``symbols/classb.sym``. The symbol's testbench ``benches/classb_static.sch`` netlists to the static bench's circuit, and ``tests/test_symbol.py`` holds the symbol's pins to the netlist's ports in order and direction.
 
 Hand calculations
 -----------------

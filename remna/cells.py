@@ -209,7 +209,22 @@ CLASSB = ClassB(
     output=CurrentMirror("classb_output", UnitMos("n", w=2.0, l=20.0, fingers=2, series=4)),
     compensation=CapArray("classb_compensation", w=11.0, l=11.0, units=4, groups=2, dummies=False),
 )
-NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB}
+
+# A second class-B size, judged in DRC, LVS and LEF only: short series-free output legs under the columns, a
+# smaller bias ratio, wider units elsewhere and an array of two rows of small units
+CLASSB_SMALL = ClassB(
+    "classb_small",
+    bias=UnitMos("n", w=1.0, l=4.0),
+    divide=1,
+    pair=DiffPair("classb_small_pair", UnitMos("n", w=4.0, l=4.0, fingers=2), units=4),
+    load=CurrentMirror("classb_small_load", UnitMos("p", w=4.0, l=4.0, fingers=4)),
+    turn=CurrentMirror("classb_small_turn", UnitMos("n", w=4.0, l=4.0, fingers=4)),
+    source=UnitMos("n", w=2.0, l=0.5),
+    sink=UnitMos("p", w=1.0, l=2.0, fingers=2),
+    output=CurrentMirror("classb_small_output", UnitMos("n", w=1.0, l=10.0, fingers=2, series=2)),
+    compensation=CapArray("classb_small_compensation", w=6.0, l=6.0, units=8, groups=2, dummies=False),
+)
+NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB, CLASSB_SMALL.name: CLASSB_SMALL}
 
 # Cells with a layout and a LEF
 DRAWN = NETLISTS

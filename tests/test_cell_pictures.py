@@ -1,4 +1,4 @@
-"""Antibump schematic and layout pictures."""
+"""Antibump schematic and layout pictures, and the class-B layout picture."""
 
 import re
 import subprocess
@@ -192,3 +192,46 @@ def test_layout_without_a_port_label_fails(tmp_path, gds):
     layout.write(str(path))
     with pytest.raises(ValueError, match="labels no port IOUT"):
         cell_pictures.draw_layout(path, tmp_path / "antibump_layout.png")
+
+
+# Class-B layout
+@pytest.fixture(scope="module")
+def classb_gds(tmp_path_factory):
+    """The class-B layout, drawn afresh."""
+    from remna.cells import CLASSB
+    from remna.layout import draw
+
+    path = tmp_path_factory.mktemp("classb") / "classb.gds"
+    print(f"drawing {path}")
+    draw("classb", CLASSB).write(path)
+    return path
+
+
+def test_script_writes_the_classb_layout(tmp_path, classb_gds):
+    assert cell_pictures.main(["--cell", "classb", "--gds", str(classb_gds), "--output", str(tmp_path)]) == 0
+    path = tmp_path / "classb_layout.png"
+    image = Image.open(path)
+    print(f"{path.name}: {image.size[0]} x {image.size[1]} px")
+    assert image.size[0] == 1200
+    assert image.text["Description"].endswith("classb.gds")
+    assert not (tmp_path / "antibump_schematic.png").exists()
+
+
+def test_classb_layout_is_refused_as_the_antibump(tmp_path, classb_gds):
+    with pytest.raises(ValueError, match="has top cell classb, not antibump"):
+        cell_pictures.draw_layout(classb_gds, tmp_path / "antibump_layout.png")
+
+
+def test_classb_layout_without_vref_fails(tmp_path, classb_gds):
+    import klayout.db
+
+    layout = klayout.db.Layout()
+    layout.read(str(classb_gds))
+    top = layout.top_cell()
+    for index in layout.layer_indexes():
+        for shape in list(top.shapes(index).each()):
+            if shape.is_text() and shape.text_string == "VREF":
+                top.shapes(index).erase(shape)
+    path = tmp_path / "classb.gds"
+    layout.write(str(path))
+    assert cell_pictures.main(["--cell", "classb", "--gds", str(path), "--output", str(tmp_path)]) == 1
