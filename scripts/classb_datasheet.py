@@ -149,13 +149,20 @@ def checks_block(report, rows):
     return rst_table(["Check", "Status", "Item", "Result", "What signoff printed"], lines)
 
 
+# What values.csv's netlist column says, in the datasheet's words
+NETLIST_WORDS = {"layout": "the netlist extracted from the layout", "schematic": "the schematic netlist"}
+
+
 def run_block(source, report, values, kept):
     counts = Counter(value[2] for value in values.values())
+    unknown = sorted(set(counts) - set(NETLIST_WORDS))
+    if unknown:
+        raise DatasheetError(f"the values name the netlist {', '.join(unknown)}, which the datasheet cannot word")
     if len(counts) == 1:
-        simulated = f"every figure simulated on the ``{next(iter(counts))}`` netlist"
+        simulated = f"every figure simulated on {NETLIST_WORDS[next(iter(counts))]}"
     else:
         simulated = "its figures simulated " + " and ".join(
-            f"{count} on the ``{word}`` netlist" for word, count in sorted(counts.items()))
+            f"{count} on {NETLIST_WORDS[word]}" for word, count in sorted(counts.items()))
     shown = kept.relative_to(ROOT) if kept.is_relative_to(ROOT) else kept
     return (f"The tables below are written by ``scripts/classb_datasheet.py`` from ``{source}`` "
             f"(signoff {report['version']}), which ended in ``SIGNOFF {report['verdict']}`` with {simulated}, "

@@ -122,7 +122,8 @@ def test_run_block_names_run_verdict_and_netlist():
     assert f"SIGNOFF {report['verdict']}" in run and f"(signoff {report['version']})" in run
     with values_file(text).open(newline="") as handle:
         netlists = {line["netlist"] for line in csv.DictReader(handle)}
-    assert len(netlists) == 1 and f"every figure simulated on the ``{netlists.pop()}`` netlist" in run
+    assert len(netlists) == 1
+    assert f"every figure simulated on {classb_datasheet.NETLIST_WORDS[netlists.pop()]}" in run
 
 
 def test_kept_run_matches_its_commit():
@@ -133,12 +134,12 @@ def test_kept_run_matches_its_commit():
 
 def test_one_figure_against_the_values_file_by_hand():
     text = DATASHEET.read_text()
-    assert "gain_100pa,ff_hot_low,0.993586," in values_file(text).read_text()
+    assert "gain_100pa,ff_hot_low,0.993568," in values_file(text).read_text()
     header, lines = simple_table(block(text, "spec"), "spec")
     cells = next(dict(zip(header, line)) for line in lines if line[0] == "``gain_100pa``")
 
-    # 0.993586 - 0.95 at ff_hot_low lies nearer its limit than 1.05 - 1.00403 at tt
-    assert cells["ff_hot_low"] == "0.9936" and cells["Margin"] == "0.04359"
+    # 0.993568 - 0.95 at ff_hot_low lies nearer its limit than 1.05 - 1.00402 at tt
+    assert cells["ff_hot_low"] == "0.9936" and cells["Margin"] == "0.04357"
 
 
 def test_datasheet_is_what_the_script_writes(tmp_path):
@@ -257,7 +258,7 @@ def test_write_on_a_made_up_run(tmp_path):
     assert tables["other"] == [{"Row": "``area``", "Limit": "at most 3000", "Unit": "um2", "Value": "2000",
                                 "Where": "classb", "Margin": "1000", "Status": "met (stretch)"}]
     assert "at commit abc1234 on 2026-01-01" in block(text, "run") and "old" not in text
-    assert "every figure simulated on the ``layout`` netlist" in block(text, "run")
+    assert "every figure simulated on the netlist extracted from the layout" in block(text, "run")
     assert (tmp_path / "kept" / "values.csv").read_text() == (tmp_path / "run" / "spec" / "values.csv").read_text()
 
 
@@ -281,14 +282,15 @@ def test_schematic_run_reads_its_own_items(tmp_path):
                          notes=["stretch row area, not measured: classb has no layout yet"])
     assert {line["Status"] for line in tables["spec"] + tables["range"]} == {"met on the schematic"}
     assert tables["other"][0]["Value"] == "--" and tables["other"][0]["Status"] == "not measured (stretch)"
-    assert "every figure simulated on the ``schematic`` netlist" in block(text, "run")
+    assert "every figure simulated on the schematic netlist" in block(text, "run")
     assert "gain/schematic" not in block(text, "checks")
 
 
 def test_mixed_netlists_are_counted(tmp_path):
     lines = [line.replace(",layout", ",schematic") for line in VALUES[:-1]] + VALUES[-1:]
     text, _ = write(tmp_path, lines=lines)
-    assert "7 on the ``schematic`` netlist" in block(text, "run") and "1 on the ``layout``" in block(text, "run")
+    run = block(text, "run")
+    assert "7 on the schematic netlist" in run and "1 on the netlist extracted from the layout" in run
 
 
 @pytest.mark.parametrize("lines, message", [
@@ -303,6 +305,7 @@ def test_mixed_netlists_are_counted(tmp_path):
     ([line.replace("1.02,,layout", "1.02") for line in VALUES], "fields"),
     ([line.replace("2000,um2", "2000,mm2") for line in VALUES], "in 'mm2'"),
     ([line.replace(",layout", ",") for line in VALUES], "names no netlist"),
+    ([line.replace(",layout", ",nokit") for line in VALUES], "cannot word"),
 ])
 def test_values_file_that_does_not_fit_fails(tmp_path, lines, message):
     run, config, sheet = made_up_run(tmp_path, lines=lines)
