@@ -84,15 +84,17 @@ The cell's views are the netlist, the layout, the LEF abstract ``lef/classb.lef`
 Hand calculations
 -----------------
 
-**Gain sigma.** The gain is the output mirror's copy error, because the loop forces the sinking pFET's current to equal the input. The kit's nFET mismatch coefficient of 8.2 mV um gives a threshold difference of 8.2 x sqrt(2) / sqrt(320) = 0.65 mV for two devices of 320 um2. The copy error per mV of threshold difference is kappa / UT, 1.80 %/mV at 27 C and 2.32 %/mV at -40 C, so the gain sigma is 1.17 % at 27 C and 1.50 % at -40 C, within 0.8 of the 2 % limit at the colder temperature, which sets the size. The run below measured 0.90 % and 1.14 % over 100 samples.
+The figures below are checked against the run named in the sign-off results, made on the netlist that signoff extracts from the layout.
 
-**Output devices of series units.** Each output device is 2 fingers of 4 series gates of 2/20 um. The area gives the sigma above, while the finger width keeps the drain on ``IOUT`` to one diffusion column 2 um wide, and the length of 80 um a finger keeps the device's own conduction at a gate voltage near 0 about 16 times below that of a single 16/20 device (about 4 pA at ff, 85 C by hand). What remains at 85 C is the junction leakage of the drain on ``IOUT``. The netlist carries 1.16 um2 of drain area and 9.2 um of perimeter there, which the kit's model leaks at about 0.55 pA by the plan's figures (0.45 pA for 1 um2 and 5 um, 0.93 pA for 2 um2 and 9 um). The run below measured 0.60 pA to 0.62 pA at the three hot corners, against the 2 pA limit.
+**Gain sigma.** The gain is the output mirror's copy error, because the loop forces the sinking pFET's current to equal the input. The kit's nFET mismatch coefficient of 8.2 mV um gives a threshold difference of 8.2 x sqrt(2) / sqrt(320) = 0.65 mV for two devices of 320 um2. The copy error per mV of threshold difference is kappa / UT, 1.80 %/mV at 27 C and 2.32 %/mV at -40 C, so the gain sigma is 1.17 % at 27 C and 1.50 % at -40 C, within 0.8 of the 2 % limit at the colder temperature, which sets the size. The run measured 0.84 % and 1.06 % over its 100 samples. ``signoff sim signoff/classb.toml static --corner tt --samples 300`` at the same commit measured 0.96 % and 1.21 % over 300 samples (``doc/runs/classb/mismatch_300.csv``), so the hand figure is about 1.2 times the simulated one at both temperatures. A 100-sample figure scatters by about 7 % by itself, and an earlier floorplan of the same cell, whose extracted netlist differs only in wiring and in the order of its devices, read 1.18 % and 1.49 % (``doc/design_review.rst``, Found while building).
 
-**Supply current.** With no input the reference (1 nA), the tail (0.25 nA) and the two copies of the tail's halves into the gate node and the nFET mirror (0.25 nA together) return to ``VSS``, 1.50 nA by hand. The run below measured 1.53 nA to 1.58 nA. ``tests/test_classb_benches.py`` holds the figure at tt within 10 % of the hand value.
+**Output devices of series units.** Each output device is 2 fingers of 4 series gates of 2/20 um. The area gives the sigma above, while the finger width keeps the drain on ``IOUT`` to one diffusion column 2 um wide, and the length of 80 um a finger keeps the device's own conduction at a gate voltage near 0 about 16 times below that of a single 16/20 device (about 4 pA at ff, 85 C by hand). What remains at 85 C is the junction leakage of the drain on ``IOUT``. The extracted netlist gives that drain 0.58 um2 and 4.58 um of perimeter (0.29 um2 and 2.29 um on each of the two devices that share the column), half of the 1.16 um2 and 9.2 um that the schematic netlist estimates from W. With the kit's leakage of about 0.3 pA/um2 and 0.05 pA/um at 85 C, the drawn drain leaks 0.40 pA and the estimated one 0.81 pA. The run measured 0.238 pA to 0.260 pA for ``zero_output`` at the three hot corners, against 0.603 pA to 0.618 pA in the schematic run at ``9cef4e6``, a ratio of 2.4 to 2.5 against 2.0 by hand, and far inside the 2 pA limit.
 
-**Compensation.** The loop is the amplifier's integrator on the gate node times the pole of the sinking pFET at ``IIN``. The amplifier's unity-gain frequency is gm / C, with gm = kappa x 0.125 nA / UT = 2.2 nS and about 2.1 pF on the gate node, or about 1.0e3 rad/s. The pole at ``IIN`` is kappa_p I / UT over about 0.3 pF (the source's 200 fF and the pair's gate), 2.6e3 rad/s at 40 pA, so the crossover lies below the pole and the step from 20 pA to 40 pA rings by 3.5 % to 14.3 % in the run below. The step from 50 pA to 100 pA, where the pole is 2.5 times higher, rings by 2 % or less.
+**Supply current.** With no input the reference (1 nA), the tail (0.25 nA) and the two copies of the tail's halves into the gate node and the nFET mirror (0.25 nA together) return to ``VSS``, 1.50 nA by hand. The run measured 1.537 nA to 1.572 nA. ``tests/test_classb_benches.py`` holds the figure at tt within 10 % of the hand value.
 
-**Dead-zone crossing.** The same ratio of tail current to gate capacitance limits how fast the gate node slews across the dead zone, about 0.8 V at 0.25 nA / 2.1 pF, or 7 ms. At 16 Hz this leaves the mean output within 1.1 % of the input's, while a 160 Hz sine reverses within 3.1 ms, before the gate node has crossed, and passes almost nothing. The 160 Hz stretch row is missed (below). Faster slewing at the same crossover needs an amplifier whose output current grows beyond its small-signal gm, which this draft does not try.
+**Compensation.** The loop is the amplifier's integrator on the gate node times the pole of the sinking pFET at ``IIN``. The amplifier's unity-gain frequency is gm / C, with gm = kappa x 0.125 nA / UT = 2.2 nS and about 2.1 pF on the gate node, or about 1.0e3 rad/s. The pole at ``IIN`` is kappa_p I / UT over about 0.3 pF (the source's 200 fF and the pair's gate), 2.6e3 rad/s at 40 pA, so the crossover lies below the pole. The layout adds about 70 fF of wiring on ``IIN`` (41 fF to ``VSS`` and 15 fF to ``VREF``, whose channel line runs beside it), which lowers the pole by about a fifth. The step from 20 pA to 40 pA rings by 5.7 % to 17.8 % in the run, against 3.5 % to 14.3 % on the schematic, and the step from 50 pA to 100 pA, where the pole is 2.5 times higher, by 4.2 % or less.
+
+**Dead-zone crossing.** The same ratio of tail current to gate capacitance limits how fast the gate node slews across the dead zone, about 0.8 V at 0.25 nA / 2.1 pF, or 7 ms. At 16 Hz this leaves the mean output within 1.2 % of the input's, while a 160 Hz sine reverses within 3.1 ms, before the gate node has crossed, and passes almost nothing. The 160 Hz stretch row is missed (0.0003 to 0.13). Faster slewing at the same crossover needs an amplifier whose output current grows beyond its small-signal gm, which this cell does not have.
 
 Benches
 -------
@@ -117,30 +119,42 @@ Sign-off results
 
 .. generated by scripts/classb_datasheet.py: begin run
 
-The tables below are written by ``scripts/classb_datasheet.py`` from ``signoff run signoff/classb.toml at commit 9cef4e6 on 2026-12-23`` (signoff 1.6c), which ended in ``SIGNOFF OPEN`` with every figure simulated on the ``schematic`` netlist, and its values and report are kept as ``doc/runs/classb/values.csv`` and ``doc/runs/classb/report.json``.
+The tables below are written by ``scripts/classb_datasheet.py`` from ``signoff run signoff/classb.toml at commit 6ab2166 on 2026-12-24`` (signoff 1.6c), which ended in ``SIGNOFF OPEN`` with every figure simulated on the netlist extracted from the layout, and its values and report are kept as ``doc/runs/classb/values.csv`` and ``doc/runs/classb/report.json``.
 
 .. generated by scripts/classb_datasheet.py: end run
 
-A run before the layout judges every row on the schematic netlist. Each row's own item then fails for want of a layout while an item of its own judges the schematic, so the run ends in ``SIGNOFF OPEN`` at best, with every binding row on ``signoff/pending``. DRC, LVS, extraction and the LEF have nothing to judge until the cell is drawn.
+Every row is judged on the netlist that signoff extracts from the layout, with the wiring capacitance of every net. The second cell of the configuration, ``classb_small``, is the same generator at other sizes (a 1:1 bias, series-free output legs of 1/10 under shorter columns, two rows of 6 um MIM units). It is judged in DRC, LVS, extraction and the LEF only, and no bench simulates it. The verdict is ``SIGNOFF OPEN`` because one planted fault is a listed miss (below).
 
 .. generated by scripts/classb_datasheet.py: begin checks
 
-=======  ======  ======================  =============  ===========================================================================================================================================
-Check    Status  Item                    Result         What signoff printed
-=======  ======  ======================  =============  ===========================================================================================================================================
-lock     pass    files                   pass           0 of 6 locked files are missing or changed
-lock             pending                 pass           0 pending rows are not on the locked list
-lock             limits                  pass           0 locked limits files of this name are not included
-drc      n/a     --                      --             no cell has a layout yet, so no row of spec can be met
-lvs      n/a     --                      --             no cell has a layout yet, so no row of spec can be met
-pex      n/a     --                      --             no cell has a layout yet, so no row of spec can be met
-lef      n/a     --                      --             no cell has a layout yet, so no row of spec can be met
-rebuilt  pass    netlist/classb.spice    pass           equals build/netlist/classb.spice
-spec     open    corners                 pass           tt, ss_cold_low, fs_cold_low, ff_hot_low, ff_hot_high and 1 more
-faults   open    output_mirror_1_to_1p1  pass           caught by spec:gain_10na/schematic: 1.12356 (at least 0.97, at most 1.03) at fs_cold_low; 6 values from 1.1015 to 1.1236, 6 outside
-faults           sink_well_on_vdd        fail, pending  spec:input_swing_range fails without the fault too, so it can catch nothing: list classb:faults:sink_well_on_vdd as pending until it passes
-goals    n/a     --                      --             no [[goal]] has a bound
-=======  ======  ======================  =============  ===========================================================================================================================================
+=======  ======  =======================  =============  =========================================================================================================================
+Check    Status  Item                     Result         What signoff printed
+=======  ======  =======================  =============  =========================================================================================================================
+lock     pass    files                    pass           0 of 6 locked files are missing or changed
+lock             pending                  pass           0 pending rows are not on the locked list
+lock             limits                   pass           0 locked limits files of this name are not included
+drc      pass    classb                   pass           no violation
+drc              classb_small             pass           no violation
+lvs      pass    classb                   pass           69 devices and 6 ports match
+lvs              classb/port_order        pass           as the configuration's ports
+lvs              classb_small             pass           83 devices and 6 ports match
+lvs              classb_small/port_order  pass           as the configuration's ports
+pex      pass    classb                   pass           678.3 fF and 0 resistors of wiring in build/signoff/classb/netlists/classb.spice
+pex              classb_small             pass           510 fF and 0 resistors of wiring in build/signoff/classb/netlists/classb_small.spice
+lef      pass    classb/cover             pass           0 pieces of metal under no PIN or OBS
+lef              classb/pins              pass           6 pins
+lef              classb/size              pass           379.29 by 38.02 um
+lef              classb_small/cover       pass           0 pieces of metal under no PIN or OBS
+lef              classb_small/pins        pass           6 pins
+lef              classb_small/size        pass           275.07 by 41.02 um
+rebuilt  pass    netlist/classb.spice     pass           equals build/netlist/classb.spice
+rebuilt          lef/classb.lef           pass           equals build/lef/classb.lef
+spec     pass    corners                  pass           tt, ss_cold_low, fs_cold_low, ff_hot_low, ff_hot_high and 1 more
+faults   open    classb_ring_gap          pass           the command exited with 1 and printed 'gap at'
+faults           output_mirror_1_to_1p1   pass           caught by spec:gain_10na: 1.10784 (at least 0.97, at most 1.03) at sf_hot_high; 6 values from 1.0987 to 1.1078, 6 outside
+faults           sink_well_on_vdd         fail, pending  no item of spec:input_swing_range went from pass to fail; see build/signoff/classb/faults/sink_well_on_vdd
+goals    n/a     --                       --             no [[goal]] has a bound
+=======  ======  =======================  =============  =========================================================================================================================
 
 .. generated by scripts/classb_datasheet.py: end checks
 
@@ -148,21 +162,21 @@ The rows and limits are those of ``signoff/classb.limits.toml``. The margin is t
 
 .. generated by scripts/classb_datasheet.py: begin spec
 
-=========================  ============  ====  =========  ===========  ===========  ==========  ===========  ===========  =======  =================================
+=========================  ============  ====  =========  ===========  ===========  ==========  ===========  ===========  =======  ================
 Row                        Limit         Unit  tt         ss_cold_low  fs_cold_low  ff_hot_low  ff_hot_high  sf_hot_high  Margin   Status
-=========================  ============  ====  =========  ===========  ===========  ==========  ===========  ===========  =======  =================================
-``gain_10na``              0.97 to 1.03        1.002      1.002        1.002        1.003       1.003        1.003        0.02738  met on the schematic
-``gain_100pa``             0.95 to 1.05        1.004      1.004        1.004        0.9936      0.9936       0.9939       0.04359  met on the schematic
-``blocked_10na``           at most 2     pA    0.004691   0.003903     0.003844     0.6002      0.6004       0.614        1.386    met on the schematic
-``zero_output``            at most 2     pA    0.004666   0.00391      0.003841     0.6028      0.6031       0.6181       1.382    met on the schematic
-``input_swing``            at most 50    mV    10.35      12.37        12.54        9.151       8.678        8.717        37.46    met on the schematic
-``supply_current``         at most 5     nA    1.549      1.534        1.537        1.56        1.575        1.574        3.425    met on the schematic
-``rectified_100pa``        0.9 to 1.1          1.002      0.9891       0.9901       0.9938      0.9938       0.9941       0.0891   met on the schematic
-``rectified_10na``         0.95 to 1.05        1.003      1.002        1.002        1.003       1.003        1.003        0.04695  met on the schematic
-``ring_100pa``             at most 25    %     0.01936    0.0001584    0.00016      1.493       1.977        0.6863       23.02    met on the schematic
-``ring_40pa``              at most 25    %     7.719      3.527        5.497        13.38       14.34        11.46        10.66    met on the schematic
-``rectified_100pa_160hz``  0.9 to 1.1          -0.000622  0.0003368    0.0004873    0.3867      0.4784       0.2098       -0.9006  missed on the schematic (stretch)
-=========================  ============  ====  =========  ===========  ===========  ==========  ===========  ===========  =======  =================================
+=========================  ============  ====  =========  ===========  ===========  ==========  ===========  ===========  =======  ================
+``gain_10na``              0.97 to 1.03        1.002      1.002        1.002        1.003       1.003        1.003        0.02738  met
+``gain_100pa``             0.95 to 1.05        1.004      1.004        1.004        0.9936      0.9936       0.9939       0.04357  met
+``blocked_10na``           at most 2     pA    0.004678   0.003898     0.003886     0.2358      0.2366       0.2571       1.743    met
+``zero_output``            at most 2     pA    0.004656   0.00389      0.003784     0.2375      0.2383       0.2602       1.74     met
+``input_swing``            at most 50    mV    10.35      12.37        12.54        9.111       8.64         8.675        37.46    met
+``supply_current``         at most 5     nA    1.548      1.537        1.54         1.557       1.572        1.571        3.428    met
+``rectified_100pa``        0.9 to 1.1          1.003      0.9887       0.9897       0.9954      0.9954       0.9956       0.08869  met
+``rectified_10na``         0.95 to 1.05        1.003      1.002        1.002        1.003       1.003        1.003        0.04688  met
+``ring_100pa``             at most 25    %     0.493      0            0.0308       3.498       4.203        2.299        20.8     met
+``ring_40pa``              at most 25    %     10.56      5.672        7.856        16.77       17.81        14.9         7.194    met
+``rectified_100pa_160hz``  0.9 to 1.1          0.0003073  0.0002528    0.0005044    0.07423     0.13         0.03678      -0.8997  missed (stretch)
+=========================  ============  ====  =========  ===========  ===========  ==========  ===========  ===========  =======  ================
 
 .. generated by scripts/classb_datasheet.py: end spec
 
@@ -170,26 +184,26 @@ The range rows hold the static figures again with ``vref`` at 1.5 V and 1.8 V an
 
 .. generated by scripts/classb_datasheet.py: begin range
 
-======================  =================  ============  ====  ========  ===========  ===========  ==========  ===========  ===========  =======  ====================
+======================  =================  ============  ====  ========  ===========  ===========  ==========  ===========  ===========  =======  ======
 Row                     Point              Limit         Unit  tt        ss_cold_low  fs_cold_low  ff_hot_low  ff_hot_high  sf_hot_high  Margin   Status
-======================  =================  ============  ====  ========  ===========  ===========  ==========  ===========  ===========  =======  ====================
-``gain_10na_range``     vout=0.5 vref=1.5  0.97 to 1.03        0.9984    0.9979       0.9978       0.9986      0.9986       0.9988       0.0278   met on the schematic
-``gain_10na_range``     vout=0.5 vref=1.8  0.97 to 1.03        0.9984    0.9979       0.9978       0.9986      0.9986       0.9988       0.0278   met on the schematic
-``gain_10na_range``     vout=vdd vref=1.5  0.97 to 1.03        1.007     1.006        1.006        1.006       1.009        1.009        0.02104  met on the schematic
-``gain_10na_range``     vout=vdd vref=1.8  0.97 to 1.03        1.007     1.006        1.006        1.006       1.009        1.009        0.02104  met on the schematic
-``gain_100pa_range``    vout=0.5 vref=1.5  0.95 to 1.05        0.9996    0.9986       0.9984       0.9896      0.9896       0.9899       0.03961  met on the schematic
-``gain_100pa_range``    vout=0.5 vref=1.8  0.95 to 1.05        0.9996    0.9985       0.9984       0.9896      0.9896       0.9899       0.03961  met on the schematic
-``gain_100pa_range``    vout=vdd vref=1.5  0.95 to 1.05        1.01      1.009        1.009        0.9971      1.001        1.001        0.04041  met on the schematic
-``gain_100pa_range``    vout=vdd vref=1.8  0.95 to 1.05        1.01      1.009        1.009        0.9971      1.001        1.001        0.04041  met on the schematic
-``blocked_10na_range``  vout=0.5 vref=1.5  at most 2     pA    0.002245  0.001478     0.001416     0.598       0.5982       0.6117       1.388    met on the schematic
-``blocked_10na_range``  vout=0.5 vref=1.8  at most 2     pA    0.002518  0.001744     0.001676     0.5974      0.5976       0.6109       1.389    met on the schematic
-``blocked_10na_range``  vout=vdd vref=1.5  at most 2     pA    0.007876  0.006488     0.006418     0.6034      0.6053       0.6193       1.381    met on the schematic
-``blocked_10na_range``  vout=vdd vref=1.8  at most 2     pA    0.008146  0.006752     0.006661     0.6028      0.6046       0.6184       1.382    met on the schematic
-``input_swing_range``   vout=0.5 vref=1.5  at most 50    mV    9.373     11.27        11.42        8.311       7.888        7.922        38.58    met on the schematic
-``input_swing_range``   vout=0.5 vref=1.8  at most 50    mV    11.35     13.57        13.83        10.01       9.478        9.522        36.17    met on the schematic
-``input_swing_range``   vout=vdd vref=1.5  at most 50    mV    9.373     11.27        11.42        8.311       7.888        7.922        38.58    met on the schematic
-``input_swing_range``   vout=vdd vref=1.8  at most 50    mV    11.35     13.57        13.83        10.01       9.478        9.522        36.17    met on the schematic
-======================  =================  ============  ====  ========  ===========  ===========  ==========  ===========  ===========  =======  ====================
+======================  =================  ============  ====  ========  ===========  ===========  ==========  ===========  ===========  =======  ======
+``gain_10na_range``     vout=0.5 vref=1.5  0.97 to 1.03        0.9984    0.9979       0.9978       0.9986      0.9986       0.9988       0.0278   met
+``gain_10na_range``     vout=0.5 vref=1.8  0.97 to 1.03        0.9984    0.9979       0.9978       0.9986      0.9986       0.9988       0.0278   met
+``gain_10na_range``     vout=vdd vref=1.5  0.97 to 1.03        1.007     1.006        1.006        1.006       1.009        1.009        0.02104  met
+``gain_10na_range``     vout=vdd vref=1.8  0.97 to 1.03        1.007     1.006        1.006        1.006       1.009        1.009        0.02104  met
+``gain_100pa_range``    vout=0.5 vref=1.5  0.95 to 1.05        0.9996    0.9986       0.9984       0.9896      0.9896       0.9899       0.03961  met
+``gain_100pa_range``    vout=0.5 vref=1.8  0.95 to 1.05        0.9996    0.9985       0.9984       0.9896      0.9896       0.9899       0.0396   met
+``gain_100pa_range``    vout=vdd vref=1.5  0.95 to 1.05        1.01      1.009        1.009        0.9971      1.001        1.001        0.04041  met
+``gain_100pa_range``    vout=vdd vref=1.8  0.95 to 1.05        1.01      1.009        1.009        0.9971      1.001        1.001        0.04041  met
+``blocked_10na_range``  vout=0.5 vref=1.5  at most 2     pA    0.002214  0.001492     0.001423     0.2344      0.2352       0.2558       1.744    met
+``blocked_10na_range``  vout=0.5 vref=1.8  at most 2     pA    0.002469  0.001735     0.001665     0.2319      0.2327       0.2526       1.747    met
+``blocked_10na_range``  vout=vdd vref=1.5  at most 2     pA    0.007746  0.006526     0.006487     0.2402      0.2427       0.264        1.736    met
+``blocked_10na_range``  vout=vdd vref=1.8  at most 2     pA    0.008108  0.006768     0.006624     0.2378      0.2402       0.2606       1.739    met
+``input_swing_range``   vout=0.5 vref=1.5  at most 50    mV    9.373     11.27        11.42        8.274       7.854        7.884        38.58    met
+``input_swing_range``   vout=0.5 vref=1.8  at most 50    mV    11.35     13.56        13.83        9.964       9.436        9.475        36.17    met
+``input_swing_range``   vout=vdd vref=1.5  at most 50    mV    9.373     11.27        11.42        8.274       7.854        7.884        38.58    met
+``input_swing_range``   vout=vdd vref=1.8  at most 50    mV    11.35     13.56        13.83        9.964       9.436        9.475        36.17    met
+======================  =================  ============  ====  ========  ===========  ===========  ==========  ===========  ===========  =======  ======
 
 .. generated by scripts/classb_datasheet.py: end range
 
@@ -197,12 +211,12 @@ The gain sigma is taken over 100 mismatch samples at tt, at 27 C for ``gain_10na
 
 .. generated by scripts/classb_datasheet.py: begin sigma
 
-========================  ============  ====  ========  =================================  ========  ====================
+========================  ============  ====  ========  =================================  ========  ======
 Row                       Limit         Unit  Value     Where                              Margin    Status
-========================  ============  ====  ========  =================================  ========  ====================
-``gain_10na_sigma``       at most 0.02        0.009017  tt, sigma of 100 samples           0.01098   met on the schematic
-``gain_10na_sigma_cold``  at most 0.02        0.0114    tt temp=-40, sigma of 100 samples  0.008598  met on the schematic
-========================  ============  ====  ========  =================================  ========  ====================
+========================  ============  ====  ========  =================================  ========  ======
+``gain_10na_sigma``       at most 0.02        0.008408  tt, sigma of 100 samples           0.01159   met
+``gain_10na_sigma_cold``  at most 0.02        0.01058   tt temp=-40, sigma of 100 samples  0.009421  met
+========================  ============  ====  ========  =================================  ========  ======
 
 .. generated by scripts/classb_datasheet.py: end sigma
 
@@ -210,20 +224,39 @@ The area is a stretch row, which signoff measures on the drawn cell.
 
 .. generated by scripts/classb_datasheet.py: begin other
 
-========  ============  ====  =====  =====  ======  ======================
-Row       Limit         Unit  Value  Where  Margin  Status
-========  ============  ====  =====  =====  ======  ======================
-``area``  at most 3000  um2   --     --     --      not measured (stretch)
-========  ============  ====  =====  =====  ======  ======================
+========  ============  ====  =====  ==========================  ======  ================
+Row       Limit         Unit  Value  Where                       Margin  Status
+========  ============  ====  =====  ==========================  ======  ================
+``area``  at most 3000  um2   14421  the bounding box of classb  -11421  missed (stretch)
+========  ============  ====  =====  ==========================  ======  ================
 
 .. generated by scripts/classb_datasheet.py: end other
 
 Planted faults
 --------------
 
-The output mirror at 1:1.1 (``tests/faults/classb_output_ratio.patch``, output legs 2.2 um wide) fails ``gain_10na`` at every corner, with gains of 1.10 to 1.12. The sinking pFET's well on ``VDD`` (``tests/faults/classb_sink_well_on_vdd.patch``) is a listed miss. Its threshold rises with body effect, but the amplifier still reaches the gate voltage. ``signoff`` does not simulate a fault whose row already fails without it, as every row after extraction does here, so the fault was run with ``signoff sim signoff/classb.toml static --schematic`` on a patched copy of commit ``9cef4e6``. There ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``vref`` at 1.5 V) against 11.3 mV without the fault, inside the 50 mV limit, and no other static row failed. It stays on ``signoff/pending`` with that figure.
+Each fault is a patch that signoff applies to a copy of the project, which then rebuilds the netlists and the layouts.
 
-Not yet done
-------------
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
 
-The cell has no layout, so DRC, LVS, extraction, the LEF and the area row are not judged, and every binding row waits in ``signoff/pending`` for its run after extraction. The junction leakage of the drawn drains at 85 C is larger than the netlist's estimate and is judged only then. The ring-gap fault of the cell's outer ring comes with the layout.
+   * - Fault
+     - Patch
+     - Result in the run
+   * - Output mirror at 1:1.1
+     - ``tests/faults/classb_output_ratio.patch`` draws the output legs' gates 18.18 um long against the diode's 20 um, in the netlist and the layout alike
+     - ``gain_10na`` fails at every corner, 1.099 to 1.108
+   * - Sinking pFET's well on ``VDD``
+     - ``tests/faults/classb_sink_well_on_vdd.patch`` ties the sink's n-well and n ring to ``VDD`` instead of ``IIN``
+     - Listed miss. ``input_swing_range`` reads at most 19.1 mV (ss_cold_low, ``VREF`` at 1.5 V, ``IOUT`` at 0.5 V) against 13.8 mV without the fault, inside the 50 mV limit.
+   * - Gap in the outer ring
+     - ``tests/faults/classb_ring_gap.patch`` cuts 1 um out of the outer ring's left side
+     - The guard-ring check fails and prints the gap's place
+
+The well fault raises the sink's threshold with body effect, so the gate node must swing about 0.4 V lower, but the amplifier's output still reaches it at every corner and range point. A run of all three benches at every corner on the patched copy failed no row, and the ringing was lower than without the fault (``ring_40pa`` at most 6.7 %), because the well's capacitance moved from ``IIN`` to ``VDD``. The fault stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``, and the design was not changed to catch it.
+
+Not covered
+-----------
+
+The crossings of corner, temperature and supply beyond the six locked corners were not run on this cell. The input swing has no Monte Carlo row, and a probe of 40 samples on the schematic gave an amplifier offset sigma of about 5 mV, which only moves the voltage at which ``IIN`` is held. The 160 Hz stretch row and the area stretch row are missed as described above. The pair with the neuron is judged by the chain bench, which comes with the neuron.

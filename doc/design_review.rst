@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump is laid out and signed off after extraction, and the class-B mirror is built at schematic level.
+Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump and the class-B mirror are laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -98,31 +98,31 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - A minimum thick-oxide inverter on the refractory node, which falls at 0.33 V/us, conducts up to 5.7 uA while it passes between 0.82 V and 2.3 V, about 8.4 pC a spike at 3.3 V and 13 pC at 3.6 V. With the references and the load counted the budget came to about 20 pC against 15 pC.
      - The output stage is current-limited and snaps on its own feedback, only the first inverter's pull-down is limited, and the references are fed from a source of their own, so ``charge_per_spike`` counts the cell's own current.
-     - Not built yet. The neuron comes with issue 21 (schematic) and issue 22 (layout), and ``charge_per_spike`` stays under ``neuron:*`` in ``signoff/pending``.
+     - Not built yet. The neuron comes with issue 34 (schematic) and issue 22 (layout), and ``charge_per_spike`` stays under ``neuron:*`` in ``signoff/pending``.
    * - 15
      - Every class-B transient starts from a zero-input point that does not converge.
      - high
      - With both output devices off and an ideal amplifier, gmin and source stepping failed and ngspice kept a false point with 71 nA at ``IOUT``, still about 10 pA after 5 ms.
      - Each class-B deck draws 1 nA out of ``IIN`` first, steps to zero and settles before its stimulus, and prints a failing value when V(IIN) or ``IOUT`` is off at the start.
-     - Every class-B deck starts from 1 nA drawn out of ``IIN`` and ``remna.figures.classb`` checks the start at t = 0 and after the zero hold. ``tests/test_classb_benches.py`` starts the static bench from zero input with the output diode charged as at the false point (planted with ``.ic``, because the cell's own operating point at zero input converged at every corner and range point) and sees the failing value of every figure. ``tests/test_classb_figures.py`` fails V(IIN) 51 mV off and ``IOUT`` at 2.1 pA at either point of the start, in each bench. No run was voided at any corner, range point or sample in the class-B run at ``9cef4e6`` on the schematic. The runs after extraction come with the layout (issue 20) and stand in ``signoff/pending``.
+     - Every class-B deck starts from 1 nA drawn out of ``IIN`` and ``remna.figures.classb`` checks the start at t = 0 and after the zero hold. ``tests/test_classb_benches.py`` starts the static bench from zero input with the output diode charged as at the false point (planted with ``.ic``, because the cell's own operating point at zero input converged at every corner and range point) and sees the failing value of every figure. ``tests/test_classb_figures.py`` fails V(IIN) 51 mV off and ``IOUT`` at 2.1 pA at either point of the start, in each bench. No run was voided at any corner, range point or sample in the class-B run at ``9cef4e6`` on the schematic, nor in the run at ``6ab2166`` after extraction.
    * - 16
      - The class-B loop rings at small currents, and a row on ``IOUT`` cannot see it.
      - medium
      - A step from 50 pA to 100 pA rang by 78 % of its first excursion on V(IIN), and from 20 pA to 40 pA by 30 %, while ``IOUT`` showed no overshoot behind the output diode's pole.
      - Rows ``ring_100pa`` and ``ring_40pa`` on V(IIN), at most 25 % each, and a compensated amplifier output.
-     - The gate node carries about 2 pF of MIM and the tail runs at ``IBIAS`` / 4. In the class-B run at ``9cef4e6`` on the schematic the step from 20 pA to 40 pA rings by 3.5 % to 14.3 % and the step from 50 pA to 100 pA by 2.0 % or less over the six corners. ``tests/test_classb_figures.py`` holds the ring figure to 100 exp(-a pi / w) on a damped cosine and fails a swing that grows past its first excursion. The rows after extraction come with the layout (issue 20) and stand in ``signoff/pending``.
+     - The gate node carries about 2 pF of MIM and the tail runs at ``IBIAS`` / 4. In the class-B run at ``6ab2166`` after extraction the step from 20 pA to 40 pA rings by 5.7 % to 17.8 % and the step from 50 pA to 100 pA by 4.2 % or less over the six corners, with about 70 fF of wiring on ``IIN`` (3.5 % to 14.3 % and 2.0 % on the schematic at ``9cef4e6``). ``tests/test_classb_figures.py`` holds the ring figure to 100 exp(-a pi / w) on a damped cosine and fails a swing that grows past its first excursion.
    * - 17
      - The class-B idle output equals the neuron's leak.
      - medium
      - An idle output of 8 pA, a leak copy 5 % low and 2 pA of junction leakage at 85 C leave +0.5 pA on 1 pF, a false spike about every 2.4 s with no input.
      - ``zero_output`` and ``blocked_10na`` allow 2 pA, the output mirror is built of series units, and a chain bench holds the pair to no spike in 0.5 s at zero and at -10 nA input.
-     - The output mirror is 2 fingers of 4 series gates of 2/20 a device, with one 2 um drain column on ``IOUT``. In the class-B run at ``9cef4e6`` on the schematic ``zero_output`` reads at most 0.618 pA and ``blocked_10na`` at most 0.614 pA (0.619 pA over the range points), the netlist's drain leakage at 85 C. ``tests/test_classb_benches.py`` holds both to a run at gmin 1e-16 within 0.02 pA and to operating points with the input held by a DC source within 2 %. The rows after extraction come with the layout (issue 20), and the chain bench with issue 22, under ``classb:spec:*`` rows and ``chain:*`` in ``signoff/pending``.
+     - The output mirror is 2 fingers of 4 series gates of 2/20 a device, with one 2 um drain column on ``IOUT``. In the class-B run at ``9cef4e6`` on the schematic ``zero_output`` reads at most 0.618 pA and ``blocked_10na`` at most 0.614 pA (0.619 pA over the range points), the netlist's drain leakage at 85 C. ``tests/test_classb_benches.py`` holds both to a run at gmin 1e-16 within 0.02 pA and to operating points with the input held by a DC source within 2 %. After extraction, in the run at ``6ab2166``, ``zero_output`` reads at most 0.260 pA and ``blocked_10na`` at most 0.257 pA (0.264 pA over the range points), because the drawn drain on ``IOUT`` has half the area and perimeter that the netlist estimates (``doc/classb.rst``, Hand calculations). The chain bench comes with issue 22 and stays under ``chain:*`` in ``signoff/pending``.
    * - 18
      - Two planted faults of the plan fail other rows than the ones named.
      - medium
      - Without the feedback pFET the neuron either saves about 1.7 pC, which ``charge_per_spike`` cannot fail, or never switches. The class-B well fault was named at ``VREF`` = 1.8 V, where the amplifier still reaches the gate voltage.
      - The neuron's fault leaves out the leak copy, which only ``spikes_below_leak`` sees. The well fault names ``input_swing_range`` at ``VREF`` = 1.5 V and is a listed miss if no row fails.
-     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``) is a listed miss: on a patched copy of ``9cef4e6``, ``input_swing_range`` read at most 19.1 mV on the schematic (ss_cold_low, ``VREF`` at 1.5 V, against 11.3 mV without the fault), inside 50 mV, and it stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror is caught by ``gain_10na`` at every corner (1.10 to 1.12). The neuron's fault comes with issue 21 and stays under ``neuron:*``.
+     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``, the sink's well and n ring on ``VDD`` in the netlist and the layout) is a listed miss: in the run at ``6ab2166`` after extraction ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``VREF`` at 1.5 V, ``IOUT`` at 0.5 V, against 13.8 mV without the fault), inside 50 mV, and the three benches at every corner on a patched copy of that commit failed no row. It stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror, drawn with output gates of 18.18 um against 20 um in the netlist and the layout, is caught by ``gain_10na`` at every corner (1.099 to 1.108). The neuron's fault comes with issue 21 and stays under ``neuron:*``.
    * - 19
      - The LEF abstracts could not be used by a place-and-route flow (found in use, not in the review of the plan).
      - high
@@ -141,3 +141,5 @@ Bias stacks and the DC sweep. The first antibump netlist built its bias copies o
 The extracted netlist and the DC sweep. A transfer run on the extracted antibump takes about 25 s against 5 s on the schematic, with the same devices and nets. Most of the extra Newton steps fall beyond +-70 mV, where one middle half's inner node is held only by off devices. Putting the extracted devices in the schematic's order cut the steps in that range from 11,466 to 2,365 (979 on the schematic), so the cause is the order in which Magic writes the devices. The tolerances, ``itl2``, ``gminsteps``, ``rshunt`` and the KLU solver changed nothing. The benches now take their quasi-static curves from slow ramps instead (finding 6), which avoid the restarts.
 
 The class-B output probe and the trapezoidal rule. With ngspice's default trapezoidal integration the current through the probe on ``IOUT`` alternated from one time step to the next in the class-B probe transients, by 9 % peak to peak at 100 pA and 16 % at 10 nA on a mismatch sample, while V(IIN) stayed still, so a figure read at one point depended on which step it fell on. Gear integration (``method=gear`` in the configuration's ``[spice] options``) removed the alternation, and ``tests/test_classb_benches.py`` holds the settled gains of the static bench to operating points of the same inputs within 0.1 % at 10 nA and 0.2 % at 100 pA.
+
+The class-B gain sigma and the extraction. The 100-sample ``gain_10na_sigma`` read 0.90 % on the schematic, 1.18 % on the extracted netlist of a first floorplan of the cell (every block in one stack) and 0.84 % on that of the floorplan that was kept, with the same devices and sizes. A run of 300 samples on the kept floorplan gave 0.96 % (``doc/classb.rst``, Hand calculations). A 100-sample sigma scatters by about 7 % by itself, less than the gap between the two floorplans. Their extracted netlists differ only in wiring capacitance and in the order of the devices, and which of the two moves the figure was not studied. The row's 2 % limit is met by every one of these figures.

@@ -131,7 +131,9 @@ signoff sim signoff/antibump.toml transfer --corner sf_hot_high --samples 0
 
 `classb` is the half-wave rectifier of the speech detector, a class-B current mirror with active feedback (`remna/blocks/classb.py`, sizes in `remna/cells.py`). A wide-range amplifier on an nFET `DiffPair` holds `IIN` at `VREF` and drives one gate node, which turns on a sourcing nFET for a current drawn out of `IIN` and a sinking pFET, its n-well on `IIN`, for a current flowing in. The sunk current reaches `IOUT` through a 1:1 nFET `CurrentMirror` of narrow series units (2 fingers of 4 series gates of 2/20 a device), sized for a gain sigma of 1.5 % at -40 C by hand. The amplifier's tail runs at `IBIAS` / 4, and a `CapArray` of about 2 pF on the gate node holds the ringing at 40 pA. The ports are `VDD VSS IIN VREF IBIAS IOUT`, and you bias the cell with 1 nA into `IBIAS`.
 
-The cell exists at schematic level only (`netlist/classb.spice`). `signoff/classb.toml` has no layout yet, so every binding row is judged on the schematic (its `ROW/schematic` item, which gates), while the row after extraction stands in `signoff/pending`. Its three benches start from 1 nA drawn out of `IIN`, step to zero and hold for 99 ms before the stimulus, and `python -m remna.figures.classb` prints a failing value for every figure of a run whose start is off:
+The same parameter set gives the netlist (`netlist/classb.spice`) and the layout (`build/gds/classb.gds`, from `remna/layout/classb.py`). Each stage is one primitive in its own guard rings, and the sinking pFET sits in an n ring of its own on `IIN`. The output mirror's 160 um of series gate a device make it a row 368 um long along the bottom, and the other blocks stand above it in five columns, each column's nets on a met3 spine at its right and the spines joined by a channel of met2 lines over the output mirror. The ports are labelled on the last spine in the netlist's order, inside an outer p ring on `VSS`. The cell is 379.3 um by 38.0 um (14,421 um2) and misses the 3,000 um2 stretch row. `signoff/classb.toml` also judges `classb_small`, the same generator at other sizes, in DRC, LVS and LEF.
+
+The three benches start from 1 nA drawn out of `IIN`, step to zero and hold for 99 ms before the stimulus, and `python -m remna.figures.classb` prints a failing value for every figure of a run whose start is off:
 
 | Bench | Stimulus | Figures |
 |---|---|---|
@@ -139,10 +141,10 @@ The cell exists at schematic level only (`netlist/classb.spice`). `signoff/class
 | `benches/classb_rectify.sp` | 100 pA and 10 nA sines at 16 Hz and a 100 pA sine at 160 Hz | mean `IOUT` over two whole periods after two, over the amplitude / pi |
 | `benches/classb_ring.sp` | steps from 20 pA to 40 pA and from 50 pA to 100 pA | the reverse excursion of V(IIN) over its first excursion |
 
-Every row holds on the schematic at all six corners, at the 24 range points and over 100 samples at 27 C and -40 C, and the 160 Hz stretch row is missed because the gate node slews across the dead zone more slowly than the sine reverses. The figures, the hand calculations and the planted faults are in the draft datasheet `doc/classb.rst`. `signoff/classb.toml` sets `gmin=1e-15 abstol=1e-15 method=gear`, because ngspice's default gmin alone puts about 1 pA a volt on every node, and the trapezoidal rule made the output probe ring from step to step.
+In `signoff run signoff/classb.toml` at `6ab2166` every row holds after extraction at all six corners, at the 24 range points and over 100 samples at 27 C and -40 C, and the 160 Hz stretch row is missed because the gate node slews across the dead zone more slowly than the sine reverses. The run ends in `SIGNOFF OPEN`, because the planted fault with the sinking pFET's well on `VDD` fails no row and stands in `signoff/pending` as a listed miss. The output mirror at 1:1.1 and a gap in the outer ring are caught. The figures, the hand calculations and the faults are in the datasheet `doc/classb.rst`, whose tables `scripts/classb_datasheet.py` writes from one whole run and `tests/test_classb_datasheet.py` holds to the kept values. `signoff/classb.toml` sets `gmin=1e-15 abstol=1e-15 method=gear`, because ngspice's default gmin alone puts about 1 pA a volt on every node, and the trapezoidal rule made the output probe ring from step to step.
 
 ```sh
-signoff sim signoff/classb.toml static --corner ff_hot_high --schematic --samples 0
+signoff sim signoff/classb.toml static --corner ff_hot_high --samples 0
 ```
 
 ## Setting up on a fresh machine
@@ -172,7 +174,7 @@ make signoff                                  # guard-ring check, then every con
 signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
 ```
 
-The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `signoff/classb.toml` includes `classb.limits.toml` at schematic level. `neuron.limits.toml`, `chain.limits.toml` and `bandpass.limits.toml` belong to later blocks, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml`, `signoff/antibump.toml` and `signoff/classb.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `neuron.limits.toml`, `chain.limits.toml` and `bandpass.limits.toml` belong to later blocks, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml`, `signoff/antibump.toml` and `signoff/classb.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
 
 ### Crossing study
 
@@ -198,11 +200,12 @@ Every block meets every row at every crossing in the run that the page names. A 
 | Netlist | `make netlists` (Hdl21), with a port table of directions and uses beside it | `netlist/CELL.spice` for the placed cells |
 | Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
 | LEF | `make lefs` (Magic `lef write`, then `scripts/lef_clearance.py`) | `lef/CELL.lef` for the placed cells that are drawn |
-| Symbol | drawn for xschem | `symbols/antibump.sym`, with the testbench `benches/antibump_transfer.sch` |
+| Symbol | drawn for xschem | `symbols/antibump.sym` and `symbols/classb.sym`, with the testbenches `benches/antibump_transfer.sch` and `benches/classb_static.sch` |
 | Verilog-A model | `make models` (OpenVAF, into `build/osdi/antibump.osdi`) | the source `models/antibump.va` and its fitted parameters `models/antibump.mod` |
 | Datasheet | `scripts/datasheet.py` and `scripts/cell_pictures.py`, from one `signoff run signoff/antibump.toml` | `doc/antibump.rst`, its plots in `doc/figures/` and the run's values and report in `doc/runs/antibump/` |
+| Datasheet | `scripts/classb_datasheet.py` and `scripts/cell_pictures.py --cell classb`, from one `signoff run signoff/classb.toml` | `doc/classb.rst`, its layout picture in `doc/figures/` and the run's values and report in `doc/runs/classb/` |
 
-The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances, the antibump and the class-B mirror (`PLACED` in `remna/cells.py`). The class-B mirror has a netlist and no layout or LEF yet, and the cells with a layout are `DRAWN`. The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py` and the antibump, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists the testbench with xschem in batch mode and holds the symbol's pins to the ports of `netlist/antibump.spice`, in order.
+The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances, the antibump and the class-B mirror (`PLACED` in `remna/cells.py`). Every cell with a netlist also has a layout (`DRAWN`). The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists each testbench with xschem in batch mode and holds each symbol's pins to the ports of its cell's netlist, in order and direction.
 
 ## LEF abstracts
 
@@ -248,7 +251,7 @@ Netlists are written in `.venv-hdl21` and layouts are drawn in `.venv`, so the m
 | `remna/kit.py`, `remna/primitives.py` | Device limits and the primitives' parameter sets |
 | `remna/blocks/` | Each block's parameter set and its rows of primitives (`antibump.py`, `classb.py`) |
 | `remna/netlist/` | Hdl21 generators (`primitives.py`, `antibump.py`, `classb.py`), with `write`, `port_table` and `module_of` in the package |
-| `remna/layout/` | klayout.db drawing (`primitives.py`, `antibump.py`), with `draw` in the package |
+| `remna/layout/` | klayout.db drawing (`primitives.py`, `antibump.py`, `classb.py`), with `draw` in the package; the blocks share the primitives' spine and escape helpers |
 | `remna/figures/` | The benches' post scripts, one module a block (`python -m remna.figures.antibump transfer`, `python -m remna.figures.classb static`), with the shared readers in the package |
 | `remna/checks/` | The project's own layout checks |
 | `remna/cells.py`, `remna/build.py` | Test instances, the size grid and the build entry point |
