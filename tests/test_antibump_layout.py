@@ -3,41 +3,17 @@
 import klayout.db as db
 import pytest
 
-from remna.blocks.antibump import PORTS
 from remna.cells import ANTIBUMP
-from remna.kit import LAYERS
 from remna.layout import draw
 from remna.layout.antibump import PAIR_NETS
 from remna.layout.primitives import Canvas, take_pins
-
-PIN_LAYERS = ("met1", "met2", "met3", "met4")
+from test_block_layouts import labels
 
 
 @pytest.fixture(scope="module")
 def drawn():
     print("drawing the antibump")
     return draw("antibump", ANTIBUMP)
-
-
-def labels(layout, cell):
-    found = []
-    for name in PIN_LAYERS:
-        for shape in cell.shapes(layout.layer(*LAYERS[f"{name}_label"])).each():
-            found.append((shape.dtext.string, name))
-    return found
-
-
-def test_ports_labelled_on_metal_in_netlist_order(drawn):
-    found = labels(drawn.layout, drawn.cell)
-    print(found)
-    assert [net for net, _ in found] == list(PORTS)
-    assert {layer for _, layer in found} == {"met3"}
-
-
-def test_no_label_below_the_top_cell(drawn):
-    for index in drawn.cell.each_child_cell():
-        child = drawn.layout.cell(index)
-        assert labels(drawn.layout, child) == [], child.name
 
 
 def test_every_block_is_placed_once(drawn):

@@ -3,13 +3,11 @@
 import klayout.db as db
 import pytest
 
-from remna.blocks.classb import PORTS
 from remna.cells import CLASSB
 from remna.kit import RULES
 from remna.layout import draw
 from remna.layout.classb import COLUMNS, blocks_of, channel_nets, landing, n_ring, nets_of
 from remna.layout.primitives import Canvas, spine_nets
-from test_antibump_layout import labels
 
 R = RULES
 
@@ -28,19 +26,6 @@ def blocks():
 
 def region(canvas, name):
     return db.Region(canvas.cell.begin_shapes_rec(canvas.layer(name)))
-
-
-def test_ports_labelled_on_met3_in_netlist_order(drawn):
-    found = labels(drawn.layout, drawn.cell)
-    print(found)
-    assert [net for net, _ in found] == list(PORTS)
-    assert {layer for _, layer in found} == {"met3"}
-
-
-def test_no_label_below_the_top_cell(drawn):
-    for index in drawn.cell.each_child_cell():
-        child = drawn.layout.cell(index)
-        assert labels(drawn.layout, child) == [], child.name
 
 
 def test_every_block_is_placed_once(drawn, blocks):
@@ -110,3 +95,20 @@ def test_spine_nets_refuse_a_port_that_no_block_reaches():
     with pytest.raises(ValueError, match="no block has a pin on C"):
         spine_nets([("A", 0, 0, 1)], ("A", "C"))
     assert spine_nets([("A", 0, 0, 1)], ("A", "C"), shared=("C",)) == ["A", "C"]
+
+
+def test_column_without_a_pin_on_a_channel_net_fails(monkeypatch):
+    import remna.layout.classb as layout
+
+    # The sourcing nFET claims an n ring on turn, which it does not draw
+    drawn = layout.blocks_of
+
+    def claimed(cell, target):
+        blocks = drawn(cell, target)
+        canvas, nets, _ = blocks["source"]
+        blocks["source"] = (canvas, nets, "turn")
+        return blocks
+
+    monkeypatch.setattr(layout, "blocks_of", claimed)
+    with pytest.raises(ValueError, match="column source has no pin on turn"):
+        layout.draw_classb(CLASSB)

@@ -5,7 +5,7 @@ import klayout.db as db
 from ..blocks.classb import PORTS, ClassB
 from ..kit import RULES, snap
 from ..primitives import GuardRing
-from .primitives import (SPINE_PITCH, SPINE_WIDTH, STUB, Canvas, corner, draw_caparray, draw_leg_row, draw_mirror,
+from .primitives import (SPINE_WIDTH, STUB, Canvas, corner, draw_caparray, draw_leg_row, draw_mirror,
                          draw_pair, draw_unit, escapes, guard_ring, outer_ring, spine_lines, spine_nets, spine_places,
                          stubs, take_pins, via1, via2, via3)
 
@@ -140,7 +140,7 @@ def draw_classb(cell):
     # Channel lines above the output mirror
     output = blocks["output"][0].cell.dbbox()
     channel_y0 = snap(output.height() + BLOCK_GAP + CHANNEL_PITCH / 2)
-    channel_y = {net: snap(channel_y0 + CHANNEL_PITCH * place_) for place_, net in enumerate(shared)}
+    channel_y = {net: snap(channel_y0 + CHANNEL_PITCH * row) for row, net in enumerate(shared)}
     base = snap(max(channel_y.values()) + CHANNEL_PITCH / 2 + BLOCK_GAP)
 
     # Columns from the left, blocks stacked with their right ring edges aligned and a spine on the right
@@ -165,8 +165,9 @@ def draw_classb(cell):
             index += 1
             column_ends += place(top, blocks["output"], snap(right - output.right), snap(-output.bottom), index)
         spine_x = spine_places(spine_nets(column_ends, PORTS if last else (), shared), right)
-        if not set(shared) & nets <= set(spine_x):
-            raise ValueError(f"column {', '.join(column)} reaches no end of {', '.join(sorted(set(shared) & nets - set(spine_x)))}")
+        unreached = sorted(set(shared) & nets - set(spine_x))
+        if unreached:
+            raise ValueError(f"column {', '.join(column)} has no pin on {', '.join(unreached)}, which the channel joins")
         reach = stubs(top, column_ends, spine_x)
 
         # Each shared net's line down to its channel line
@@ -178,6 +179,8 @@ def draw_classb(cell):
         spines.append((spine_x, reach))
         x = snap(max(spine_x.values()) + SPINE_WIDTH / 2 + COLUMN_GAP)
     right_edge = max(max(spine_x.values()) for spine_x, _ in spines)
+
+    # Left edge: the output mirror may reach past the first column
     left = min(0.0, right - output.width())
 
     # Channel lines from the first spine of each net to its last
