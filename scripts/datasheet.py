@@ -467,6 +467,15 @@ def run_of(run_folder, revision="HEAD"):
     return found.stdout.strip(), datetime.datetime.fromtimestamp(stamp, datetime.timezone.utc).strftime("%Y-%m-%d")
 
 
+def checked_run(run_folder, revision="HEAD"):
+    """Report, commit and date of a run whose committed inputs are those of its commit and still those of HEAD."""
+    report = read_report(Path(run_folder) / "report.json")
+    commit, date = run_of(run_folder, revision)
+    check_inputs(report, commit)
+    check_inputs(report, "HEAD")
+    return report, commit, date
+
+
 def write(run_folder, datasheet, kept, figures, commit, date, config=CONFIG):
     """Tables of the datasheet, its plots and the kept copies of the run's values and report."""
     run_folder = Path(run_folder)
@@ -517,12 +526,7 @@ def main(argv=None):
     parser.add_argument("--commit", default="HEAD", help="the commit that the run was made at")
     options = parser.parse_args(argv)
     try:
-        commit, date = run_of(options.run, options.commit)
-        report = read_report(Path(options.run) / "report.json")
-
-        # The run's committed inputs must be those of its commit and still those of HEAD
-        check_inputs(report, commit)
-        check_inputs(report, "HEAD")
+        _, commit, date = checked_run(options.run, options.commit)
         print(f"datasheet: run {options.run} at commit {commit} on {date}")
         write(options.run, options.datasheet, options.kept, options.figures, commit, date)
     except DatasheetError as error:

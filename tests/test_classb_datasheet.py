@@ -369,3 +369,19 @@ def test_kept_copy_of_the_same_file_is_left_alone(tmp_path):
     classb_datasheet.write(run, sheet, run, "abc1234", "2026-01-01", config=config,
                            values_file=shutil.copy(run / "spec" / "values.csv", run / "values.csv"))
     assert (run / "values.csv").read_text() == (run / "spec" / "values.csv").read_text()
+
+
+def test_checked_run_takes_the_kept_run_and_fails_a_changed_input(tmp_path):
+    import datasheet
+
+    text = DATASHEET.read_text()
+    commit, _ = run_named(text)
+    kept = values_file(text).parent
+    report, found, _ = datasheet.checked_run(kept, commit)
+    assert found == commit and report["verdict"]
+
+    # The same report with another digest for the configuration
+    report["inputs"]["signoff/classb.toml"] = "0" * 64
+    (tmp_path / "report.json").write_text(json.dumps(report))
+    with pytest.raises(DatasheetError, match="another signoff/classb.toml"):
+        datasheet.checked_run(tmp_path, commit)
