@@ -4,6 +4,7 @@ from .kit import (CAP_MAX, CAP_MIN, CAP_UNITS_MAX, FINGERS_MAX, L_MAX, L_MIN, PA
                   W_DRAWN, W_MIN)
 from .blocks.antibump import Antibump
 from .blocks.classb import ClassB
+from .blocks.neuron import Neuron
 from .primitives import CapArray, CurrentMirror, DiffPair, LegRow, UnitMos
 
 # One device of each kind, each inside its guard ring
@@ -224,11 +225,28 @@ CLASSB_SMALL = ClassB(
     output=CurrentMirror("classb_small_output", UnitMos("n", w=1.0, l=10.0, fingers=2, series=2)),
     compensation=CapArray("classb_small_compensation", w=6.0, l=6.0, units=8, groups=2, dummies=False),
 )
-NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB, CLASSB_SMALL.name: CLASSB_SMALL}
+
+# Leaky integrate-and-fire neuron. The input mirror's 400 um2 a side holds the rate spread near 2% at -40 C,
+# and the membrane of eight MIM units sets about 700 Hz at 1 nA.
+NEURON = Neuron(
+    "neuron",
+    input=UnitMos("p", w=5.0, l=20.0, fingers=4),
+    cascode=UnitMos("p", w=5.0, l=0.5, fingers=4),
+    membrane=CapArray("neuron_membrane", w=7.1, l=7.1, units=4, groups=2, dummies=False),
+    leak=CurrentMirror("neuron_leak", UnitMos("n", w=1.0, l=16.0, fingers=2)),
+    bias=UnitMos("n", w=2.0, l=8.0),
+    bias_p=UnitMos("p", w=0.42, l=2.0),
+    switch_n=UnitMos("n", w=0.42, l=0.5),
+    switch_p=UnitMos("p", w=0.42, l=0.5),
+    long_n=UnitMos("n", w=0.42, l=4.0),
+)
 
 # Cells with a layout and a LEF
-DRAWN = NETLISTS
+DRAWN = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB, CLASSB_SMALL.name: CLASSB_SMALL}
+
+# Cells with a netlist
+NETLISTS = {**DRAWN, NEURON.name: NEURON}
 
 # Cells that a user places, whose netlists (and LEFs, where drawn) are committed; the size grid is built
 # and judged in build/
-PLACED = [*UNITS, *MIRRORS, *PAIRS, CAPARRAY.name, ANTIBUMP.name, CLASSB.name]
+PLACED = [*UNITS, *MIRRORS, *PAIRS, CAPARRAY.name, ANTIBUMP.name, CLASSB.name, NEURON.name]

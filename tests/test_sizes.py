@@ -148,9 +148,9 @@ def test_every_placed_cell_has_committed_views(name):
 
 
 def test_committed_views_are_rebuilt_by_signoff():
-    entries = tomllib.loads((ROOT / "signoff" / "primitives.toml").read_text())["rebuilt"]
-    entries += tomllib.loads((ROOT / "signoff" / "antibump.toml").read_text())["rebuilt"]
-    entries += tomllib.loads((ROOT / "signoff" / "classb.toml").read_text())["rebuilt"]
+    entries = []
+    for config in ("primitives", "antibump", "classb", "neuron"):
+        entries += tomllib.loads((ROOT / "signoff" / f"{config}.toml").read_text())["rebuilt"]
     committed = sorted(entry["committed"] for entry in entries)
     expected = sorted([f"netlist/{name}.spice" for name in PLACED] + [f"lef/{name}.lef" for name in PLACED if name in DRAWN])
     assert committed == expected

@@ -5,10 +5,11 @@ import sys
 import hdl21 as h
 
 from ..kit import SUPPLY_USE
-from . import antibump, classb, primitives
+from . import antibump, classb, neuron, primitives
 
 # Generators by parameter set, merged from the primitives and each block
-GENERATORS = {**primitives.GENERATORS, **antibump.GENERATORS, **classb.GENERATORS}
+GENERATORS = {**primitives.GENERATORS, **antibump.GENERATORS, **classb.GENERATORS,
+              **neuron.GENERATORS}
 
 
 def module_of(cell):

@@ -1,0 +1,171 @@
+"""Figures of the neuron's benches, read back from the runs that the decks write."""
+
+import sys
+from pathlib import Path
+
+from . import BenchError, read_columns, run
+
+RUN_COLUMNS = ["spike", "supply", "stop_s"]
+
+# Stop of a mismatch sample's rate run, which prints the rate alone
+SAMPLE_STOP = 5e-3
+
+# Share of each gap between spikes left out at both ends when the low level is read, to keep the edges out.
+# A gap with no point inside is a dip within a spike, and reads VDD/2 at least.
+EDGE_SHARE = 0.02
+
+
+def read_run(path, extra=()):
+    """Times and columns of a run that reached the deck's stop."""
+    path = Path(path)
+    times, columns = read_columns(path, [*RUN_COLUMNS, *extra])
+    stop = columns["stop_s"][0]
+    if times[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{path} ends at {times[-1]:g} s, before the deck's stop at {stop:g} s")
+    return times, columns
+
+
+def crossings(times, values, level):
+    """Rising and falling crossings of a level, each a time found by linear interpolation."""
+    rising, falling = [], []
+    for index in range(len(values) - 1):
+        before, after = values[index], values[index + 1]
+        if (before < level) == (after < level):
+            continue
+        time = times[index] + (level - before) * (times[index + 1] - times[index]) / (after - before)
+        (rising if after >= level else falling).append(time)
+    return rising, falling
+
+
+def spikes(times, columns):
+    """Rising edges of SPIKE through VDD/2, and each spike's (rise, fall) where the run holds its fall."""
+    half = columns["supply"][0] / 2
+    rising, falling = crossings(times, columns["spike"], half)
+    whole = []
+    for rise in rising:
+        fall = next((time for time in falling if time > rise), None)
+        if fall is not None:
+            whole.append((rise, fall))
+    return rising, whole
+
+
+def rate_of(rising):
+    """Spikes a second over the whole periods after the first spike, or None for fewer than two."""
+    if len(rising) < 3:
+        return None
+    return (len(rising) - 1) / (rising[-1] - rising[0])
+
+
+def span_values(times, values, start, stop):
+    return [value for time, value in zip(times, values) if start <= time <= stop]
+
+
+def integral(times, values, start, stop):
+    """Integral of values from start to stop, read off their running trapezoidal sum at both ends.
+
+    Under the trapezoidal rule a source's current rings from step to step, but its running sum over the
+    simulator's own points is the charge, so the ends interpolate that sum and never the current.
+    """
+    if not times[0] <= start <= stop <= times[-1]:
+        raise BenchError(f"the integral from {start:g} s to {stop:g} s lies outside the run to {times[-1]:g} s")
+    running = [0.0]
+    for index in range(len(times) - 1):
+        running.append(running[-1] + (values[index] + values[index + 1]) / 2 * (times[index + 1] - times[index]))
+
+    def at(time):
+        index = next(place for place in range(1, len(times)) if times[place] >= time)
+        share = (time - times[index - 1]) / (times[index] - times[index - 1])
+        return running[index - 1] + share * (running[index] - running[index - 1])
+
+    return at(stop) - at(start)
+
+
+def rate(folder):
+    """Figures of the rate bench as (name, value) pairs; a sample's run prints its rate alone."""
+    path = Path(folder) / "rate.dat"
+    times, columns = read_run(path, ["icell"])
+    rising, whole = spikes(times, columns)
+    found = rate_of(rising)
+    if found is None:
+        print(f"figures: {path} holds {len(rising)} spikes, fewer than two whole periods, so no figure",
+              file=sys.stderr)
+        return []
+    results = [("rate_1na_hz", found)]
+    if columns["stop_s"][0] <= SAMPLE_STOP * (1 + 1e-9):
+        return results
+
+    # Width and levels of each spike whose fall the run holds
+    supply = columns["supply"][0]
+    peaks = [max(span_values(times, columns["spike"], rise, fall)) for rise, fall in whole]
+    gaps = []
+    for (_, fall), (rise, _) in zip(whole, whole[1:]):
+        edge = EDGE_SHARE * (rise - fall)
+        inside = span_values(times, columns["spike"], fall + edge, rise - edge)
+        gaps.append(max(inside or [supply / 2, *span_values(times, columns["spike"], fall, rise)]))
+    results.append(("spike_width_us", 1e6 * max(fall - rise for rise, fall in whole)))
+    results.append(("spike_high_margin_v", supply - min(peaks)))
+    if gaps:
+        results.append(("spike_low_v", max(gaps)))
+
+    # Charge over whole periods from the middle of the first gap to the middle of the last, so that no
+    # spike's burst of current is cut at either end
+    start, stop = (rising[0] + rising[1]) / 2, (rising[-2] + rising[-1]) / 2
+    charge = integral(times, columns["icell"], start, stop)
+    results.append(("charge_per_spike_pc", 1e12 * charge / (len(rising) - 2)))
+    return results
+
+
+RATIO_RUNS = {"10na": "ratio_10na.dat", "1na": "ratio_1na.dat", "100pa": "ratio_100pa.dat"}
+
+
+def ratio(folder):
+    """Figures of the ratio bench as (name, value) pairs, each printed only where both rates exist."""
+    rates = {}
+    for name, file in RATIO_RUNS.items():
+        path = Path(folder) / file
+        times, columns = read_run(path)
+        rising, _ = spikes(times, columns)
+        rates[name] = rate_of(rising)
+        if rates[name] is None:
+            print(f"figures: {path} holds {len(rising)} spikes, fewer than two whole periods", file=sys.stderr)
+    results = []
+    for figure, upper, lower in (("ratio_10na_1na", "10na", "1na"), ("ratio_1na_100pa", "1na", "100pa")):
+        if rates[upper] is not None and rates[lower] is not None:
+            results.append((figure, rates[upper] / rates[lower]))
+    return results
+
+
+def leak(folder):
+    """Figures of the leak bench as (name, value) pairs: the supply current at rest over the second half of
+    its run, the spikes at 5 pA and the rate at 40 pA."""
+    path = Path(folder) / "leak_rest.dat"
+    times, columns = read_run(path, ["icell", "ireference"])
+    rising, _ = spikes(times, columns)
+    if rising:
+        raise BenchError(f"{path} spikes {len(rising)} times with no input")
+    start, stop = times[-1] / 2, times[-1]
+    total = [cell + reference for cell, reference in zip(columns["icell"], columns["ireference"])]
+    results = [("quiescent_current_na", 1e9 * integral(times, total, start, stop) / (stop - start))]
+    times, columns = read_run(Path(folder) / "leak_5pa.dat")
+    rising, _ = spikes(times, columns)
+    results.append(("spikes_5pa", len(rising)))
+    path = Path(folder) / "leak_40pa.dat"
+    times, columns = read_run(path)
+    rising, _ = spikes(times, columns)
+    found = rate_of(rising)
+    if found is None:
+        print(f"figures: {path} holds {len(rising)} spikes, fewer than two whole periods", file=sys.stderr)
+    else:
+        results.append(("rate_40pa_hz", found))
+    return results
+
+
+BENCHES = {"rate": rate, "ratio": ratio, "leak": leak}
+
+
+def main(argv=None):
+    return run(BENCHES, "remna.figures.neuron", argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
