@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump and the class-B mirror are laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), ``signoff run signoff/neuron.toml`` of 2026-12-24 at commit ``9f41c25`` on the neuron's schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,8 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - The neuron's output stage spends the charge budget.
      - high
      - A minimum thick-oxide inverter on the refractory node, which falls at 0.33 V/us, conducts up to 5.7 uA while it passes between 0.82 V and 2.3 V, about 8.4 pC a spike at 3.3 V and 13 pC at 3.6 V. With the references and the load counted the budget came to about 20 pC against 15 pC.
-     - The output stage is current-limited and snaps on its own feedback, only the first inverter's pull-down is limited, and the references are fed from a source of their own, so ``charge_per_spike`` counts the cell's own current.
-     - Not built yet. The neuron comes with issue 34 (schematic) and issue 22 (layout), and ``charge_per_spike`` stays under ``neuron:*`` in ``signoff/pending``.
+     - The output stage is current-limited (4 nA) and snaps on its own feedback, and the references are fed from a source of their own, so ``charge_per_spike`` counts the cell's own current. Of the plan's two ways to keep the first stage from fighting the reset, the neuron takes the second: its pull-up is a 4 nA pFET current and the feedback path holds a series pFET that ``SPIKE`` cuts, because a pull-up pFET whose gate is the follower's output conducts microamperes at the 0.5 V it sits at near the threshold. The feedback drives the follower's output and not the membrane, so no charge tops the membrane up to the rail.
+     - ``charge_per_spike`` at all six corners in the neuron run at ``9f41c25`` on the schematic: 5.44 pC to 8.61 pC against 15 pC. The hand calculation (5.5 pC at tt by its terms, 6.69 pC read) is in ``doc/neuron.rst``, and ``tests/test_neuron_benches.py`` holds the figure to ngspice's own running integral over four periods within 1 %. The row after extraction waits for the layout (issue 22) as ``neuron:spec:charge_per_spike`` in ``signoff/pending``.
    * - 15
      - Every class-B transient starts from a zero-input point that does not converge.
      - high
@@ -122,13 +122,25 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - medium
      - Without the feedback pFET the neuron either saves about 1.7 pC, which ``charge_per_spike`` cannot fail, or never switches. The class-B well fault was named at ``VREF`` = 1.8 V, where the amplifier still reaches the gate voltage.
      - The neuron's fault leaves out the leak copy, which only ``spikes_below_leak`` sees. The well fault names ``input_swing_range`` at ``VREF`` = 1.5 V and is a listed miss if no row fails.
-     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``, the sink's well and n ring on ``VDD`` in the netlist and the layout) is a listed miss: in the run at ``6ab2166`` after extraction ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``VREF`` at 1.5 V, ``IOUT`` at 0.5 V, against 13.8 mV without the fault), inside 50 mV, and the three benches at every corner on a patched copy of that commit failed no row. It stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror, drawn with output gates of 18.18 um against 20 um in the netlist and the layout, is caught by ``gain_10na`` at every corner (1.099 to 1.108). The neuron's fault comes with issue 21 and stays under ``neuron:*``.
+     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``, the sink's well and n ring on ``VDD`` in the netlist and the layout) is a listed miss: in the run at ``6ab2166`` after extraction ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``VREF`` at 1.5 V, ``IOUT`` at 0.5 V, against 13.8 mV without the fault), inside 50 mV, and the three benches at every corner on a patched copy of that commit failed no row. It stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror, drawn with output gates of 18.18 um against 20 um in the netlist and the layout, is caught by ``gain_10na`` at every corner (1.099 to 1.108). The neuron's fault (``tests/faults/neuron_leak_left_out.patch``, the leak copy's drain on ``VSS``) is caught by ``spikes_below_leak`` in the neuron run at ``9f41c25`` on the schematic.
    * - 19
      - The LEF abstracts could not be used by a place-and-route flow (found in use, not in the review of the plan).
      - high
      - OpenROAD, with the kit's ``sky130_fd_sc_hd__nom.tlef`` and each LEF placed alone with its pins on the die's edge, left a met1 spacing fault beside ``mirror_n``'s ``IBIAS`` pin, where a via pad overhung the pin within 0.28 um of an obstruction over 3 um wide. Of the 73 cells, 29 units, mirrors, pairs and one leg row had 1 to 10 such faults in 16 detailed-route iterations, and four two-row pairs (W = 4 um and L = 4 um, W = 12 um and L = 20 um, both kinds) had no access point for ``DP``, under a met2 obstruction over the whole cell. No pin had ``DIRECTION`` or ``USE``, so ``VDD`` and ``VSS`` were read as signals. The thick-oxide marker reached 0.055 um past the outline of every cell.
      - ``scripts/lef.tcl`` gives each pin the direction and use of the netlist's port table. ``scripts/lef_clearance.py`` keeps no obstruction within the spacing plus the via pad's reach of a pin and only a narrow band within the wide-metal spacing plus that reach, on the pin's layer and each layer above it. A pair's input bus sits 0.3 um over its tail bus. Every layout draws its boundary over every drawn layer, and the LEF outline follows it.
      - ``tests/test_lef_route.py`` routes all 73 cells clean and fails on ``tests/faults/lef_clearance_lost.patch``. ``tests/test_lef.py`` holds each pin's direction and use to the port table, ``VDD`` to ``USE POWER`` and ``VSS`` to ``USE GROUND``, and every GDS inside its outline, and fails on a marker 0.1 um past it. ``signoff`` lef, DRC, LVS and extraction pass on every cell in the runs at ``7688e72``.
+   * - 27
+     - The neuron loses spikes at coarse time steps.
+     - high
+     - In the tile's probe the reset won the race before ``SPIKE`` switched when a step landed on a spike: 29 spikes with a 200 us step against 39 with 20 us.
+     - Every step of a spike waits for the one before it: ``trip`` latches low, the refractory node rises, ``SPIKE`` rises, and only then are the follower and ``trip`` reset (``doc/neuron.rst``, Design). The configuration keeps the trapezoidal rule, because Gear integration with a 10 us step once settled a mismatch sample on the unstable midpoint of the spike loop (Found while building).
+     - ``tests/test_neuron_benches.py`` runs the rate bench at tt with a largest step of 10 us and of 2.5 us: 6 spikes each, rates 718.33 Hz and 718.28 Hz. All 200 mismatch samples of the run at ``9f41c25`` print a rate. The tile's reset count (finding 31) comes with the tile.
+   * - 28
+     - A steady tone raises the filter's offset past a fixed leak.
+     - high
+     - A 60 mV tone raises the filter's DC input from 568 pA to 1369 pA at tt, and about 7 % to 21 % of parts would fire with a fixed 100 pA leak.
+     - The leak follows the filter's DC input through its ``IDC`` output, so the neuron's leak copy works from 10 pA to 3 nA: 2 fingers of 1/16 a side, 97.6 % of its reference at 3 nA with 0.2 V on the membrane and 101.1 % with 1.5 V. The input mirror is cascoded on both sides, so that its copy error does not grow with the input and the leak taken off it (Found while building).
+     - ``tests/test_neuron_benches.py`` holds the rate at tt with ``ILEAK`` + 1 nA drawn out of ``IIN`` to the rate at 1 nA with ``ILEAK`` at 10 pA: +1.21 % at 170 pA, and +5.01 % at 3 nA, a listed miss of 0.01 % (the base run loses 1 % to its own leak, and the leak copy is in triode over the first few UT of each ramp, ``doc/neuron.rst``). The filter's ``IDC`` comes with issue 35 and the tile's tone rows with the tile.
 
 Found while building
 --------------------
@@ -143,3 +155,9 @@ The extracted netlist and the DC sweep. A transfer run on the extracted antibump
 The class-B output probe and the trapezoidal rule. With ngspice's default trapezoidal integration the current through the probe on ``IOUT`` alternated from one time step to the next in the class-B probe transients, by 9 % peak to peak at 100 pA and 16 % at 10 nA on a mismatch sample, while V(IIN) stayed still, so a figure read at one point depended on which step it fell on. Gear integration (``method=gear`` in the configuration's ``[spice] options``) removed the alternation, and ``tests/test_classb_benches.py`` holds the settled gains of the static bench to operating points of the same inputs within 0.1 % at 10 nA and 0.2 % at 100 pA.
 
 The class-B gain sigma and the extraction. The 100-sample ``gain_10na_sigma`` read 0.90 % on the schematic, 1.18 % on the extracted netlist of a first floorplan of the cell (every block in one stack) and 0.84 % on that of the floorplan that was kept, with the same devices and sizes. A run of 300 samples on the kept floorplan gave 0.96 % (``doc/classb.rst``, Hand calculations). A 100-sample sigma scatters by about 7 % by itself, less than the gap between the two floorplans. Their extracted netlists differ only in wiring capacitance and in the order of the devices, and which of the two moves the figure was not studied. The row's 2 % limit is met by every one of these figures.
+
+The neuron's input mirror and the leak. The first netlist had one cascode, on the copy only, and the diode side sat at its gate voltage while the copy sat about 0.23 V below ``VDD``. The copy then carried 94.0 % of the input at 1 nA and 93.7 % at 4 nA at tt. With ``ILEAK`` at 3 nA and 4 nA drawn out of ``IIN``, that 6 % of the larger input came off the 1 nA that the membrane should have kept, and the rate fell by 16 %. A second cascode of the same size on the diode side, its gate on ``IIN`` too, puts both devices at the same drain voltage, and the copy carries 100.4 % at both currents.
+
+The neuron and the integration rule. Under Gear integration with reltol 1e-4 and a 10 us step, one of 100 mismatch samples at -40 C stopped after two spikes with every stage of the spike loop at mid-rail, drawing 30 uA. The same deck with reltol 1e-6 and a 0.5 us step fired its third spike on time, so the state is the loop's unstable midpoint, which Gear's damping holds when the step is long. Under the trapezoidal rule every sample fires, but the current through the ``VDD`` source alternates by about 1.9 uA from one step to the next between spikes. ``remna.figures.neuron`` therefore reads charge from the running trapezoidal sum of that current over the simulator's own points, whose ends fall in the quiet middle of a gap, and not from the current at an interpolated point.
+
+The neuron's refractory node. At the start of each spike the refractory node is kicked to about 4.1 V, 0.8 V above ``VDD``, as ``trip`` is restored, and it then falls from there at the 12 nA copy of ``IREFR``. The kick is in the schematic at fine tolerances too (reltol 1e-6, a 50 ns step), and it sets part of the spike width. Its coupling path was not traced.

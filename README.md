@@ -147,13 +147,27 @@ In `signoff run signoff/classb.toml` at `6ab2166` every row holds after extracti
 signoff sim signoff/classb.toml static --corner ff_hot_high --samples 0
 ```
 
+## Leaky integrate-and-fire neuron
+
+`neuron` turns the current drawn out of `IIN` into spikes on `SPIKE` whose rate is proportional to it, after a fixed leak set by `ILEAK` has been taken off (`remna/blocks/neuron.py`, sizes in `remna/cells.py`). A pFET mirror of 400 um2 a side, with a cascode on each side, copies the input onto a MIM membrane of about 0.89 pF, and an nFET mirror copies `ILEAK` out of it. A follower on the membrane drives a pull-down against a 4 nA pFET current, and the stage latches on a feedback pFET into the follower's output once the membrane reaches about 1.56 V. The spike then runs as a chain of steps that each wait for the one before: the refractory node rises and resets the membrane, `SPIKE` rises, the follower is reset, and the refractory node falls through a 12 nA copy of `IREFR` until a current-limited output stage flips and pulls it down on its own feedback. No time step of the simulator can cut a spike short. The ports are `VDD VSS IIN IBIAS ILEAK IREFR SPIKE`, and you bias the cell with 1 nA into `IBIAS` and `IREFR` and 10 pA to 3 nA into `ILEAK`.
+
+The neuron is built at schematic level so far (`netlist/neuron.spice`), and its layout comes with a later issue. Three benches judge it, and `python -m remna.figures.neuron` reads their runs:
+
+| Bench | Stimulus | Figures |
+|---|---|---|
+| `benches/neuron_rate.sp` | 1 nA from a membrane at 0.9 V | rate over whole periods after the first spike, longest spike, least peak, highest level between spikes, charge per spike; the rate alone for a mismatch sample |
+| `benches/neuron_ratio.sp` | 10 nA, 1 nA and 100 pA | rate at 10 nA over 1 nA, and at 1 nA over 100 pA |
+| `benches/neuron_leak.sp` | no input, then 5 pA and 40 pA for 0.5 s each | supply current at rest, spikes at 5 pA, rate at 40 pA |
+
+In `signoff run signoff/neuron.toml` at `9f41c25` every row is met on the schematic at all six corners and over 100 samples at 27 C and -40 C, and the rows wait in `signoff/pending` for the extracted netlist. The rate at 1 nA spans 512 Hz to 1040 Hz over the corners, its spread is 2.17 % at 27 C and 2.33 % at -40 C, and the charge per spike is at most 8.6 pC. The planted fault that leaves out the leak copy is caught by `spikes_below_leak`. The datasheet draft with the hand calculations is `doc/neuron.rst`. `signoff/neuron.toml` sets `gmin=1e-15 abstol=1e-15 reltol=1e-4 chgtol=1e-16` and keeps the trapezoidal rule, because Gear integration with a long step once settled a run on the unstable midpoint of the spike loop.
+
 ## Setting up on a fresh machine
 
 You need these tools on your PATH: Python 3.11, ngspice, Magic, Netgen, KLayout, xschem, OpenVAF and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
 
 ```sh
 make        # builds the virtual environments, every netlist, layout, LEF and model, and signs them off
-make test   # runs the tests, then the sign-off of the primitives, the antibump and the class-B mirror, then prints the pending list
+make test   # runs the tests, then the sign-off of the primitives, the antibump, the class-B mirror and the neuron, then prints the pending list
 ```
 
 `make setup` alone builds the two virtual environments:
@@ -174,7 +188,7 @@ make signoff                                  # guard-ring check, then every con
 signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
 ```
 
-The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `neuron.limits.toml`, `chain.limits.toml` and `bandpass.limits.toml` belong to later blocks, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml`, `signoff/antibump.toml` and `signoff/classb.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `chain.limits.toml` and `bandpass.limits.toml` belong to later parts, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml`, `signoff/antibump.toml`, `signoff/classb.toml` and `signoff/neuron.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
 
 ### Crossing study
 
@@ -205,7 +219,7 @@ Every block meets every row at every crossing in the run that the page names. A 
 | Datasheet | `scripts/datasheet.py` and `scripts/cell_pictures.py`, from one `signoff run signoff/antibump.toml` | `doc/antibump.rst`, its plots in `doc/figures/` and the run's values and report in `doc/runs/antibump/` |
 | Datasheet | `scripts/classb_datasheet.py` and `scripts/cell_pictures.py --cell classb`, from one `signoff run signoff/classb.toml` | `doc/classb.rst`, its layout picture in `doc/figures/` and the run's values and report in `doc/runs/classb/` |
 
-The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances, the antibump and the class-B mirror (`PLACED` in `remna/cells.py`). Every cell with a netlist also has a layout (`DRAWN`). The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists each testbench with xschem in batch mode and holds each symbol's pins to the ports of its cell's netlist, in order and direction.
+The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances, the antibump, the class-B mirror and the neuron (`PLACED` in `remna/cells.py`). Every cell with a netlist except the neuron also has a layout (`DRAWN`). The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists each testbench with xschem in batch mode and holds each symbol's pins to the ports of its cell's netlist, in order and direction.
 
 ## LEF abstracts
 
@@ -249,10 +263,10 @@ Netlists are written in `.venv-hdl21` and layouts are drawn in `.venv`, so the m
 | Package | Contents |
 |---|---|
 | `remna/kit.py`, `remna/primitives.py` | Device limits and the primitives' parameter sets |
-| `remna/blocks/` | Each block's parameter set and its rows of primitives (`antibump.py`, `classb.py`) |
-| `remna/netlist/` | Hdl21 generators (`primitives.py`, `antibump.py`, `classb.py`), with `write`, `port_table` and `module_of` in the package |
+| `remna/blocks/` | Each block's parameter set and its rows of primitives (`antibump.py`, `classb.py`, `neuron.py`) |
+| `remna/netlist/` | Hdl21 generators (`primitives.py`, `antibump.py`, `classb.py`, `neuron.py`), with `write`, `port_table` and `module_of` in the package |
 | `remna/layout/` | klayout.db drawing (`primitives.py`, `antibump.py`, `classb.py`), with `draw` in the package; the blocks share the primitives' spine and escape helpers |
-| `remna/figures/` | The benches' post scripts, one module a block (`python -m remna.figures.antibump transfer`, `python -m remna.figures.classb static`), with the shared readers in the package |
+| `remna/figures/` | The benches' post scripts, one module a block (`python -m remna.figures.antibump transfer`, `python -m remna.figures.classb static`, `python -m remna.figures.neuron rate`), with the shared readers in the package |
 | `remna/checks/` | The project's own layout checks |
 | `remna/cells.py`, `remna/build.py` | Test instances, the size grid and the build entry point |
 
