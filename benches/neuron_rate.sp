@@ -1,8 +1,9 @@
 * neuron spike rate at 1 nA
-* 1 nA is drawn out of IIN from the start, and the membrane starts at 0.9 V, below the least threshold,
-* with every stage at rest, so the first spike comes early. remna.figures.neuron reads the rate over whole
-* periods after the first spike, the spike width and levels, and the charge through the cell's VDD
-* source. A mismatch sample runs only as long as two whole periods need at -40 C.
+* 1 nA is drawn out of IIN from the start, and the membrane starts at 2.5 V, above every threshold, so the
+* first spike comes at once and resets it. remna.figures.neuron leaves that spike out, because the bias
+* nodes are still settling from the operating point, and reads the rate over whole periods between the
+* rising edges after it, the spike width and levels, and the charge through the cell's VDD source. A
+* mismatch sample runs only as long as three periods need at -40 C.
 
 .csparam mismatch = {MC_MM_SWITCH}
 
@@ -20,8 +21,8 @@ iref_refr vref irefr {irefr}
 iin iin 0 1n
 cspike spike 0 200f
 
-* Membrane part way up and every stage at rest
-.ic v(xdut.membrane)=0.9 v(xdut.follower)=0 v(xdut.trip)={vdd} v(xdut.refractory)=0 v(xdut.output)={vdd}
+* Membrane above the threshold and every stage at rest
+.ic v(xdut.membrane)=2.5 v(xdut.follower)=0 v(xdut.trip)={vdd} v(xdut.refractory)=0 v(xdut.output)={vdd}
 + v(spike)=0
 
 .control
@@ -32,7 +33,7 @@ set numdgt=15
 
 let stop = 8m
 if mismatch > 0
-  let stop = 5m
+  let stop = 6.5m
 end
 tran 1u $&stop 0 10u
 let icell = -i(vdd)

@@ -1,6 +1,7 @@
 * neuron spike rates at 10 nA, 1 nA and 100 pA
 * Each current runs from the same start as the rate bench, and remna.figures.neuron divides the rates
-* over whole periods after the first spike. The 100 pA run holds three spikes at the slowest corner.
+* over whole periods between the rising edges after the first spike. The 100 pA run holds four spikes
+* at the slowest corner.
 
 xdut vdd vss iin ibias ileak irefr spike neuron
 vss vss 0 0
@@ -16,8 +17,8 @@ iref_refr vref irefr {irefr}
 iin iin 0 10n
 cspike spike 0 200f
 
-* Membrane part way up and every stage at rest
-.ic v(xdut.membrane)=0.9 v(xdut.follower)=0 v(xdut.trip)={vdd} v(xdut.refractory)=0 v(xdut.output)={vdd}
+* Membrane above the threshold and every stage at rest
+.ic v(xdut.membrane)=2.5 v(xdut.follower)=0 v(xdut.trip)={vdd} v(xdut.refractory)=0 v(xdut.output)={vdd}
 + v(spike)=0
 
 .control
@@ -41,9 +42,9 @@ wrdata ratio_1na.dat spike supply stop_s
 
 * 100 pA
 alter iin dc = 100p
-tran 10u 75m 0 20u
+tran 10u 90m 0 20u
 let supply = v(vdd)
-let stop_s = 0 * time + 75m
+let stop_s = 0 * time + 90m
 wrdata ratio_100pa.dat spike supply stop_s
 .endc
 .end

@@ -232,20 +232,19 @@ NEURON = Neuron(
     "neuron",
     input=UnitMos("p", w=5.0, l=20.0, fingers=4),
     cascode=UnitMos("p", w=5.0, l=0.5, fingers=4),
-    membrane=CapArray("neuron_membrane", w=7.1, l=7.1, units=4, groups=2, dummies=False),
+    membrane=CapArray("neuron_membrane", w=6.5, l=6.5, units=4, groups=2, dummies=False),
     leak=CurrentMirror("neuron_leak", UnitMos("n", w=1.0, l=16.0, fingers=2)),
     bias=UnitMos("n", w=2.0, l=8.0),
     bias_p=UnitMos("p", w=0.42, l=2.0),
     switch_n=UnitMos("n", w=0.42, l=0.5),
     switch_p=UnitMos("p", w=0.42, l=0.5),
     long_n=UnitMos("n", w=0.42, l=4.0),
+    refractory_n=UnitMos("n", w=1.0, l=2.0),
 )
 
-# Cells with a layout and a LEF
-DRAWN = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB, CLASSB_SMALL.name: CLASSB_SMALL}
-
-# Cells with a netlist
-NETLISTS = {**DRAWN, NEURON.name: NEURON}
+# Cells with a netlist, a layout and a LEF
+NETLISTS = {**CELLS, ANTIBUMP.name: ANTIBUMP, CLASSB.name: CLASSB, CLASSB_SMALL.name: CLASSB_SMALL, NEURON.name: NEURON}
+DRAWN = NETLISTS
 
 # Cells that a user places, whose netlists (and LEFs, where drawn) are committed; the size grid is built
 # and judged in build/

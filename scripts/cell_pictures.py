@@ -23,6 +23,7 @@ GENERATOR = "scripts/cell_pictures.py"
 MODELS = {"sky130_fd_pr__nfet_g5v0d10v5": "n", "sky130_fd_pr__pfet_g5v0d10v5": "p"}
 PORTS = ("VDD", "VSS", "INP", "INN", "IBIAS", "IOUT")
 CLASSB_PORTS = ("VDD", "VSS", "IIN", "VREF", "IBIAS", "IOUT")
+NEURON_PORTS = ("VDD", "VSS", "IIN", "IBIAS", "ILEAK", "IREFR", "SPIKE")
 
 # Each drawn device by type, the nets of its two diffusions, its gate and its body
 ROLES = {
@@ -497,8 +498,8 @@ def draw_layout(gds, output, width=1200, top_name=TOP, ports=PORTS, inside=False
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Draw the antibump schematic from its netlist and render its "
-                                                 "layout, or render the class-B mirror's layout.")
-    parser.add_argument("--cell", choices=["antibump", "classb"], default="antibump")
+                                                 "layout, or render the class-B mirror's or the neuron's layout.")
+    parser.add_argument("--cell", choices=["antibump", "classb", "neuron"], default="antibump")
     parser.add_argument("--netlist", default=str(ROOT / NETLIST))
     parser.add_argument("--gds", help="the layout (default build/gds/CELL.gds)")
     parser.add_argument("--output", default=str(ROOT / OUTPUT), help="folder for the PNG files")
@@ -509,6 +510,9 @@ def main(argv=None):
     try:
         if options.cell == "classb":
             draw_layout(gds, output / "classb_layout.png", top_name="classb", ports=CLASSB_PORTS, inside=True)
+            return 0
+        if options.cell == "neuron":
+            draw_layout(gds, output / "neuron_layout.png", top_name="neuron", ports=NEURON_PORTS, inside=True)
             return 0
         draw_schematic(options.netlist, output / "antibump_schematic.png")
         draw_layout(gds, output / "antibump_layout.png")

@@ -3,7 +3,8 @@ set cell $::env(CELL)
 gds read build/gds/$cell.gds
 load $cell
 select top cell
-port makeall
+
+# Only labels on pin shapes are ports, so a label that names an inner net stays a label
 
 # Read the netlist's port table: name, direction and use
 set ports {}

@@ -235,3 +235,19 @@ def test_classb_layout_without_vref_fails(tmp_path, classb_gds):
     path = tmp_path / "classb.gds"
     layout.write(str(path))
     assert cell_pictures.main(["--cell", "classb", "--gds", str(path), "--output", str(tmp_path)]) == 1
+
+
+# Neuron layout
+def test_script_writes_the_neuron_layout(tmp_path):
+    from remna.cells import NEURON
+    from remna.layout import draw
+
+    gds = tmp_path / "neuron.gds"
+    print(f"drawing {gds}")
+    draw("neuron", NEURON).write(gds)
+    assert cell_pictures.main(["--cell", "neuron", "--gds", str(gds), "--output", str(tmp_path)]) == 0
+    image = Image.open(tmp_path / "neuron_layout.png")
+    print(f"neuron_layout.png: {image.size[0]} x {image.size[1]} px")
+    assert image.size[0] == 1200
+    assert image.text["Description"].endswith("neuron.gds")
+    assert cell_pictures.main(["--cell", "classb", "--gds", str(gds), "--output", str(tmp_path)]) == 1

@@ -6,8 +6,9 @@ import pytest
 from remna.cells import CLASSB
 from remna.kit import RULES
 from remna.layout import draw
-from remna.layout.classb import COLUMNS, blocks_of, channel_nets, landing, n_ring, nets_of
-from remna.layout.primitives import Canvas, spine_nets
+from remna.blocks.classb import PORTS
+from remna.layout.classb import COLUMNS, blocks_of
+from remna.layout.primitives import Canvas, channel_nets, landing, n_ring, nets_of, ranked, spine_nets
 
 R = RULES
 
@@ -42,7 +43,7 @@ def test_output_mirror_lies_under_every_column(drawn, blocks):
 
 
 def test_channel_joins_the_nets_on_more_than_one_spine(blocks):
-    shared = channel_nets(blocks)
+    shared = channel_nets(blocks, COLUMNS, "output", PORTS)
     print(shared)
 
     # IOUT lies on the last spine alone, and the tail joins the bias row and the pair in one column
@@ -89,6 +90,12 @@ def test_spine_nets_put_ports_first_then_shared_and_joined_nets():
     ends = [("B", 0, 0, 1), ("x", 0, 0, 1), ("x", 0, 1, 2), ("A", 0, 0, 2), ("lone", 0, 0, 2), ("s", 0, 0, 1)]
     assert spine_nets(ends, ("A", "B"), shared=("s",)) == ["A", "B", "s", "x"]
     assert spine_nets(ends, (), shared=()) == ["x"]
+
+
+def test_ranked_puts_the_given_nets_first_in_their_order():
+    assert ranked(["a", "b", "c", "d"], ("c", "a")) == ["c", "a", "b", "d"]
+    assert ranked(["a", "b"], ("b", "a")) == ["b", "a"]
+    assert ranked(["b", "a"], ()) == ["b", "a"]
 
 
 def test_spine_nets_refuse_a_port_that_no_block_reaches():

@@ -15,8 +15,9 @@ from test_classb import flatten
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "neuron.spice"
-INSTANCES = ("sense", "cascode", "membrane", "leak", "input", "bias", "pullup", "long_n", "switch_n", "switch_p")
-ROWS = ("input", "bias", "pullup", "long_n", "switch_n", "switch_p")
+INSTANCES = ("sense", "cascode", "membrane", "leak", "input", "bias", "refractory", "pullup", "long_n", "switch_n",
+             "switch_p")
+ROWS = ("input", "bias", "refractory", "pullup", "long_n", "switch_n", "switch_p")
 RAILS = {DEVICES["n"]: "VSS", DEVICES["p"]: "VDD"}
 
 FAULTS = ROOT / "tests" / "faults"
@@ -26,7 +27,7 @@ FAULTS = ROOT / "tests" / "faults"
 FOLLOWER_NA = 1
 REFRACTORY_NA = 12
 LIMITER_NA = 4
-PULLUP_NA = 4
+PULLUP_NA = 12
 
 
 @pytest.fixture(scope="module")
@@ -118,7 +119,8 @@ def test_device_count_per_instance(devices, instance):
 # Parameter whose unit sizes each instance's devices, the MIM units' sides for the membrane
 SIZED_BY = {
     "sense": NEURON.cascode, "cascode": NEURON.cascode, "membrane": NEURON.membrane, "leak": NEURON.leak.unit,
-    "input": NEURON.input, "bias": NEURON.bias, "pullup": NEURON.bias_p, "long_n": NEURON.long_n,
+    "input": NEURON.input, "bias": NEURON.bias, "refractory": NEURON.refractory_n, "pullup": NEURON.bias_p,
+    "long_n": NEURON.long_n,
     "switch_n": NEURON.switch_n, "switch_p": NEURON.switch_p,
 }
 
@@ -273,7 +275,7 @@ def test_pullup_row_by_role(devices):
     found = by_role(stacks(under(devices, "pullup")), "VDD")
     print(f"pull-up row from VDD: {dict(found)}")
     assert found == {
-        ("pullup", ("pullup",), "pullup"): 2,
+        ("pullup", ("pullup",), "pullup"): 1,
         ("pullup", ("pullup",), "trip"): 2 * NEURON.pullup,
         ("pullup", ("refractory",) * NEURON.stage_series, "output"): 1,
         ("pullup", ("output",) * NEURON.driver_p, "SPIKE"): 1,
@@ -344,7 +346,7 @@ def test_starved_pull_down_of_refractory(devices):
                     if "starve" in (stack[2], stack[4]))
     print(f"stacks on starve: {dict(found)}")
     assert found == {
-        ("bias", ("IREFR",), frozenset({"refractory", "starve"})): 2 * NEURON.refractory,
+        ("refractory", ("IREFR",), frozenset({"refractory", "starve"})): 2 * NEURON.refractory,
         ("switch_n", ("output",), frozenset({"refractory", "starve"})): 1,
         ("switch_n", ("trip",), frozenset({"starve", "VSS"})): 1,
     }
@@ -358,23 +360,23 @@ def gates(row, gate, net):
 
 def currents(cell):
     """Follower, pull-up, refractory and limiter currents in nA at IBIAS = IREFR = 1 nA."""
-    bias, pullup = cell.bias_row(), cell.pullup_row()
-    ibias, irefr = gates(bias, "IBIAS", "IBIAS"), gates(bias, "IREFR", "IREFR")
+    bias, refractory, pullup = cell.bias_row(), cell.refractory_row(), cell.pullup_row()
+    ibias, irefr = gates(bias, "IBIAS", "IBIAS"), gates(refractory, "IREFR", "IREFR")
     sink = gates(bias, "IBIAS", "pullup") / ibias
     return {
         "follower": gates(bias, "IBIAS", "follower") / ibias,
         "pullup": gates(pullup, "pullup", "trip") / gates(pullup, "pullup", "pullup") * sink,
-        "refractory": gates(bias, "IREFR", "refractory") / irefr,
-        "limiter": gates(bias, "IREFR", "limit") / irefr,
+        "refractory": gates(refractory, "IREFR", "refractory") / irefr,
+        "limiter": gates(refractory, "IREFR", "limit") / irefr,
     }
 
 
 def test_diodes_of_the_bias_rows():
-    bias, pullup = NEURON.bias_row(), NEURON.pullup_row()
-    found = {"IBIAS": gates(bias, "IBIAS", "IBIAS"), "IREFR": gates(bias, "IREFR", "IREFR"),
+    bias, refractory, pullup = NEURON.bias_row(), NEURON.refractory_row(), NEURON.pullup_row()
+    found = {"IBIAS": gates(bias, "IBIAS", "IBIAS"), "IREFR": gates(refractory, "IREFR", "IREFR"),
              "pullup": gates(pullup, "pullup", "pullup")}
     print(f"diode gates: {found}")
-    assert found == {"IBIAS": 4, "IREFR": 1, "pullup": 2}
+    assert found == {"IBIAS": 4, "IREFR": 1, "pullup": 1}
 
 
 def test_currents_of_the_bias_rows():

@@ -1,7 +1,6 @@
 """Neuron benches in plain ngspice against a finer step, the leak's reference and hand calculations."""
 
 import os
-import re
 import subprocess
 import tomllib
 from pathlib import Path
@@ -10,6 +9,8 @@ import pytest
 
 from remna.cells import NEURON
 from remna.figures import neuron as figures
+from test_antibump import subcircuits
+from test_classb import flatten
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "neuron.spice"
@@ -25,8 +26,11 @@ LEAK_CURRENT = 10e-12
 RATE_STEP = "tran 1u $&stop 0 10u"
 RATE_DATA = "wrdata rate.dat spike icell supply stop_s"
 
-# Gate oxide of the thick-oxide devices, 11.6 nm, in F/um2
+# Gate oxide of the thick-oxide devices, 11.6 nm, in F/um2, and the nFET's junction at zero bias in F/um2
+# and F/um (cjs and cjsws of the kit's model)
 OXIDE = 3.9 * 8.854e-12 / 11.6e-9 * 1e-12
+JUNCTION_AREA = 0.8512e-15
+JUNCTION_EDGE = 0.085204e-15
 
 
 def run_deck(folder, deck, corner=TT, options=OPTIONS, ileak=LEAK_CURRENT):
@@ -90,10 +94,7 @@ def base_rate(tmp_path_factory):
 
 # At 3 nA the leak copy stays in triode for the first few UT of each ramp, which gains about 2.6 % of the
 # period (C UT ln 4 against C times the threshold), and the base loses 1 % to its own 10 pA
-@pytest.mark.parametrize("ileak", [
-    170e-12,
-    pytest.param(3e-9, marks=pytest.mark.xfail(strict=True, reason="listed miss: +5.01 % at tt, just past 5 %")),
-])
+@pytest.mark.parametrize("ileak", [170e-12, 3e-9])
 def test_rate_holds_with_the_leak_at_its_reference(tmp_path, base_rate, ileak):
     print(f"running the rate bench at tt with ILEAK at {ileak:g} A and ILEAK + 1 nA drawn out of IIN")
     run_deck(tmp_path, rate_deck(current=f"{ileak + 1e-9!r}"), ileak=ileak)
@@ -107,18 +108,7 @@ def test_rate_holds_with_the_leak_at_its_reference(tmp_path, base_rate, ileak):
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
     folder = tmp_path_factory.mktemp("rate")
-    extra = "\n".join([
-        "meas tran first when v(spike)=1.65 rise=1",
-        "meas tran second when v(spike)=1.65 rise=2",
-        "meas tran fifth when v(spike)=1.65 rise=5",
-        "meas tran sixth when v(spike)=1.65 rise=6",
-        "let start = (first + second) / 2",
-        "let stop = (fifth + sixth) / 2",
-        "let charge = integ(-i(vdd))",
-        "meas tran begin find charge at=$&start",
-        "meas tran end find charge at=$&stop",
-        "let period_charge = (end - begin) / 4",
-        'echo "charge per period = $&period_charge"'])
+    extra = "let charge = integ(-i(vdd))\nwrdata charge.dat charge"
     print("running the rate bench at tt with the membrane and refractory nodes")
     output = run_deck(folder, rate_deck(extra=extra))
     return folder, output
@@ -142,17 +132,25 @@ def test_rate_against_membrane_capacitance_and_threshold(tt_run):
     by_hand = net / (capacitance * threshold)
     print(f"membrane {capacitance * 1e12:.3f} pF, threshold {threshold:.3f} V, rate {by_hand:.2f} Hz by hand, "
           f"{found['rate_1na_hz']:.2f} Hz read")
-    assert 0.8e-12 < capacitance < 1.3e-12
+    assert 0.6e-12 < capacitance < 1.2e-12
     assert found["rate_1na_hz"] == pytest.approx(by_hand, rel=0.03)
 
 
 def test_charge_per_spike_against_the_simulator_integral(tt_run):
-    folder, output = tt_run
+    folder, _ = tt_run
     found = dict(figures.rate(folder))
-    assert len(read_rate(folder)[2]) == 6
-    simulator = float(re.search(r"charge per period = (\S+)", output).group(1))
+    rising = read_rate(folder)[2]
+    assert len(rising) >= 5
+
+    # ngspice's own integral of the supply current, read at the middles of the gaps after the second spike
+    # and before the last
+    lines = (folder / "charge.dat").read_text().split("\n")[1:]
+    times, charge = zip(*((float(line.split()[0]), float(line.split()[1])) for line in lines if line.strip()))
+    ends = [(rising[1] + rising[2]) / 2, (rising[-2] + rising[-1]) / 2]
+    begin, end = (charge[min(range(len(times)), key=lambda index: abs(times[index] - time))] for time in ends)
+    simulator = (end - begin) / (len(rising) - 3)
     print(f"charge per spike {found['charge_per_spike_pc']:.4f} pC read, {simulator * 1e12:.4f} pC from ngspice's "
-          f"integral over four periods")
+          f"integral over {len(rising) - 3} periods")
     assert found["charge_per_spike_pc"] == pytest.approx(simulator * 1e12, rel=0.01)
 
 
@@ -163,15 +161,25 @@ def test_spike_width_against_the_starved_inverter_by_hand(tt_run):
     refractory, output = columns["v(xdut.refractory)"], columns["v(xdut.output)"]
     supply = columns["supply"][0]
 
-    # Starved current from the bias row's gates, and the node's capacitance from the nFET gates on it, which
-    # are inverted while it falls (the output stage's pFET gates are off and left out)
-    row = NEURON.bias_row()
+    # Starved current from the refractory row's gates. The node's capacitance is the nFET gates on it, which
+    # are inverted while it falls, the output stage's pFET gates, which are depleted and take about a third
+    # of the oxide's, and the junctions of the drains on it at zero bias
+    row = NEURON.refractory_row()
     copies = sum(1 for _, drain, gate, source in row.devices() if gate == "IREFR" and
                  {drain, source} == {"refractory", "starve"})
     diode = sum(1 for _, drain, gate, source in row.devices() if gate == "IREFR" and "IREFR" in (drain, source))
     starved = REFERENCE * copies / diode
     gates = [(NEURON.long_n, 2), (NEURON.switch_n, 1)]
-    capacitance = OXIDE * sum(unit.w * unit.l * count for unit, count in gates)
+    inverted = OXIDE * sum(unit.w * unit.l * count for unit, count in gates)
+    depleted = OXIDE / 3 * NEURON.bias_p.w * NEURON.bias_p.l * NEURON.stage_series
+    junctions = 0.0
+    for _, _, nets, parameters in flatten(subcircuits(NETLIST.read_text()), "neuron"):
+        if len(nets) != 4:
+            continue
+        for net, area, perimeter in ((nets[0], "ad", "pd"), (nets[2], "as", "ps")):
+            if net == "refractory" and area in parameters:
+                junctions += JUNCTION_AREA * float(parameters[area]) + JUNCTION_EDGE * float(parameters[perimeter])
+    capacitance = inverted + depleted + junctions
 
     # Trip of the output stage where its output crosses VDD/2, and the read ramp from VDD down to it
     rise, fall = whole[1]
@@ -180,8 +188,9 @@ def test_spike_width_against_the_starved_inverter_by_hand(tt_run):
     below = next(time for time in figures.crossings(times, refractory, supply)[1] if rise < time < flip)
     by_hand = capacitance * (supply - trip) / starved
     read = found["spike_width_us"] * 1e-6 - (below - rise)
-    print(f"{copies} IREFR copies on {diode} diode gate: {starved * 1e9:.1f} nA, {capacitance * 1e15:.2f} fF of nFET gates "
-          f"on the refractory node, from VDD to the trip at {trip:.3f} V in {by_hand * 1e6:.3f} us by hand, "
+    print(f"{copies} IREFR copies on {diode} diode gate: {starved * 1e9:.1f} nA, {capacitance * 1e15:.2f} fF on the "
+          f"refractory node ({inverted * 1e15:.2f} fF of nFET gates, {depleted * 1e15:.2f} fF of pFET gates, "
+          f"{junctions * 1e15:.2f} fF of junctions), from VDD to the trip at {trip:.3f} V in {by_hand * 1e6:.3f} us by hand, "
           f"{read * 1e6:.3f} us of the {found['spike_width_us']:.3f} us spike after the node falls below VDD")
     assert read == pytest.approx(by_hand, rel=0.25)
 

@@ -40,6 +40,9 @@ REST_CELL_MEAN = 3e-9
 
 Spike = namedtuple("Spike", "rise width peak", defaults=(WIDTH, VDD))
 
+# Spike of a bias still settling from the operating point
+STARTUP = Spike(1e-3, 20e-6)
+
 
 # Made-up runs
 def train(period, stop, first=FIRST, width=WIDTH, count=None):
@@ -199,7 +202,7 @@ def test_spike_cut_by_the_end_of_the_run_counts_only_in_the_rate(tmp_path):
 
 
 # Greatest and least in both orders
-@pytest.mark.parametrize("where", [0, -1])
+@pytest.mark.parametrize("where", [1, -1])
 def test_spike_width_is_the_longest_spike(tmp_path, where):
     spikes = train(PERIOD, RATE_STOP)
     spikes[where] = spikes[where]._replace(width=12e-6)
@@ -210,7 +213,7 @@ def test_spike_width_is_the_longest_spike(tmp_path, where):
     assert found["charge_per_spike_pc"] == pytest.approx(1e12 * (BASE * PERIOD + CHARGE), rel=1e-6)
 
 
-@pytest.mark.parametrize("where", [0, -1])
+@pytest.mark.parametrize("where", [1, -1])
 def test_spike_high_margin_is_taken_from_the_least_peak(tmp_path, where):
     spikes = [spike._replace(peak=VDD - 0.01) for spike in train(PERIOD, RATE_STOP)]
     spikes[where] = spikes[where]._replace(peak=VDD - 0.06)
@@ -221,7 +224,7 @@ def test_spike_high_margin_is_taken_from_the_least_peak(tmp_path, where):
     assert found["spike_width_us"] == pytest.approx(1e6 * WIDTH, rel=1e-6)
 
 
-@pytest.mark.parametrize("where", [0, -1])
+@pytest.mark.parametrize("where", [1, -1])
 def test_spike_low_is_taken_from_the_highest_gap(tmp_path, where):
     spikes = train(PERIOD, RATE_STOP)
     levels = [0.03] * (len(spikes) - 1)
@@ -230,6 +233,31 @@ def test_spike_low_is_taken_from_the_highest_gap(tmp_path, where):
     found = read("rate", tmp_path)["spike_low_v"]
     print(f"bumps {levels} V: spike low {found:.6g} V")
     assert found == pytest.approx(0.08, rel=1e-6)
+
+
+def test_first_spike_is_left_out_of_every_figure(tmp_path):
+    spikes = train(PERIOD, RATE_STOP)
+    spikes[0] = spikes[0]._replace(width=150e-6, peak=VDD - 0.5)
+    spikes[1:] = [spike._replace(rise=spike.rise + 0.3e-3) for spike in spikes[1:]]
+    write_rate(tmp_path, spikes, bumps=[((spikes[0].rise + spikes[0].width + spikes[1].rise) / 2, 0.5)])
+    found = read("rate", tmp_path)
+    print(f"long, low first spike and a bump after it: {found}")
+    assert found["rate_1na_hz"] == pytest.approx(1 / PERIOD, rel=1e-6)
+    assert found["spike_width_us"] == pytest.approx(1e6 * WIDTH, rel=1e-6)
+    assert found["spike_high_margin_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["spike_low_v"] == pytest.approx(0.0, abs=1e-9)
+    assert found["charge_per_spike_pc"] == pytest.approx(1e12 * (BASE * PERIOD + CHARGE), rel=1e-6)
+
+
+def test_run_that_starts_inside_a_spike_takes_it_as_the_first(tmp_path):
+    spikes = train(PERIOD, RATE_STOP, count=3)
+    shape = [(0.0, VDD), (40e-6, VDD), (40e-6 + EDGE, 0.0), *spike_shape(spikes)[1:]]
+    write_run(tmp_path / "rate.dat", RATE_STOP, {"spike": shape, "icell": cell_current(spikes), "supply": VDD,
+                                                 "stop_s": RATE_STOP})
+    found = read("rate", tmp_path)
+    print(f"SPIKE high at the start: {found}")
+    assert found["rate_1na_hz"] == pytest.approx(1 / PERIOD, rel=1e-6)
+    assert found["spike_width_us"] == pytest.approx(1e6 * WIDTH, rel=1e-6)
 
 
 # Limits of every row
@@ -264,7 +292,7 @@ def leak_run(folder, value, name):
     elif name == "spikes_5pa":
         write_leak(folder, below=train(0.1, LEAK_STOP, first=LEAK_FIRST, count=value))
     else:
-        write_leak(folder, above=train(1 / value, LEAK_STOP, first=LEAK_FIRST))
+        write_leak(folder, above=[STARTUP, *train(1 / value, LEAK_STOP, first=LEAK_FIRST)])
 
 
 KNOBS = {"rate": rate_run, "ratio": ratio_run, "leak": leak_run}
@@ -331,15 +359,23 @@ def test_spikes_5pa_counts_the_rising_edges(tmp_path, count):
     assert found == count
 
 
-def test_rest_run_with_a_spike_fails(tmp_path):
-    write_leak(tmp_path, rest=train(5e-3, REST_STOP, count=1))
+@pytest.mark.parametrize("first", [REST_STOP * 0.6, REST_STOP / 2 - WIDTH / 2, REST_STOP - WIDTH / 2])
+def test_rest_run_with_a_spike_in_its_second_half_fails(tmp_path, first):
+    write_leak(tmp_path, rest=train(5e-3, REST_STOP, first=first, count=1))
     with pytest.raises(BenchError, match="spikes 1 times") as error:
         read("leak", tmp_path)
     print(error.value)
 
 
+def test_rest_run_with_a_spike_in_its_first_half_reads_the_mean(tmp_path):
+    write_leak(tmp_path, rest=train(5e-3, REST_STOP, first=REST_STOP / 2 - WIDTH - EDGE, count=1))
+    found = read("leak", tmp_path)
+    print(found)
+    assert found["quiescent_current_na"] == pytest.approx(1e9 * (REST_CELL_MEAN + REFERENCE), rel=1e-6)
+
+
 # Too few spikes and mismatch samples
-@pytest.mark.parametrize("count", [1, 2])
+@pytest.mark.parametrize("count", [1, 2, 3])
 def test_rate_run_without_two_whole_periods_prints_nothing(tmp_path, capsys, count):
     write_rate(tmp_path, train(PERIOD, RATE_STOP, count=count))
     assert figures.rate(tmp_path) == []
@@ -349,7 +385,7 @@ def test_rate_run_without_two_whole_periods_prints_nothing(tmp_path, capsys, cou
 
 
 @pytest.mark.parametrize("run, count, expected", [
-    ("10na", 1, ["ratio_1na_100pa"]), ("1na", 2, []), ("100pa", 2, ["ratio_10na_1na"])])
+    ("10na", 1, ["ratio_1na_100pa"]), ("1na", 3, []), ("100pa", 3, ["ratio_10na_1na"])])
 def test_ratio_leaves_out_a_figure_without_its_rate(tmp_path, run, count, expected):
     write_ratio(tmp_path, counts={run: count})
     found = read("ratio", tmp_path)
@@ -357,7 +393,7 @@ def test_ratio_leaves_out_a_figure_without_its_rate(tmp_path, run, count, expect
     assert list(found) == expected
 
 
-@pytest.mark.parametrize("count", [1, 2])
+@pytest.mark.parametrize("count", [1, 2, 3])
 def test_leak_leaves_out_the_rate_without_two_whole_periods(tmp_path, count):
     write_leak(tmp_path, above=train(1 / LEAK_RATE, LEAK_STOP, first=LEAK_FIRST, count=count))
     found = read("leak", tmp_path)
@@ -366,8 +402,8 @@ def test_leak_leaves_out_the_rate_without_two_whole_periods(tmp_path, count):
 
 
 @pytest.mark.parametrize("stop, names", [
-    (figures.SAMPLE_STOP, ["rate_1na_hz"]), (4e-3, ["rate_1na_hz"]),
-    (5.5e-3, ["rate_1na_hz", "spike_width_us", "spike_high_margin_v", "spike_low_v", "charge_per_spike_pc"])])
+    (figures.SAMPLE_STOP, ["rate_1na_hz"]), (5e-3, ["rate_1na_hz"]),
+    (8e-3, ["rate_1na_hz", "spike_width_us", "spike_high_margin_v", "spike_low_v", "charge_per_spike_pc"])])
 def test_mismatch_sample_prints_the_rate_alone(tmp_path, stop, names):
     write_rate(tmp_path, train(PERIOD, stop), stop=stop)
     found = read("rate", tmp_path)

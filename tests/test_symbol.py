@@ -13,19 +13,28 @@ from test_netlist import statements as spice_statements
 
 ROOT = Path(__file__).resolve().parents[1]
 INSTANCE = "xdut"
+PORT_SYMBOLS = {"in": "ipin.sym", "out": "opin.sym", "inout": "iopin.sym"}
 
 
 @dataclass(frozen=True)
 class Cell:
     name: str
     symbol: Path
-    bench: Path
-    deck: Path
+    bench: Path | None
+    deck: Path | None
     netlist: Path
     directions: dict
 
     def inputs(self):
         return [name for name, direction in self.directions.items() if direction == "in"]
+
+    def output(self):
+        return next(name for name, direction in self.directions.items() if direction == "out")
+
+    @property
+    def schematic(self):
+        """The testbench, or for a cell without one the schematic that placement() draws."""
+        return self.bench or Path("placement") / f"{self.name}_placement.sch"
 
 
 CELLS = [
@@ -45,7 +54,17 @@ CELLS = [
         netlist=Path("netlist/classb.spice"),
         directions={"VDD": "inout", "VSS": "inout", "IIN": "in", "VREF": "in", "IBIAS": "in", "IOUT": "out"},
     ),
+    Cell(
+        name="neuron",
+        symbol=Path("symbols/neuron.sym"),
+        bench=None,
+        deck=None,
+        netlist=Path("netlist/neuron.spice"),
+        directions={"VDD": "inout", "VSS": "inout", "IIN": "in", "IBIAS": "in", "ILEAK": "in", "IREFR": "in",
+                    "SPIKE": "out"},
+    ),
 ]
+BENCHED = [cell for cell in CELLS if cell.bench]
 
 
 class CheckError(Exception):
@@ -63,16 +82,19 @@ def subcircuit_ports(netlist, cell):
     raise CheckError(f"{netlist}: no .SUBCKT {cell}")
 
 
-def symbol_pins(symbol):
+def symbol_pins(symbol, places=False):
+    """Name and direction of every pin in the order of the file, and with places=True its centre."""
     path = Path(symbol)
     if not path.is_file():
         raise CheckError(f"symbol {path} not found")
     pins = []
     for line in path.read_text().splitlines():
-        match = re.match(r"B 5 (?:\S+ ){4}\{(.*)\}\s*$", line)
+        match = re.match(r"B 5 ((?:\S+ ){4})\{(.*)\}\s*$", line)
         if match:
-            attributes = dict(re.findall(r'(\w+)=("[^"]*"|\S+)', match.group(1)))
-            pins.append((attributes.get("name"), attributes.get("dir")))
+            attributes = dict(re.findall(r'(\w+)=("[^"]*"|\S+)', match.group(2)))
+            left, top, right, bottom = map(float, match.group(1).split())
+            pin = (attributes.get("name"), attributes.get("dir"))
+            pins.append((*pin, (left + right) / 2, (top + bottom) / 2) if places else pin)
     return pins
 
 
@@ -97,6 +119,26 @@ def check_symbol_pins(symbol, ports, cell):
         if direction != expected:
             raise CheckError(f"{symbol}: pin {name} has dir={direction}, expected {expected}")
     return pins
+
+
+def placement(cell):
+    """A schematic that places the committed symbol as the instance, with a wire and a port on each pin."""
+    lines = ["v {xschem version=3.4.7 file_version=1.2}", "G {}", "K {}", "V {}", "S {}", "E {}",
+             f"C {{{cell.symbol}}} 0 0 0 0 {{name={INSTANCE}}}"]
+    for index, (name, direction, x, y) in enumerate(symbol_pins(ROOT / cell.symbol, places=True), 1):
+
+        # Lead each wire 40 away from the body on the pin's own side
+        step_x, step_y = (40 * ((x > 0) - (x < 0)), 0) if abs(x) >= abs(y) else (0, 40 * ((y > 0) - (y < 0)))
+        end = f"{x + step_x:g} {y + step_y:g}"
+        lines.append(f"N {x:g} {y:g} {end} {{lab={name.lower()}}}")
+
+        # End it on a port of the pin's direction, because xschem fails a bare input label as undriven
+        lines.append(f"C {{{PORT_SYMBOLS[direction]}}} {end} 0 0 {{name=p{index} lab={name.lower()}}}")
+    return "\n".join(lines) + "\n"
+
+
+def bench_text(cell):
+    return (ROOT / cell.bench).read_text() if cell.bench else placement(cell)
 
 
 def netlist_bench(schematic, library, outdir, home):
@@ -165,10 +207,10 @@ def check_instance(netlist, ports, cell, symbol=None):
 def check_bench(cell, library, outdir, home):
     ports = subcircuit_ports(ROOT / cell.netlist, cell.name)
     symbol = Path(library) / cell.symbol
-    netlist, status = netlist_bench(Path(library) / cell.bench, library, outdir, home)
+    netlist, status = netlist_bench(Path(library) / cell.schematic, library, outdir, home)
 
     # Run every check and report all that fail
-    problems = [] if status == 0 else [f"xschem exited {status} on {cell.bench}"]
+    problems = [] if status == 0 else [f"xschem exited {status} on {cell.schematic}"]
     checks = ((check_symbol_pins, (symbol, ports, cell)), (check_instance, (netlist, ports, cell.name, symbol)))
     for check, arguments in checks:
         try:
@@ -192,13 +234,22 @@ def home(tmp_path):
     return path
 
 
-def faulty_library(tmp_path, cell, symbol_text=None, bench_text=None):
+def faulty_library(tmp_path, cell, symbol_text=None, schematic_text=None):
     library = tmp_path / "library"
     (library / cell.symbol.parent).mkdir(parents=True)
-    (library / cell.bench.parent).mkdir(parents=True, exist_ok=True)
+    (library / cell.schematic.parent).mkdir(parents=True, exist_ok=True)
     if symbol_text is not None:
         (library / cell.symbol).write_text(symbol_text)
-    (library / cell.bench).write_text((ROOT / cell.bench).read_text() if bench_text is None else bench_text)
+    (library / cell.schematic).write_text(bench_text(cell) if schematic_text is None else schematic_text)
+    return library
+
+
+def bench_library(tmp_path, cell):
+    """The project itself for a cell with a testbench, else a library of the linked symbol and its placement."""
+    if cell.bench:
+        return ROOT
+    library = faulty_library(tmp_path, cell)
+    (library / cell.symbol).symlink_to(ROOT / cell.symbol)
     return library
 
 
@@ -245,11 +296,12 @@ def test_symbol_pins_follow_the_ports(cell):
 
 
 def test_bench_instance_follows_the_ports(cell, tmp_path, home):
-    print(f"netlisting {cell.bench} with xschem")
-    nodes = check_bench(cell, ROOT, tmp_path, home)
+    print(f"netlisting {cell.schematic} with xschem")
+    nodes = check_bench(cell, bench_library(tmp_path, cell), tmp_path, home)
     print(f"{INSTANCE} {' '.join(nodes)} {cell.name}")
 
 
+@pytest.mark.parametrize("cell", BENCHED, ids=[cell.name for cell in BENCHED])
 def test_bench_netlist_carries_the_deck(cell, tmp_path, home):
     print(f"netlisting {cell.bench} with xschem")
     netlist, status = netlist_bench(ROOT / cell.bench, ROOT, tmp_path, home)
@@ -271,8 +323,9 @@ def test_missing_pin_is_refused(cell, tmp_path, home):
 
 
 def test_misnamed_pin_is_refused(cell, tmp_path, home):
-    text = symbol_text(cell).replace("name=IOUT ", "name=IOUTX ")
-    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell, symbol_text=text), "pin IOUT is missing")
+    output = cell.output()
+    text = symbol_text(cell).replace(f"name={output} ", f"name={output}X ")
+    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell, symbol_text=text), f"pin {output} is missing")
 
 
 def test_swapped_inputs_are_refused(cell, tmp_path, home):
@@ -308,8 +361,9 @@ def test_swapped_pin_numbers_are_refused(cell, tmp_path, home):
 
 
 def test_wrong_direction_is_refused(cell, tmp_path, home):
-    text = symbol_text(cell).replace("name=IOUT dir=out", "name=IOUT dir=in")
-    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell, symbol_text=text), "pin IOUT has dir=in")
+    output = cell.output()
+    text = symbol_text(cell).replace(f"name={output} dir=out", f"name={output} dir=in")
+    run_fault(tmp_path, home, cell, faulty_library(tmp_path, cell, symbol_text=text), f"pin {output} has dir=in")
 
 
 def test_missing_symbol_is_refused(cell, tmp_path, home):
@@ -318,14 +372,14 @@ def test_missing_symbol_is_refused(cell, tmp_path, home):
 
 def test_missing_schematic_is_refused(cell, tmp_path, home):
     library = faulty_library(tmp_path, cell, symbol_text=symbol_text(cell))
-    (library / cell.bench).unlink()
+    (library / cell.schematic).unlink()
     run_fault(tmp_path, home, cell, library, "xschem wrote no netlist")
 
 
 def test_garbled_schematic_is_refused(cell, tmp_path, home):
-    text = (ROOT / cell.bench).read_text()
+    text = bench_text(cell)
     cut = text.index("{name=xdut}") + len("{name=x")
-    library = faulty_library(tmp_path, cell, symbol_text=symbol_text(cell), bench_text=text[:cut])
+    library = faulty_library(tmp_path, cell, symbol_text=symbol_text(cell), schematic_text=text[:cut])
     run_fault(tmp_path, home, cell, library, "0 xdut lines")
 
 

@@ -10,8 +10,16 @@ PORT_DIRECTIONS = ("inout", "inout", "input", "input", "input", "input", "output
 # Inner nets
 NETS = ("sense", "cascode", "membrane", "follower", "trip", "pullup", "refractory", "starve", "output", "limit")
 
+# Instances of the rows, in the order of rows()
+ROWS = ("input", "bias", "refractory", "pullup", "long_n", "switch_n", "switch_p")
+
 # Widest finger with a drain on the membrane, whose junction leaks into the 5 pA row at 85 C
 MEMBRANE_W_MAX = 2.0
+
+
+def pair(gate, drain, source="VSS"):
+    """Two gates that share a drain, as devices of a chain."""
+    return [(source, (gate,), drain), (drain, (gate,), source)]
 
 
 def chain(name, kind, unit, devices):
@@ -61,8 +69,9 @@ class Neuron:
     switch_n: UnitMos
     switch_p: UnitMos
     long_n: UnitMos
+    refractory_n: UnitMos
     follower: int = 2
-    pullup: int = 4
+    pullup: int = 6
     limiter: int = 2
     refractory: int = 6
     threshold_series: int = 2
@@ -74,7 +83,8 @@ class Neuron:
         for role, device, kind in (("input", self.input, "p"), ("cascode", self.cascode, "p"),
                                    ("leak", self.leak.unit, "n"), ("bias", self.bias, "n"),
                                    ("bias_p", self.bias_p, "p"), ("switch_n", self.switch_n, "n"),
-                                   ("switch_p", self.switch_p, "p"), ("long_n", self.long_n, "n")):
+                                   ("switch_p", self.switch_p, "p"), ("long_n", self.long_n, "n"),
+                                   ("refractory_n", self.refractory_n, "n")):
             if device.kind != kind:
                 raise ValueError(f"the {role} must be a {kind}FET, not a {device.kind}FET")
         if self.leak.ratio != 1:
@@ -92,7 +102,7 @@ class Neuron:
                 raise ValueError(f"the {role} finger of W = {w} um puts too much nFET drain on the membrane, whose "
                                  f"junction leaks into the 5 pA row at 85 C, so use W = {MEMBRANE_W_MAX:g} um or less")
         for role, unit in (("bias", self.bias), ("bias_p", self.bias_p), ("switch_n", self.switch_n),
-                           ("switch_p", self.switch_p), ("long_n", self.long_n)):
+                           ("switch_p", self.switch_p), ("long_n", self.long_n), ("refractory_n", self.refractory_n)):
             if unit.fingers != 1 or unit.series != 1:
                 raise ValueError(f"the {role} unit is one gate, repeated along its row")
         self.rows()
@@ -107,22 +117,25 @@ class Neuron:
         return chain(f"{self.name}_input", "p", UnitMos("p", self.input.w, self.input.l), devices)
 
     def bias_row(self):
-        """The IBIAS and IREFR diodes with their copies and the follower, in pairs of gates that share a
-        drain."""
-        def pair(gate, drain, source="VSS"):
-            return [(source, (gate,), drain), (drain, (gate,), source)]
-
-        devices = []
-        for index in range(max(2, self.follower)):
-            devices += pair("IBIAS", "IBIAS") if index < 2 else []
-            devices += pair("IBIAS", "follower") if index < self.follower else []
-        devices += [*pair("IBIAS", "pullup"), *pair("IBIAS", "pullup"), ("VSS", ("IREFR",), "IREFR")]
-        for _ in range(self.refractory):
-            devices += pair("IREFR", "refractory", "starve")
-        for _ in range(self.limiter):
-            devices += pair("IREFR", "limit")
+        """The IBIAS diode and its copies into the pull-up bias and the follower, then the follower itself, in
+        pairs of gates that share a drain. The follower's sink lies next to it at the row's right end, where
+        the pins are, to keep its track short."""
+        devices = [*pair("IBIAS", "IBIAS"), *pair("IBIAS", "IBIAS"), *pair("IBIAS", "pullup"), *pair("IBIAS", "pullup")]
+        for _ in range(self.follower):
+            devices += pair("IBIAS", "follower")
         devices += pair("membrane", "VDD", "follower")
         return chain(f"{self.name}_bias", "n", self.bias, devices)
+
+    def refractory_row(self):
+        """The IREFR diode and its copies into the output stage's limit and the refractory node, whose copies
+        lie at the row's right end, where the pins are, to keep its track short."""
+        devices = []
+        for _ in range(self.limiter):
+            devices += pair("IREFR", "limit")
+        devices.append(("VSS", ("IREFR",), "IREFR"))
+        for _ in range(self.refractory):
+            devices += pair("IREFR", "refractory", "starve")
+        return chain(f"{self.name}_refractory", "n", self.refractory_n, devices)
 
     def long_row(self):
         """The long nFETs: the membrane's reset on both sides of its column, because a stack of short gates
@@ -135,9 +148,10 @@ class Neuron:
         return chain(f"{self.name}_long_n", "n", self.long_n, devices)
 
     def pullup_row(self):
-        """The pFET diode of the pull-up bias and its copies into `trip`, in pairs that share a drain, then the
-        output stage's long pull-up and the output driver."""
-        devices = [("VDD", ("pullup",), "pullup"), ("pullup", ("pullup",), "VDD")]
+        """The pFET diode of the pull-up bias, one gate, and its copies into `trip`, in pairs that share a drain,
+        then the output stage's long pull-up and the output driver. The copies carry 2 * pullup times the
+        diode's current, so that `trip` falls at a small excess of the pull-down even on a fast ramp."""
+        devices = [("pullup", ("pullup",), "VDD")]
         for _ in range(self.pullup):
             devices += [("VDD", ("pullup",), "trip"), ("trip", ("pullup",), "VDD")]
         devices += [("VDD", ("refractory",) * self.stage_series, "output"),
@@ -163,5 +177,5 @@ class Neuron:
         return chain(f"{self.name}_switch_p", "p", self.switch_p, devices)
 
     def rows(self):
-        return [self.input_row(), self.bias_row(), self.pullup_row(), self.long_row(), self.switch_row(),
-                self.switch_p_row()]
+        return [self.input_row(), self.bias_row(), self.refractory_row(), self.pullup_row(), self.long_row(),
+                self.switch_row(), self.switch_p_row()]

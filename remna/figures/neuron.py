@@ -8,7 +8,7 @@ from . import BenchError, read_columns, run
 RUN_COLUMNS = ["spike", "supply", "stop_s"]
 
 # Stop of a mismatch sample's rate run, which prints the rate alone
-SAMPLE_STOP = 5e-3
+SAMPLE_STOP = 6.5e-3
 
 # Share of each gap between spikes left out at both ends when the low level is read, to keep the edges out.
 # A gap with no point inside is a dip within a spike, and reads VDD/2 at least.
@@ -38,9 +38,14 @@ def crossings(times, values, level):
 
 
 def spikes(times, columns):
-    """Rising edges of SPIKE through VDD/2, and each spike's (rise, fall) where the run holds its fall."""
+    """Rising edges of SPIKE through VDD/2, and each spike's (rise, fall) where the run holds its fall.
+
+    A run that starts with SPIKE above VDD/2 starts inside its first spike, which rises at the run's start.
+    """
     half = columns["supply"][0] / 2
     rising, falling = crossings(times, columns["spike"], half)
+    if columns["spike"][0] >= half:
+        rising.insert(0, times[0])
     whole = []
     for rise in rising:
         fall = next((time for time in falling if time > rise), None)
@@ -50,10 +55,16 @@ def spikes(times, columns):
 
 
 def rate_of(rising):
-    """Spikes a second over the whole periods after the first spike, or None for fewer than two."""
-    if len(rising) < 3:
+    """Spikes a second over the whole periods between the rising edges after the first, or None for fewer
+    than two.
+
+    The first spike is left out, because the bias nodes may still be settling from the operating point and
+    stretch it.
+    """
+    edges = rising[1:]
+    if len(edges) < 3:
         return None
-    return (len(rising) - 1) / (rising[-1] - rising[0])
+    return (len(edges) - 1) / (edges[-1] - edges[0])
 
 
 def span_values(times, values, start, stop):
@@ -94,8 +105,9 @@ def rate(folder):
     if columns["stop_s"][0] <= SAMPLE_STOP * (1 + 1e-9):
         return results
 
-    # Width and levels of each spike whose fall the run holds
+    # Width and levels of each spike after the first whose fall the run holds
     supply = columns["supply"][0]
+    whole = [(rise, fall) for rise, fall in whole if rise > rising[0]]
     peaks = [max(span_values(times, columns["spike"], rise, fall)) for rise, fall in whole]
     gaps = []
     for (_, fall), (rise, _) in zip(whole, whole[1:]):
@@ -107,11 +119,11 @@ def rate(folder):
     if gaps:
         results.append(("spike_low_v", max(gaps)))
 
-    # Charge over whole periods from the middle of the first gap to the middle of the last, so that no
-    # spike's burst of current is cut at either end
-    start, stop = (rising[0] + rising[1]) / 2, (rising[-2] + rising[-1]) / 2
+    # Charge over whole periods from the middle of the gap after the second spike to the middle of the last,
+    # so that no spike's burst of current is cut at either end
+    start, stop = (rising[1] + rising[2]) / 2, (rising[-2] + rising[-1]) / 2
     charge = integral(times, columns["icell"], start, stop)
-    results.append(("charge_per_spike_pc", 1e12 * charge / (len(rising) - 2)))
+    results.append(("charge_per_spike_pc", 1e12 * charge / (len(rising) - 3)))
     return results
 
 
@@ -137,13 +149,18 @@ def ratio(folder):
 
 def leak(folder):
     """Figures of the leak bench as (name, value) pairs: the supply current at rest over the second half of
-    its run, the spikes at 5 pA and the rate at 40 pA."""
+    its run, the spikes at 5 pA and the rate at 40 pA.
+
+    A spike in the first half of the rest run is the bias settling from the operating point, but one in the
+    second half spoils the mean.
+    """
     path = Path(folder) / "leak_rest.dat"
     times, columns = read_run(path, ["icell", "ireference"])
-    rising, _ = spikes(times, columns)
-    if rising:
-        raise BenchError(f"{path} spikes {len(rising)} times with no input")
     start, stop = times[-1] / 2, times[-1]
+    rising, whole = spikes(times, columns)
+    late = [rise for rise in rising if rise >= start] + [rise for rise, fall in whole if fall >= start > rise]
+    if late or columns["spike"][-1] >= columns["supply"][0] / 2:
+        raise BenchError(f"{path} spikes {len(rising)} times with no input, {len(late)} of them in the second half")
     total = [cell + reference for cell, reference in zip(columns["icell"], columns["ireference"])]
     results = [("quiescent_current_na", 1e9 * integral(times, total, start, stop) / (stop - start))]
     times, columns = read_run(Path(folder) / "leak_5pa.dat")

@@ -1,9 +1,9 @@
 """Layouts of the primitives and blocks with klayout.db."""
 
-from . import antibump, classb, primitives
+from . import antibump, classb, neuron, primitives
 
 # Drawings by parameter set, merged from the primitives and each block
-DRAWERS = {**primitives.DRAWERS, **antibump.DRAWERS, **classb.DRAWERS}
+DRAWERS = {**primitives.DRAWERS, **antibump.DRAWERS, **classb.DRAWERS, **neuron.DRAWERS}
 
 
 def draw(name, cell):

@@ -846,6 +846,196 @@ def spine_lines(top, spine_x, reach, ports):
             top.pin("met3", net, xs - half, low - pad, xs + half, high + pad)
 
 
+
+# Blocks in columns above a channel
+
+BLOCK_GAP = 1.2
+COLUMN_GAP = 1.0        # last spine line of a column to the next column's rings
+RING_GAP = 1.0
+CHANNEL_PITCH = 0.5     # met2 channel lines, each with room for a via2 pad beside its neighbour
+PLATE_VIA = 0.6         # via2 centre inside the right edge of the bottom plate, in its margin beyond the units
+LANDING_GAP = 0.5       # via3 to via2 on a top-plate bus's met3 landing
+LANDING_END = 0.6       # via3 centre inside the bus's right end
+
+
+def n_ring(block):
+    """Outer edge of a pFET block's n ring, from the n-well that only the ring draws."""
+    well = block.bbox("nwell")
+    if well.empty():
+        return None
+    inset = R["nwell_diff"]
+    return db.DBox(well.left + inset, well.bottom + inset, well.right - inset, well.top - inset)
+
+
+def landing(top, x, y):
+    """Take a met4 bus down at (x, y) through via3 onto a met3 landing, and on through a via2 to its right.
+
+    Returns the via2's centre, where the bus's met2 stub starts.
+    """
+    via3(top, x, y)
+    pad = R["via3"] / 2 + R["met4_via3"]
+    top.box("met4", x - pad, y - pad, x + pad, y + pad)
+    x2 = snap(x + LANDING_GAP)
+    via2(top, x2, y)
+
+    # Landing wide enough for via3's 0.09 um on two adjacent sides (via3.5)
+    side = R["via2"] / 2 + R["met3_via2"]
+    high = R["via3"] / 2 + R["met3_via3_two"]
+    top.box("met3", x - side, y - high, x2 + side, y + high)
+    return x2, y
+
+
+def plate_escapes(top, block, pins, dx, dy):
+    """Ends of a capacitor array's met3 bottom plate and met4 top-plate buses as (net, x, y) in the top cell."""
+    ends = []
+    for net, layer, pin in pins:
+        pin = pin.moved(dx, dy)
+        if layer == "met3":
+            plate = block.bbox("met3").moved(dx, dy)
+            x, y = snap(plate.right - PLATE_VIA), snap(plate.center().y)
+            via2(top, x, y)
+            ends.append((net, x, y))
+        elif layer == "met4":
+            ends.append((net, *landing(top, snap(pin.right - LANDING_END), snap(pin.center().y))))
+    return ends
+
+
+def nets_of(block):
+    """Every net that a block reaches in the cell, its rings' included.
+
+    A block is (canvas, its pins' nets in the cell, its n ring's net or None).
+    """
+    _, nets, well_net = block
+    return set(nets.values()) | {"VSS"} | ({well_net} if well_net else set())
+
+
+def spine_sets(blocks, columns, bottom, ports):
+    """Nets that each column's blocks reach, left to right; the last also takes the bottom block's and the ports."""
+    spines = [set().union(*(nets_of(blocks[role]) for role in column)) for column in columns]
+    spines[-1] |= nets_of(blocks[bottom]) | set(ports)
+    return spines
+
+
+def ranked(nets, order):
+    """Nets in the order given, the rest after them as they came."""
+    rank = {net: index for index, net in enumerate(order)}
+    return sorted(nets, key=lambda net: rank.get(net, len(rank)))
+
+
+def channel_nets(blocks, columns, bottom, ports, order=()):
+    """Nets on more than one spine, which the channel joins, the ports first unless order places them."""
+    count = {}
+    for nets in spine_sets(blocks, columns, bottom, ports):
+        for net in nets:
+            count[net] = count.get(net, 0) + 1
+    shared = {net for net, spines_on in count.items() if spines_on > 1}
+    return ranked([net for net in ports if net in shared] + sorted(shared - set(ports)), order)
+
+
+def place(top, block, dx, dy, index):
+    """Place a block and return its ends as (net, x, y, index): its pins, its n ring and its outer ring."""
+    canvas, nets, well_net = block
+    pins = [(nets[net], layer, pin) for net, layer, pin in take_pins(canvas)]
+    top.cell.insert(db.DCellInstArray(canvas.cell.cell_index(), db.DTrans(dx, dy)))
+    found = escapes(top, canvas, pins, dx, dy) + plate_escapes(top, canvas, pins, dx, dy)
+    ring = n_ring(canvas)
+    if ring is not None:
+        found.append((well_net, *corner(top, ring.moved(dx, dy))))
+    found.append(("VSS", *corner(top, outer_ring(canvas).moved(dx, dy))))
+    return [(net, x, y, index) for net, x, y in found]
+
+
+def draw_columns(top, blocks, columns, bottom, ports, order=(), names=()):
+    """Draw blocks in columns above a channel of met2 lines, with the bottom block under the channel.
+
+    Each column is stacked from the bottom up with its right ring edges aligned and joined by a met3 spine on
+    its right. The last spine carries the ports, labelled on their lines, and also reaches the bottom block.
+    order places nets along the spines and the channel ahead of the rest, and each net of names gets a label
+    on the last spine that names it without making it a port. An outer p ring on VSS encloses everything.
+    """
+    shared = channel_nets(blocks, columns, bottom, ports, order)
+
+    # Channel lines above the bottom block
+    low = blocks[bottom][0].cell.dbbox()
+    channel_y0 = snap(low.height() + BLOCK_GAP + CHANNEL_PITCH / 2)
+    channel_y = {net: snap(channel_y0 + CHANNEL_PITCH * row) for row, net in enumerate(shared)}
+    base = snap(max(channel_y.values()) + CHANNEL_PITCH / 2 + BLOCK_GAP)
+
+    # Columns from the left, blocks stacked with their right ring edges aligned and a spine on the right
+    spines = []
+    index = 0
+    x = 0.0
+    height = base
+    for column, nets in zip(columns, spine_sets(blocks, columns, bottom, ports)):
+        last = column == columns[-1]
+        boxes = [blocks[role][0].cell.dbbox() for role in column]
+        right = snap(x + max(box.width() for box in boxes))
+        column_ends = []
+        y = base
+        for role, box in zip(column, boxes):
+            index += 1
+            column_ends += place(top, blocks[role], snap(right - box.right), snap(y - box.bottom), index)
+            y = snap(y + box.height() + BLOCK_GAP)
+        height = max(height, y - BLOCK_GAP)
+
+        # Bottom block along the channel, its right end under the last column's
+        if last:
+            index += 1
+            column_ends += place(top, blocks[bottom], snap(right - low.right), snap(-low.bottom), index)
+        spine_x = spine_places(ranked(spine_nets(column_ends, ports if last else (), shared), order), right)
+        unreached = sorted(set(shared) & nets - set(spine_x))
+        if unreached:
+            raise ValueError(f"column {', '.join(column)} has no pin on {', '.join(unreached)}, which the channel joins")
+        reach = stubs(top, column_ends, spine_x)
+
+        # Each shared net's line down to its channel line
+        for net, xs in spine_x.items():
+            if net in channel_y:
+                via2(top, xs, channel_y[net])
+                low_y, high_y = reach.get(net, (channel_y[net], channel_y[net]))
+                reach[net] = (min(low_y, channel_y[net]), max(high_y, channel_y[net]))
+        spines.append((spine_x, reach))
+        x = snap(max(spine_x.values()) + SPINE_WIDTH / 2 + COLUMN_GAP)
+    right_edge = max(max(spine_x.values()) for spine_x, _ in spines)
+
+    # Left edge: the bottom block may reach past the first column
+    left = min(0.0, right - low.width())
+
+    # Channel lines from the first spine of each net to its last
+    for net, y in channel_y.items():
+        xs = [spine_x[net] for spine_x, _ in spines if net in spine_x]
+        top.box("met2", min(xs) - R["via2"] / 2 - R["met2_via2_end"], y - STUB / 2,
+                max(xs) + R["via2"] / 2 + R["met2_via2_end"], y + STUB / 2)
+
+    # Outer p ring on VSS round the blocks and the spines
+    x1, y1 = snap(left - RING_GAP), -RING_GAP
+    x2 = right_edge + SPINE_WIDTH / 2 + RING_GAP
+    y2 = height + RING_GAP
+    ox1, oy1, ox2, oy2 = guard_ring(top, GuardRing("p", "VSS"), x1, y1, x2, y2)
+    take_pins(top)
+    spine_x, reach = spines[-1]
+    ring_y = snap(oy1 + R["ring_tap"] / 2)
+    via1(top, spine_x["VSS"], ring_y)
+    via2(top, spine_x["VSS"], ring_y)
+    reach["VSS"] = (ring_y, reach["VSS"][1])
+
+    # Spine lines, the ports labelled on the last spine
+    for index, (spine_x, reach) in enumerate(spines):
+        spine_lines(top, spine_x, reach, ports if index == len(spines) - 1 else ())
+
+    # Inner nets named by a label alone
+    missing = [net for net in names if net not in spine_x]
+    if missing:
+        raise ValueError(f"the last spine has no line on {', '.join(missing)} to name")
+    for net in names:
+        low_y, high_y = reach[net]
+        top.cell.shapes(top.layer("met3_label")).insert(db.DText(net, db.DTrans(spine_x[net], snap((low_y + high_y) / 2))))
+
+    h = R["hvi"]
+    top.box("hvi", ox1 - h, oy1 - h, ox2 + h, oy2 + h)
+    return top
+
+
 # Drawings by parameter set, each called with the cell's name and parameters
 DRAWERS = {
     UnitMos: draw_unit,

@@ -2,7 +2,7 @@
 
 import hdl21 as h
 
-from ..blocks.neuron import NETS, PORT_DIRECTIONS, PORTS, Neuron
+from ..blocks.neuron import NETS, PORT_DIRECTIONS, PORTS, ROWS, Neuron
 from .primitives import (DIRECTIONS, CapArrayParams, LegRowParams, MirrorParams, UnitParams, cap_array,
                          current_mirror, leg_row, unit_mos)
 
@@ -37,7 +37,7 @@ def neuron(params: NeuronParams) -> h.Module:
     module.add(leak(VSS=vss, IBIAS=nets["ILEAK"], IOUT=nets["membrane"]), name="leak")
 
     # Input mirror, bias, threshold, feedback, refractory and output stages
-    for row, instance in zip(cell.rows(), ("input", "bias", "pullup", "long_n", "switch_n", "switch_p")):
+    for row, instance in zip(cell.rows(), ROWS):
         generated = named(leg_row(LegRowParams(row=row)), row.name)
         module.add(generated(**{net: nets[net] for net in row.nets()}), name=instance)
     return module
