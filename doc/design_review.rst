@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump and the class-B mirror are laid out and signed off after extraction.
+Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump, the class-B mirror and the neuron are laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), ``signoff run signoff/neuron.toml`` of 2026-12-24 at commit ``9f41c25`` on the neuron's schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), the same run of 2026-12-24 at commit ``e3ce8f0``, after the class-B mirror's drawer moved into the shared column drawer with an unchanged layout, whose 165 values equal those at ``6ab2166``, ``signoff run signoff/neuron.toml`` of 2026-12-24 at commit ``9f41c25`` on the neuron's schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``e3ce8f0`` on the laid-out neuron after extraction (``SIGNOFF PASS``), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -97,8 +97,8 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - The neuron's output stage spends the charge budget.
      - high
      - A minimum thick-oxide inverter on the refractory node, which falls at 0.33 V/us, conducts up to 5.7 uA while it passes between 0.82 V and 2.3 V, about 8.4 pC a spike at 3.3 V and 13 pC at 3.6 V. With the references and the load counted the budget came to about 20 pC against 15 pC.
-     - The output stage is current-limited (4 nA) and snaps on its own feedback, and the references are fed from a source of their own, so ``charge_per_spike`` counts the cell's own current. Of the plan's two ways to keep the first stage from fighting the reset, the neuron takes the second: its pull-up is a 4 nA pFET current and the feedback path holds a series pFET that ``SPIKE`` cuts, because a pull-up pFET whose gate is the follower's output conducts microamperes at the 0.5 V it sits at near the threshold. The feedback drives the follower's output and not the membrane, so no charge tops the membrane up to the rail.
-     - ``charge_per_spike`` at all six corners in the neuron run at ``9f41c25`` on the schematic: 5.44 pC to 8.61 pC against 15 pC. The hand calculation (5.5 pC at tt by its terms, 6.69 pC read) is in ``doc/neuron.rst``, and ``tests/test_neuron_benches.py`` holds the figure to ngspice's own running integral over four periods within 1 %. The row after extraction waits for the layout (issue 22) as ``neuron:spec:charge_per_spike`` in ``signoff/pending``.
+     - The output stage is current-limited (4 nA) and snaps on its own feedback, and the references are fed from a source of their own, so ``charge_per_spike`` counts the cell's own current. Of the plan's two ways to keep the first stage from fighting the reset, the neuron takes the second: its pull-up is a pFET current (12 nA in the laid-out cell) and the feedback path holds a series pFET that ``SPIKE`` cuts, because a pull-up pFET whose gate is the follower's output conducts microamperes at the 0.5 V it sits at near the threshold. The feedback drives the follower's output and not the membrane, so no charge tops the membrane up to the rail.
+     - ``charge_per_spike`` at all six corners in the neuron run at ``e3ce8f0`` after extraction: 7.48 pC to 10.20 pC against 15 pC (5.44 pC to 8.61 pC on the schematic at ``9f41c25``, with a 4 nA pull-up). The hand calculation (5.9 pC at tt by its terms, 8.67 pC read) is in ``doc/neuron.rst``, and ``tests/test_neuron_benches.py`` holds the figure to ngspice's own integral of the supply current over the same whole periods within 1 %.
    * - 15
      - Every class-B transient starts from a zero-input point that does not converge.
      - high
@@ -122,7 +122,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - medium
      - Without the feedback pFET the neuron either saves about 1.7 pC, which ``charge_per_spike`` cannot fail, or never switches. The class-B well fault was named at ``VREF`` = 1.8 V, where the amplifier still reaches the gate voltage.
      - The neuron's fault leaves out the leak copy, which only ``spikes_below_leak`` sees. The well fault names ``input_swing_range`` at ``VREF`` = 1.5 V and is a listed miss if no row fails.
-     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``, the sink's well and n ring on ``VDD`` in the netlist and the layout) is a listed miss: in the run at ``6ab2166`` after extraction ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``VREF`` at 1.5 V, ``IOUT`` at 0.5 V, against 13.8 mV without the fault), inside 50 mV, and the three benches at every corner on a patched copy of that commit failed no row. It stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror, drawn with output gates of 18.18 um against 20 um in the netlist and the layout, is caught by ``gain_10na`` at every corner (1.099 to 1.108). The neuron's fault (``tests/faults/neuron_leak_left_out.patch``, the leak copy's drain on ``VSS``) is caught by ``spikes_below_leak`` in the neuron run at ``9f41c25`` on the schematic.
+     - The class-B well fault (``tests/faults/classb_sink_well_on_vdd.patch``, the sink's well and n ring on ``VDD`` in the netlist and the layout) is a listed miss: in the run at ``6ab2166`` after extraction ``input_swing_range`` read at most 19.1 mV (ss_cold_low, ``VREF`` at 1.5 V, ``IOUT`` at 0.5 V, against 13.8 mV without the fault), inside 50 mV, and the three benches at every corner on a patched copy of that commit failed no row. It stands as ``classb:faults:sink_well_on_vdd`` in ``signoff/pending``. The 1:1.1 output mirror, drawn with output gates of 18.18 um against 20 um in the netlist and the layout, is caught by ``gain_10na`` at every corner (1.099 to 1.108). The neuron's fault (``tests/faults/neuron_leak_left_out.patch``, the leak copy's drain on ``VSS`` in the netlist and the layout) is caught by ``spikes_below_leak`` in the neuron run at ``e3ce8f0`` after extraction, with 1 or 2 spikes in 0.5 s at every corner, as it was on the schematic at ``9f41c25``.
    * - 19
      - The LEF abstracts could not be used by a place-and-route flow (found in use, not in the review of the plan).
      - high
@@ -134,13 +134,13 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - In the tile's probe the reset won the race before ``SPIKE`` switched when a step landed on a spike: 29 spikes with a 200 us step against 39 with 20 us.
      - Every step of a spike waits for the one before it: ``trip`` latches low, the refractory node rises, ``SPIKE`` rises, and only then are the follower and ``trip`` reset (``doc/neuron.rst``, Design). The configuration keeps the trapezoidal rule, because Gear integration with a 10 us step once settled a mismatch sample on the unstable midpoint of the spike loop (Found while building).
-     - ``tests/test_neuron_benches.py`` runs the rate bench at tt with a largest step of 10 us and of 2.5 us: 6 spikes each, rates 718.33 Hz and 718.28 Hz. All 200 mismatch samples of the run at ``9f41c25`` print a rate. The tile's reset count (finding 31) comes with the tile.
+     - ``tests/test_neuron_benches.py`` runs the rate bench at tt on the schematic netlist with a largest step of 10 us and of 2.5 us: 7 spikes each, rates 799.26 Hz and 799.30 Hz. All 200 mismatch samples of the run at ``e3ce8f0`` after extraction print a rate. The tile's reset count (finding 31) comes with the tile.
    * - 28
      - A steady tone raises the filter's offset past a fixed leak.
      - high
      - A 60 mV tone raises the filter's DC input from 568 pA to 1369 pA at tt, and about 7 % to 21 % of parts would fire with a fixed 100 pA leak.
      - The leak follows the filter's DC input through its ``IDC`` output, so the neuron's leak copy works from 10 pA to 3 nA: 2 fingers of 1/16 a side, 97.6 % of its reference at 3 nA with 0.2 V on the membrane and 101.1 % with 1.5 V. The input mirror is cascoded on both sides, so that its copy error does not grow with the input and the leak taken off it (Found while building).
-     - ``tests/test_neuron_benches.py`` holds the rate at tt with ``ILEAK`` + 1 nA drawn out of ``IIN`` to the rate at 1 nA with ``ILEAK`` at 10 pA: +1.21 % at 170 pA, and +5.01 % at 3 nA, a listed miss of 0.01 % (the base run loses 1 % to its own leak, and the leak copy is in triode over the first few UT of each ramp, ``doc/neuron.rst``). The filter's ``IDC`` comes with issue 35 and the tile's tone rows with the tile.
+     - ``tests/test_neuron_benches.py`` holds the rate at tt on the schematic netlist with ``ILEAK`` + 1 nA drawn out of ``IIN`` to the rate at 1 nA with ``ILEAK`` at 10 pA within 5 %: +1.17 % at 170 pA and +4.66 % at 3 nA (the base run loses 1 % to its own leak, and the leak copy is in triode over the first few UT of each ramp, ``doc/neuron.rst``). The 3 nA case read +5.01 % at ``9f41c25``, a listed miss then, and passes since the threshold's pull-up was raised to 12 nA. The filter's ``IDC`` comes with issue 35 and the tile's tone rows with the tile.
 
 Found while building
 --------------------
@@ -160,4 +160,8 @@ The neuron's input mirror and the leak. The first netlist had one cascode, on th
 
 The neuron and the integration rule. Under Gear integration with reltol 1e-4 and a 10 us step, one of 100 mismatch samples at -40 C stopped after two spikes with every stage of the spike loop at mid-rail, drawing 30 uA. The same deck with reltol 1e-6 and a 0.5 us step fired its third spike on time, so the state is the loop's unstable midpoint, which Gear's damping holds when the step is long. Under the trapezoidal rule every sample fires, but the current through the ``VDD`` source alternates by about 1.9 uA from one step to the next between spikes. ``remna.figures.neuron`` therefore reads charge from the running trapezoidal sum of that current over the simulator's own points, whose ends fall in the quiet middle of a gap, and not from the current at an interpolated point.
 
-The neuron's refractory node. At the start of each spike the refractory node is kicked to about 4.1 V, 0.8 V above ``VDD``, as ``trip`` is restored, and it then falls from there at the 12 nA copy of ``IREFR``. The kick is in the schematic at fine tolerances too (reltol 1e-6, a 50 ns step), and it sets part of the spike width. Its coupling path was not traced.
+The neuron's refractory node. In the schematic at ``9f41c25`` the refractory node was kicked to about 4.1 V, 0.8 V above ``VDD``, at the start of each spike as ``trip`` was restored, and it then fell from there at the 12 nA copy of ``IREFR``. The kick was in the schematic at fine tolerances too (reltol 1e-6, a 50 ns step), and it set part of the spike width. Since the IREFR copies moved to a row of their own with shorter drains (``e3ce8f0``), the node stays above ``VDD`` for 0.06 us of a 1.51 us spike on the schematic at tt, and on the extracted netlist it peaks at 3.297 V. Its coupling path was not traced.
+
+The neuron's wiring. The first layout put the IREFR copies in the IBIAS row, 300 um long, where every track runs from its first device to the row's pins at the right end. The extracted netlist had 78 fF of wiring on the refractory node, 89 fF on the follower's output and 58 fF on ``starve``. The spike grew from 1.5 us to 6.7 us at tt, and the rate at 10 nA over the rate at 1 nA read 9.09 at tt and 7.9 at fs, -40 C, where the first spike after the start was also 160 us long. Two changes brought it back. The IREFR diode and its copies moved to a row of 1/2 units of their own at the right end, with the follower's sink beside the follower, which cut the wiring to 47.5 fF, 46 fF and 20.5 fF. The pull-up on ``trip`` was raised from 4 nA to 12 nA, so that ``trip`` falls at a smaller excess of the pull-down on the steep ramp at 10 nA. The ratio then reads 9.29 to 9.33 at every corner. The larger pull-up costs no current at rest, and about 1 pC a spike.
+
+The neuron's first spike. The cell's operating point converges only through ngspice's transient fallback, and the bias nodes then settle for up to about 150 us with 150 fF of wiring on ``IBIAS``. After extraction a run at fs, -40 C started with ``SPIKE`` high, and the first spike of a run was up to 180 us long. The rate and ratio benches now start with the membrane above every threshold, so that the first spike fires at once, and ``remna.figures.neuron`` leaves the first spike out of every figure. The rest run of the leak bench may spike in its first half, but a spike in its second half, where the mean is read, fails the bench.

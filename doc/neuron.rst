@@ -1,14 +1,14 @@
 Leaky integrate-and-fire neuron
 ===============================
 
-``neuron`` turns the current drawn out of ``IIN`` into a train of spikes on ``SPIKE`` whose rate is proportional to that current, after a fixed leak has been taken off it. It is the last block of the speech detector's chain, behind the class-B mirror, and it is built from the primitives only (``remna/blocks/neuron.py``, sizes in ``remna/cells.py``). This page is the draft datasheet at schematic level. The layout, the symbol, the LEF and the figures after extraction come with the laid-out cell.
+``neuron`` turns the current drawn out of ``IIN`` into a train of spikes on ``SPIKE`` whose rate is proportional to that current, after a fixed leak has been taken off it. It is the last block of the speech detector's chain, behind the class-B mirror. The cell is built from the primitives alone (``remna/blocks/neuron.py``, sizes in ``remna/cells.py``), and the same parameter set gives its netlist (``netlist/neuron.spice``) and its layout (``remna/layout/neuron.py``).
 
 Design
 ------
 
-The input current is copied onto a MIM membrane of about 0.89 pF by a pFET mirror of 400 um2 a side. Both sides of the mirror have a cascode whose gate is ``IIN``, so the mirror's two devices sit at the same drain voltage, about 0.23 V below ``VDD``, and the copy keeps its ratio from picoamperes to several nanoamperes. An nFET mirror copies ``ILEAK`` out of the membrane, so that an input below the leak never fires.
+The input current is copied onto a MIM membrane of about 0.9 pF by a pFET mirror of 400 um2 a side. Both sides of the mirror have a cascode whose gate is ``IIN``, so the mirror's two devices sit at the same drain voltage, about 0.23 V below ``VDD``, and the copy keeps its ratio from picoamperes to several nanoamperes. An nFET mirror copies ``ILEAK`` out of the membrane, so that an input below the leak never fires.
 
-A source follower on the membrane, biased at 1 nA from ``IBIAS``, drives the gate of a long pull-down on the node ``trip``, against a 4 nA pFET current. The threshold is the sum of the two gate voltages, about 1.56 V on the membrane at tt. When the pull-down wins, ``trip`` falls, and a feedback pFET pulls the follower's output to ``VDD``, so the first stage latches. The feedback drives the follower's output and not the membrane, so no charge is spent pulling the membrane to the rail.
+A source follower on the membrane, biased at 1 nA from ``IBIAS``, drives the gate of a long pull-down on the node ``trip``, against a 12 nA pFET current. The threshold is the sum of the two gate voltages, about 1.65 V on the membrane at tt. When the pull-down wins, ``trip`` falls, and a feedback pFET pulls the follower's output to ``VDD``, so the first stage latches. The feedback drives the follower's output and not the membrane, so no charge is spent pulling the membrane to the rail.
 
 The spike then runs as a chain of steps, each of which waits for the one before it:
 
@@ -66,8 +66,8 @@ You feed the three references from sources of your own. Every current inside the
      - ``IBIAS``, 4 gates over 4
      - 1 nA, drawn only while the membrane is above about 0.8 V
    * - First stage's pull-up
-     - ``IBIAS``, 4 gates over 4 into a pFET diode of 2 gates, copied by 8
-     - 1 nA in the diode, 4 nA into ``trip``
+     - ``IBIAS``, 4 gates over 4 into a pFET diode of 1 gate, copied by 12
+     - 1 nA in the diode, 12 nA into ``trip``
    * - Refractory discharge
      - ``IREFR``, 12 gates over 1
      - 12 nA
@@ -75,119 +75,126 @@ You feed the three references from sources of your own. Every current inside the
      - ``IREFR``, 4 gates over 1
      - 4 nA
 
-Results at schematic level
---------------------------
+The pull-up into ``trip`` flows only while the pull-down conducts, so its size costs no current at rest. At 12 nA it discharges the wiring on ``trip`` at a small excess of the pull-down, which keeps the threshold on a steep ramp close to the threshold on a slow one (see the ratio below).
 
-The figures below come from ``signoff run signoff/neuron.toml`` at commit ``9f41c25`` on the schematic netlist, at the six corners of the specification and over 100 mismatch samples at 27 C and at -40 C. Every row is met on the schematic. The rows stand in ``signoff/pending`` until the extracted netlist meets them too.
+Layout
+------
 
-.. list-table::
-   :header-rows: 1
+.. figure:: figures/neuron_layout.png
+   :width: 100%
 
-   * - Figure
-     - Limit
-     - tt
-     - ss, -40 C, 3.0 V
-     - fs, -40 C, 3.0 V
-     - ff, 85 C, 3.0 V
-     - ff, 85 C, 3.6 V
-     - sf, 85 C, 3.6 V
-   * - Rate at 1 nA (Hz)
-     - 450 to 1100
-     - 718
-     - 512
-     - 559
-     - 1039
-     - 1040
-     - 962
-   * - Rate at 10 nA over rate at 1 nA
-     - 9 to 11
-     - 9.72
-     - 9.78
-     - 9.80
-     - 9.59
-     - 9.59
-     - 9.56
-   * - Rate at 1 nA over rate at 100 pA
-     - 9 to 12.5
-     - 10.87
-     - 10.91
-     - 10.92
-     - 10.90
-     - 10.90
-     - 10.94
-   * - Spikes in 0.5 s at 5 pA
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Rate at 40 pA (Hz)
-     - at least 5
-     - 22.1
-     - 15.7
-     - 17.1
-     - 31.6
-     - 31.7
-     - 28.8
-   * - Spike width (us)
-     - 1 to 20
-     - 1.49
-     - 1.86
-     - 1.56
-     - 1.34
-     - 1.20
-     - 1.38
-   * - ``VDD`` less the least peak (mV)
-     - at most 100
-     - -4.4
-     - -5.9
-     - -5.7
-     - -4.5
-     - -0.5
-     - -0.3
-   * - Highest level between spikes (uV)
-     - at most 100,000
-     - 7.4
-     - 0.2
-     - 0.2
-     - 4.6
-     - 9.1
-     - 0.3
-   * - Charge per spike at 1 nA (pC)
-     - at most 15
-     - 6.69
-     - 8.61
-     - 7.90
-     - 5.44
-     - 5.61
-     - 7.03
-   * - Supply current at rest (nA)
-     - at most 5
-     - 3.06
-     - 3.04
-     - 3.04
-     - 3.45
-     - 3.53
-     - 4.28
+   The neuron as drawn by ``make layouts`` (``build/gds/neuron.gds``), rendered by ``scripts/cell_pictures.py --cell neuron``.
 
-The rate's sigma over mean is 2.17 % at 27 C and 2.33 % at -40 C over 100 samples each, against 3 %. The peak of ``SPIKE`` passes ``VDD`` by a few millivolts, because the output driver's gate-drain capacitance kicks the output up as it turns off, so the configuration lists that figure in ``as_printed``.
+Each stage is one primitive in its own guard rings. The IBIAS row (the diode, the copies into the pull-up's diode and the follower's sink, and the follower itself) runs along the bottom of the cell. Above it stand three columns. On the left are the leak mirror, the membrane's eight MIM units and the two input cascodes. In the middle is the input mirror, a row 209 um long. On the right are the digital stages, each row in its own rings: the IREFR row, the long nFETs (the membrane's reset, the threshold's pull-down and the output driver's nFET), the nFET and pFET switches, and the pull-up row. The input mirror keeps the digital stages' rings more than 200 um from the membrane's. Each column's nets leave its blocks on met2 to a met3 spine at its right, and a channel of met2 lines above the IBIAS row joins the spines. The last spine also reaches the IBIAS row, and each port is labelled on its line there, in the netlist's order. On every spine and in the channel the membrane's line lies between the lines of ``VSS`` and ``IIN``, which never switch. The inner nets ``membrane``, ``follower``, ``trip``, ``refractory`` and ``output`` carry a label on the last spine, which names them in the extracted netlist without making them ports. An outer p ring on ``VSS`` encloses the cell.
+
+Each row keeps the devices of its fastest net at its right end, where the row's pins are, because every track runs from its first device to the pins. The follower's sink lies next to the follower, and the refractory copies lie at the right end of the IREFR row. In a first layout with the IREFR copies in the IBIAS row the extracted netlist put 78 fF of wiring on the refractory node and 89 fF on the follower's output, and the ratio of the rates at 10 nA and 1 nA fell to 7.9 at fs, -40 C (``doc/design_review.rst``, Found while building).
+
+The cell is 398.9 um by 65.8 um, 26,251 um2, so the 3,000 um2 stretch row is missed by far. The input mirror alone takes about 2,300 um2, and the rows of long devices that set the threshold's spread take most of the rest.
+
+The cell's views are the netlist, the layout, the LEF abstract ``lef/neuron.lef`` (written by Magic and cut back around the pins as the other cells' are) and the xschem symbol ``symbols/neuron.sym``. ``tests/test_symbol.py`` holds the symbol's pins to the netlist's ports in order and direction.
+
+Sign-off results
+----------------
+
+.. generated by scripts/neuron_datasheet.py: begin run
+
+The tables below are written by ``scripts/neuron_datasheet.py`` from ``signoff run signoff/neuron.toml at commit e3ce8f0 on 2026-12-24`` (signoff 1.6c), which ended in ``SIGNOFF PASS`` with every figure simulated on the netlist extracted from the layout, and its values and report are kept as ``doc/runs/neuron/values.csv`` and ``doc/runs/neuron/report.json``.
+
+.. generated by scripts/neuron_datasheet.py: end run
+
+Every row is judged on the netlist that signoff extracts from the layout, with the wiring capacitance of every net.
+
+.. generated by scripts/neuron_datasheet.py: begin checks
+
+=======  ======  ====================  ======  ==============================================================================================
+Check    Status  Item                  Result  What signoff printed
+=======  ======  ====================  ======  ==============================================================================================
+lock     pass    files                 pass    0 of 6 locked files are missing or changed
+lock             pending               pass    0 pending rows are not on the locked list
+lock             limits                pass    0 locked limits files of this name are not included
+drc      pass    neuron                pass    no violation
+lvs      pass    neuron                pass    116 devices and 7 ports match
+lvs              neuron/port_order     pass    as the configuration's ports
+pex      pass    neuron                pass    1035 fF and 0 resistors of wiring in build/signoff/neuron/netlists/neuron.spice
+lef      pass    neuron/cover          pass    0 pieces of metal under no PIN or OBS
+lef              neuron/pins           pass    7 pins
+lef              neuron/size           pass    398.885 by 65.81 um
+rebuilt  pass    netlist/neuron.spice  pass    equals build/netlist/neuron.spice
+rebuilt          lef/neuron.lef        pass    equals build/lef/neuron.lef
+spec     pass    corners               pass    tt, ss_cold_low, fs_cold_low, ff_hot_low, ff_hot_high and 1 more
+faults   pass    neuron_ring_gap       pass    the command exited with 1 and printed 'gap at'
+faults           leak_copy_left_out    pass    caught by spec:spikes_below_leak: 2 (at most 0) at ff_hot_low; 6 values from 1 to 2, 6 outside
+goals    n/a     --                    --      no [[goal]] has a bound
+=======  ======  ====================  ======  ==============================================================================================
+
+.. generated by scripts/neuron_datasheet.py: end checks
+
+The rows and limits are those of ``signoff/neuron.limits.toml``. The margin is the least distance of a row's values to its limits, in the row's unit, and is negative where a value lies outside. A stretch row does not fail sign-off.
+
+.. generated by scripts/neuron_datasheet.py: begin spec
+
+========================  ===========  ====  ==========  ===========  ===========  ==========  ===========  ===========  ======  ======
+Row                       Limit        Unit  tt          ss_cold_low  fs_cold_low  ff_hot_low  ff_hot_high  sf_hot_high  Margin  Status
+========================  ===========  ====  ==========  ===========  ===========  ==========  ===========  ===========  ======  ======
+``rate_1na``              450 to 1100  Hz    672.1       493.3        530.2        928.4       929.3        871          43.3    met
+``rate_ratio_10na_1na``   9 to 11            9.315       9.29         9.307        9.291       9.33         9.286        0.2857  met
+``rate_ratio_1na_100pa``  9 to 12.5          10.83       10.75        10.78        10.87       10.87        10.91        1.594   met
+``spikes_below_leak``     at most 0          0           0            0            0           0            0            0       met
+``rate_40pa``             at least 5   Hz    20.75       15.32        16.44        28.33       28.37        26.11        10.32   met
+``spike_width``           1 to 20      us    3.295       7.503        6.189        2.132       1.808        2.137        0.8077  met
+``spike_high``            at most 0.1  V     -0.0009131  -0.0006538   -0.0008002   -0.001744   -0.001639    -0.001889    0.1007  met
+``spike_low``             at most 0.1  V     3.9e-07     2.386e-07    1.752e-07    8.178e-07   4.265e-07    4.957e-07    0.1     met
+``charge_per_spike``      at most 15   pC    8.665       10.2         9.68         7.476       7.983        9.544        4.804   met
+``quiescent_current``     at most 5    nA    3.055       3.039        3.04         3.445       3.53         4.279        0.7207  met
+========================  ===========  ====  ==========  ===========  ===========  ==========  ===========  ===========  ======  ======
+
+.. generated by scripts/neuron_datasheet.py: end spec
+
+The peak of ``SPIKE`` passes ``VDD`` by a millivolt or two, because the output driver's gate-drain capacitance kicks the output up as it turns off, so ``spike_high`` is negative and the configuration lists that figure in ``as_printed``.
+
+The rate's spread is the sigma over the mean of the rate at 1 nA, taken over 100 mismatch samples at tt, at 27 C for ``rate_1na_spread`` and at -40 C for ``rate_1na_spread_cold``.
+
+.. generated by scripts/neuron_datasheet.py: begin sigma
+
+========================  ============  ====  =======  ======================================  ========  ======
+Row                       Limit         Unit  Value    Where                                   Margin    Status
+========================  ============  ====  =======  ======================================  ========  ======
+``rate_1na_spread``       at most 0.03        0.02211  tt, sigma/mean of 100 samples           0.00789   met
+``rate_1na_spread_cold``  at most 0.03        0.0236   tt temp=-40, sigma/mean of 100 samples  0.006403  met
+========================  ============  ====  =======  ======================================  ========  ======
+
+.. generated by scripts/neuron_datasheet.py: end sigma
+
+The area is a stretch row, which signoff measures on the drawn cell.
+
+.. generated by scripts/neuron_datasheet.py: begin other
+
+========  ============  ====  =====  ==========================  ======  ================
+Row       Limit         Unit  Value  Where                       Margin  Status
+========  ============  ====  =====  ==========================  ======  ================
+``area``  at most 3000  um2   26251  the bounding box of neuron  -23251  missed (stretch)
+========  ============  ====  =====  ==========================  ======  ================
+
+.. generated by scripts/neuron_datasheet.py: end other
 
 Hand calculations
 -----------------
 
-**Rate at 1 nA.** Eight MIM units of 7.1 um a side give 403 um2 at 2 fF/um2 and 227 um of edge at 0.19 fF/um, 0.85 pF, and the drains and gate on the membrane add about 40 fF. The threshold is the follower's gate voltage at 1 nA plus the pull-down's at 4 nA. At tt the membrane's slope in the run gives 0.890 pF and its peaks 1.556 V, so the rate is 0.99 nA / (0.890 pF x 1.556 V) = 715 Hz, against 718 Hz read (``tests/test_neuron_benches.py``). The thresholds of two nFETs in series fall with temperature, so the rate at 85 C is about twice that at -40 C, and the membrane was sized to put both ends inside 450 Hz to 1100 Hz with about the same margin.
+The figures below are checked against the run named in the sign-off results, made on the extracted netlist, except where a test on the schematic netlist is named.
 
-**Rate at 10 nA over 1 nA.** Each period is the membrane's ramp plus a dead time of about 5 us: the spike itself (1.2 us to 1.9 us), the release of the membrane, and the later trip of the first stage on a steep ramp, whose node must discharge about 0.8 V at the excess of the pull-down over 4 nA. With 0.99 nA and 9.99 nA on the membrane, a 1392 us period at 1 nA and 5 us of dead time give 1392 / (137.9 + 5) = 9.74, against 9.72 read at tt. The refractory node carries about 10.6 fF of nFET gates that are inverted while it falls (the reset's two 0.42/4 gates and the output stage's pull-down), so the 12 nA copy takes it from ``VDD`` to the output stage's trip at 1.96 V in 1.19 us by hand. In the run the spike lasts 1.49 us, of which 1.10 us pass after the node is back below ``VDD`` (``tests/test_neuron_benches.py``). The rest is a kick of the node to about 4.1 V at the spike's start (``doc/design_review.rst``, Found while building). A dead time above 15 us would break the 9 limit at the hot corners, so the refractory copy was sized at 12 nA.
+**Rate at 1 nA.** Eight MIM units of 6.5 um a side give 338 um2 at 2 fF/um2 and 208 um of edge at 0.19 fF/um, 0.72 pF. The extracted netlist adds 148 fF of wiring on the membrane (106 fF of it to ``VSS`` and 28 fF to ``IIN``, whose lines run beside it), and the drains and gates on it about 40 fF. The threshold is the follower's gate voltage at 1 nA plus the pull-down's at 12 nA. At tt the membrane's slope in the middle of a ramp gives 0.918 pF and its peaks 1.655 V, so the rate is 0.99 nA / (0.918 pF x 1.655 V) = 652 Hz, against 672 Hz read. The whole ramp is a little faster than its middle (0.889 pF from the peak over the period), because the cascoded copy delivers slightly more current while the membrane is low. ``tests/test_neuron_benches.py`` holds the same reading to the rate within 3 % on the schematic netlist. The thresholds of two nFETs in series fall with temperature, so the rate at 85 C is about twice that at -40 C, and the membrane was sized to put both ends inside 450 Hz to 1100 Hz, 493 Hz at ss, -40 C and 929 Hz at ff, 85 C.
 
-**Charge per spike.** At tt over one period of 1.39 ms, the input's diode and copy carry 2 nA (2.8 pC), the pull-up's diode 1 nA (1.4 pC), the follower 1 nA while the membrane is above about 0.8 V (0.7 pC), and ``SPIKE`` charges 200 fF to 3.3 V (0.66 pC). That is 5.5 pC, against 6.69 pC read. The rest, about 1.2 pC, is the first stage's pull-up while ``trip`` falls, the output driver's crossing current and the small nodes' charge. The slowest corner (ss, -40 C) has the longest period and reads 8.61 pC.
+**Rate at 10 nA over 1 nA.** Each period is the membrane's ramp up to the threshold at which ``trip`` falls, plus a dead time of about 3.6 us at tt (the spike of 3.3 us and the release of the membrane). On the steep ramp at 10 nA the pull-down must discharge ``trip`` faster, so ``trip`` falls later, at 1.729 V on the membrane against 1.654 V at 1 nA. With 0.889 pF, 0.99 nA and 9.99 nA, the periods are 1485 us + 3.6 us and 153.9 us + 3.6 us, a ratio of 9.45, against 9.31 read at tt. The threshold's shift, 75 mV, costs as much as 12 us of dead time, and it is the part that the layout's wiring on ``trip`` and on the follower's output set. A 4 nA pull-up on ``trip`` shifted it by 85 mV in the first layout, and the 12 nA pull-up brings the ratio to 9.29 to 9.33 at every corner.
 
-**Rate spread.** The copy error of the input mirror dominates. A pFET of 400 um2 a side has a threshold difference of about 0.85 mV sigma, which is 1.7 % of the current at 27 C and 2.1 % at -40 C (1.95 %/mV and 2.51 %/mV). The threshold adds about 3.5 mV sigma from the follower (32 um2) and the pull-down (6.7 um2), 0.2 % of 1.56 V. The runs read 2.17 % and 2.33 %.
+**Spike width.** The refractory node falls from ``VDD`` at the 12 nA copy until the output stage flips. On the schematic netlist its capacitance is 10.6 fF of inverted nFET gates (the reset's two 0.42/4 gates and the output stage's pull-down), 3.3 fF of the output stage's depleted pFET gates and 3.3 fF of drain junctions, which takes it to the output stage's trip at 2.18 V in 1.61 us by hand, against 1.46 us read (``tests/test_neuron_benches.py``). The extracted netlist adds 47.5 fF of wiring on the node, and the spike grows from 1.5 us to 3.3 us at tt. It is 1.81 us at ff, 85 C, 3.6 V, the fastest corner, against the 1 us limit.
 
-**Supply current at rest.** The references carry 2.01 nA from their own source and the pull-up's diode 1 nA from ``VDD``, 3.01 nA by hand against 3.06 nA read at tt. The follower draws nothing while the membrane sits at ``VSS``. At 85 C junction and off-state leakage add up to 1.2 nA at sf.
+**Charge per spike.** At tt over one period of 1.49 ms, the input's diode and copy carry 2 nA (2.98 pC), the pull-up's diode 1 nA (1.49 pC), the follower 1 nA while the membrane is above about 0.8 V (0.77 pC), and ``SPIKE`` charges 200 fF to 3.3 V (0.66 pC). That is 5.9 pC, against 8.67 pC read. The rest, about 2.8 pC, is the first stage's pull-up current through the pull-down as the membrane nears the threshold, the output driver's crossing current and the charge of the wired inner nodes, about 0.2 pF swung over the supply at each spike, which the hand calculation leaves out. The slowest corner (ss, -40 C) has the longest period and reads 10.2 pC against the 15 pC limit.
 
-**Leak from 10 pA to 3 nA.** The leak copy is 2 fingers of 1/16 a side. At 3 nA it carries 97.6 % of its reference with 0.2 V on the membrane and 101.1 % with 1.5 V. With ``ILEAK`` + 1 nA drawn out of ``IIN``, the rate at tt is 1.2 % above the rate at 1 nA and 10 pA for ``ILEAK`` at 170 pA, and 5.0 % above it at 3 nA. The base run loses 1 % to its own 10 pA leak, and at 3 nA the leak copy is in triode for the first few UT of each ramp, which gains C UT ln 4 (36 fC) against 1.4 pC a period, about 2.6 %. The 3 nA case is a listed miss of ``tests/test_neuron_benches.py`` by 0.01 %.
+**Rate spread.** The copy error of the input mirror dominates. A pFET of 400 um2 a side has a threshold difference of about 0.85 mV sigma, which is 1.7 % of the current at 27 C and 2.1 % at -40 C (1.95 %/mV and 2.51 %/mV). The threshold adds about 3.5 mV sigma from the follower (32 um2) and the pull-down (6.7 um2), 0.2 % of 1.65 V. The run reads 2.21 % and 2.36 %.
+
+**Supply current at rest.** The references carry 2.01 nA from their own source and the pull-up's diode 1 nA from ``VDD``, 3.01 nA by hand against 3.05 nA read at tt. The follower draws nothing while the membrane sits at ``VSS``. At 85 C junction and off-state leakage add up to 1.2 nA at sf.
+
+**Leak from 10 pA to 3 nA.** The leak copy is 2 fingers of 1/16 a side. At 3 nA it carries 97.6 % of its reference with 0.2 V on the membrane and 101.1 % with 1.5 V. With ``ILEAK`` + 1 nA drawn out of ``IIN``, the rate at tt on the schematic netlist is 1.2 % above the rate at 1 nA and 10 pA for ``ILEAK`` at 170 pA, and 4.7 % above it at 3 nA (``tests/test_neuron_benches.py``). The base run loses 1 % to its own 10 pA leak, and at 3 nA the leak copy is in triode for the first few UT of each ramp, which gains C UT ln 4 (about 30 fC) against 1.5 pC a period, about 2 %.
 
 Benches
 -------
@@ -199,18 +206,32 @@ Benches
      - Stimulus
      - Figures
    * - ``benches/neuron_rate.sp``
-     - 1 nA for 8 ms from a membrane at 0.9 V, or 5 ms for a mismatch sample
+     - 1 nA for 8 ms from a membrane at 2.5 V, or 6.5 ms for a mismatch sample
      - rate, longest spike, least peak, highest level between spikes and charge per spike, the rate alone for a sample
    * - ``benches/neuron_ratio.sp``
-     - 10 nA for 1 ms, 1 nA for 8 ms and 100 pA for 75 ms
+     - 10 nA for 1 ms, 1 nA for 8 ms and 100 pA for 90 ms, each from a membrane at 2.5 V
      - the two rate ratios
    * - ``benches/neuron_leak.sp``
      - no input for 20 ms, then 5 pA and 40 pA for 0.5 s each
      - the supply current at rest over the second half of its run, the spikes at 5 pA and the rate at 40 pA
 
-``python -m remna.figures.neuron`` reads every rate from the rising edges of ``SPIKE`` through ``VDD``/2 over whole periods after the first spike, and prints no rate where a run holds fewer than two whole periods. The charge is read over whole periods from the middle of the first gap to the middle of the last, from the running sum of the supply current. The configuration sets ``gmin=1e-15 abstol=1e-15 reltol=1e-4 chgtol=1e-16`` and keeps the trapezoidal rule (see ``doc/design_review.rst``, Found while building).
+The operating point of the cell converges only through ngspice's transient fallback, which leaves the bias nodes settling for up to about 150 us. The rate and ratio benches therefore start with the membrane above every threshold, so that the first spike fires at once and resets it. ``python -m remna.figures.neuron`` leaves that first spike out of every figure and reads each rate from the rising edges of ``SPIKE`` through ``VDD``/2 after it, over whole periods. It prints no rate where a run holds fewer than two whole periods after the first spike. A run that starts with ``SPIKE`` high starts inside its first spike. The charge is read over whole periods from the middle of the gap after the second spike to the middle of the last, from the running sum of the supply current. A spike in the second half of the rest run fails the leak bench, because the mean is read there. The configuration sets ``gmin=1e-15 abstol=1e-15 reltol=1e-4 chgtol=1e-16`` and keeps the trapezoidal rule (see ``doc/design_review.rst``, Found while building).
 
-Faults
-------
+Planted faults
+--------------
 
-The leak copy left out (``tests/faults/neuron_leak_left_out.patch``, its drain on ``VSS``) is caught by ``spikes_below_leak`` in the run at ``9f41c25``.
+Each fault is a patch that signoff applies to a copy of the project, which then rebuilds the netlist and the layout, or the layout alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 36 36
+
+   * - Fault
+     - Patch
+     - Result in the run
+   * - Leak copy left out
+     - ``tests/faults/neuron_leak_left_out.patch`` ties the leak copy's drain to ``VSS`` in the netlist and the layout alike
+     - caught by ``spikes_below_leak``, with 1 or 2 spikes in 0.5 s at 5 pA at every corner
+   * - Gap in the outer ring
+     - ``tests/faults/neuron_ring_gap.patch`` cuts 1 um out of the tap, contacts and metal of the outer ring's left side
+     - caught by ``remna.checks.guard_ring``, which names the gap's place; extraction and LVS cannot see it

@@ -141,7 +141,7 @@ The three benches start from 1 nA drawn out of `IIN`, step to zero and hold for 
 | `benches/classb_rectify.sp` | 100 pA and 10 nA sines at 16 Hz and a 100 pA sine at 160 Hz | mean `IOUT` over two whole periods after two, over the amplitude / pi |
 | `benches/classb_ring.sp` | steps from 20 pA to 40 pA and from 50 pA to 100 pA | the reverse excursion of V(IIN) over its first excursion |
 
-In `signoff run signoff/classb.toml` at `6ab2166` every row holds after extraction at all six corners, at the 24 range points and over 100 samples at 27 C and -40 C, and the 160 Hz stretch row is missed because the gate node slews across the dead zone more slowly than the sine reverses. The run ends in `SIGNOFF OPEN`, because the planted fault with the sinking pFET's well on `VDD` fails no row and stands in `signoff/pending` as a listed miss. The output mirror at 1:1.1 and a gap in the outer ring are caught. The figures, the hand calculations and the faults are in the datasheet `doc/classb.rst`, whose tables `scripts/classb_datasheet.py` writes from one whole run and `tests/test_classb_datasheet.py` holds to the kept values. `signoff/classb.toml` sets `gmin=1e-15 abstol=1e-15 method=gear`, because ngspice's default gmin alone puts about 1 pA a volt on every node, and the trapezoidal rule made the output probe ring from step to step.
+In `signoff run signoff/classb.toml` at `e3ce8f0` every row holds after extraction at all six corners, at the 24 range points and over 100 samples at 27 C and -40 C, and the 160 Hz stretch row is missed because the gate node slews across the dead zone more slowly than the sine reverses. The run ends in `SIGNOFF OPEN`, because the planted fault with the sinking pFET's well on `VDD` fails no row and stands in `signoff/pending` as a listed miss. The output mirror at 1:1.1 and a gap in the outer ring are caught. The figures, the hand calculations and the faults are in the datasheet `doc/classb.rst`, whose tables `scripts/classb_datasheet.py` writes from one whole run and `tests/test_classb_datasheet.py` holds to the kept values. `signoff/classb.toml` sets `gmin=1e-15 abstol=1e-15 method=gear`, because ngspice's default gmin alone puts about 1 pA a volt on every node, and the trapezoidal rule made the output probe ring from step to step.
 
 ```sh
 signoff sim signoff/classb.toml static --corner ff_hot_high --samples 0
@@ -149,17 +149,17 @@ signoff sim signoff/classb.toml static --corner ff_hot_high --samples 0
 
 ## Leaky integrate-and-fire neuron
 
-`neuron` turns the current drawn out of `IIN` into spikes on `SPIKE` whose rate is proportional to it, after a fixed leak set by `ILEAK` has been taken off (`remna/blocks/neuron.py`, sizes in `remna/cells.py`). A pFET mirror of 400 um2 a side, with a cascode on each side, copies the input onto a MIM membrane of about 0.89 pF, and an nFET mirror copies `ILEAK` out of it. A follower on the membrane drives a pull-down against a 4 nA pFET current, and the stage latches on a feedback pFET into the follower's output once the membrane reaches about 1.56 V. The spike then runs as a chain of steps that each wait for the one before: the refractory node rises and resets the membrane, `SPIKE` rises, the follower is reset, and the refractory node falls through a 12 nA copy of `IREFR` until a current-limited output stage flips and pulls it down on its own feedback. No time step of the simulator can cut a spike short. The ports are `VDD VSS IIN IBIAS ILEAK IREFR SPIKE`, and you bias the cell with 1 nA into `IBIAS` and `IREFR` and 10 pA to 3 nA into `ILEAK`.
+`neuron` turns the current drawn out of `IIN` into spikes on `SPIKE` whose rate is proportional to it, after a fixed leak set by `ILEAK` has been taken off (`remna/blocks/neuron.py`, sizes in `remna/cells.py`, layout in `remna/layout/neuron.py`). A pFET mirror of 400 um2 a side, with a cascode on each side, copies the input onto a MIM membrane of about 0.9 pF, and an nFET mirror copies `ILEAK` out of it. A follower on the membrane drives a pull-down against a 12 nA pFET current, and the stage latches on a feedback pFET into the follower's output once the membrane reaches about 1.65 V. The spike then runs as a chain of steps that each wait for the one before: the refractory node rises and resets the membrane, `SPIKE` rises, the follower is reset, and the refractory node falls through a 12 nA copy of `IREFR` until a current-limited output stage flips and pulls it down on its own feedback. No time step of the simulator can cut a spike short. The ports are `VDD VSS IIN IBIAS ILEAK IREFR SPIKE`, and you bias the cell with 1 nA into `IBIAS` and `IREFR` and 10 pA to 3 nA into `ILEAK`.
 
-The neuron is built at schematic level so far (`netlist/neuron.spice`), and its layout comes with a later issue. Three benches judge it, and `python -m remna.figures.neuron` reads their runs:
+The cell is laid out whole, 398.9 um by 65.8 um, with the IBIAS row along the bottom and three columns above it: the membrane with its leak mirror and cascodes, the input mirror, and the digital stages, which the input mirror keeps more than 200 um from the membrane's rings. Its views are `netlist/neuron.spice`, `lef/neuron.lef` and the xschem symbol `symbols/neuron.sym`. Three benches judge it, and `python -m remna.figures.neuron` reads their runs:
 
 | Bench | Stimulus | Figures |
 |---|---|---|
-| `benches/neuron_rate.sp` | 1 nA from a membrane at 0.9 V | rate over whole periods after the first spike, longest spike, least peak, highest level between spikes, charge per spike; the rate alone for a mismatch sample |
+| `benches/neuron_rate.sp` | 1 nA from a membrane above the threshold | rate over whole periods after the first spike, longest spike, least peak, highest level between spikes, charge per spike; the rate alone for a mismatch sample |
 | `benches/neuron_ratio.sp` | 10 nA, 1 nA and 100 pA | rate at 10 nA over 1 nA, and at 1 nA over 100 pA |
 | `benches/neuron_leak.sp` | no input, then 5 pA and 40 pA for 0.5 s each | supply current at rest, spikes at 5 pA, rate at 40 pA |
 
-In `signoff run signoff/neuron.toml` at `9f41c25` every row is met on the schematic at all six corners and over 100 samples at 27 C and -40 C, and the rows wait in `signoff/pending` for the extracted netlist. The rate at 1 nA spans 512 Hz to 1040 Hz over the corners, its spread is 2.17 % at 27 C and 2.33 % at -40 C, and the charge per spike is at most 8.6 pC. The planted fault that leaves out the leak copy is caught by `spikes_below_leak`. The datasheet draft with the hand calculations is `doc/neuron.rst`. `signoff/neuron.toml` sets `gmin=1e-15 abstol=1e-15 reltol=1e-4 chgtol=1e-16` and keeps the trapezoidal rule, because Gear integration with a long step once settled a run on the unstable midpoint of the spike loop.
+In `signoff run signoff/neuron.toml` at `e3ce8f0` every row holds after extraction at all six corners and over 100 samples at 27 C and -40 C, and the run ends in `SIGNOFF PASS`. The rate at 1 nA spans 493 Hz to 929 Hz over the corners, the rate at 10 nA over the rate at 1 nA 9.29 to 9.33, the spread 2.21 % at 27 C and 2.36 % at -40 C, and the charge per spike is at most 10.2 pC. The 3,000 um2 stretch row on area is missed (26,251 um2). The planted faults that leave out the leak copy and cut a gap in the outer ring are caught. The figures, the hand calculations and the faults are in the datasheet `doc/neuron.rst`, whose tables `scripts/neuron_datasheet.py` writes from one whole run and `tests/test_neuron_datasheet.py` holds to the kept values. `signoff/neuron.toml` sets `gmin=1e-15 abstol=1e-15 reltol=1e-4 chgtol=1e-16` and keeps the trapezoidal rule, because Gear integration with a long step once settled a run on the unstable midpoint of the spike loop.
 
 ## Setting up on a fresh machine
 
@@ -214,12 +214,13 @@ Every block meets every row at every crossing in the run that the page names. A 
 | Netlist | `make netlists` (Hdl21), with a port table of directions and uses beside it | `netlist/CELL.spice` for the placed cells |
 | Layout | `make layouts` (klayout.db) | never, GDS stays in `build/gds` |
 | LEF | `make lefs` (Magic `lef write`, then `scripts/lef_clearance.py`) | `lef/CELL.lef` for the placed cells that are drawn |
-| Symbol | drawn for xschem | `symbols/antibump.sym` and `symbols/classb.sym`, with the testbenches `benches/antibump_transfer.sch` and `benches/classb_static.sch` |
+| Symbol | drawn for xschem | `symbols/antibump.sym`, `symbols/classb.sym` and `symbols/neuron.sym`, with the testbenches `benches/antibump_transfer.sch` and `benches/classb_static.sch` |
 | Verilog-A model | `make models` (OpenVAF, into `build/osdi/antibump.osdi`) | the source `models/antibump.va` and its fitted parameters `models/antibump.mod` |
 | Datasheet | `scripts/datasheet.py` and `scripts/cell_pictures.py`, from one `signoff run signoff/antibump.toml` | `doc/antibump.rst`, its plots in `doc/figures/` and the run's values and report in `doc/runs/antibump/` |
 | Datasheet | `scripts/classb_datasheet.py` and `scripts/cell_pictures.py --cell classb`, from one `signoff run signoff/classb.toml` | `doc/classb.rst`, its layout picture in `doc/figures/` and the run's values and report in `doc/runs/classb/` |
+| Datasheet | `scripts/neuron_datasheet.py` and `scripts/cell_pictures.py --cell neuron`, from one `signoff run signoff/neuron.toml` | `doc/neuron.rst`, its layout picture in `doc/figures/` and the run's values and report in `doc/runs/neuron/` |
 
-The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances, the antibump, the class-B mirror and the neuron (`PLACED` in `remna/cells.py`). Every cell with a netlist except the neuron also has a layout (`DRAWN`). The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists each testbench with xschem in batch mode and holds each symbol's pins to the ports of its cell's netlist, in order and direction.
+The committed netlists and LEFs are generated files, kept for the cells that you place: the test instances, the antibump, the class-B mirror and the neuron (`PLACED` in `remna/cells.py`). Every cell with a netlist also has a layout (`DRAWN`). The size grid's views are built into `build/` and judged there on every run. Sign-off fails when a committed view differs from the file just built, so run `make committed` after a change of size or drawing, which builds the views and copies those of the placed cells over the committed ones. The cells that the Makefile builds are those of `remna/cells.py`, and a test holds the cell list of `signoff/primitives.toml` to them. `tests/test_symbol.py` netlists each testbench with xschem in batch mode and holds each symbol's pins to the ports of its cell's netlist, in order and direction.
 
 ## LEF abstracts
 
@@ -265,7 +266,7 @@ Netlists are written in `.venv-hdl21` and layouts are drawn in `.venv`, so the m
 | `remna/kit.py`, `remna/primitives.py` | Device limits and the primitives' parameter sets |
 | `remna/blocks/` | Each block's parameter set and its rows of primitives (`antibump.py`, `classb.py`, `neuron.py`) |
 | `remna/netlist/` | Hdl21 generators (`primitives.py`, `antibump.py`, `classb.py`, `neuron.py`), with `write`, `port_table` and `module_of` in the package |
-| `remna/layout/` | klayout.db drawing (`primitives.py`, `antibump.py`, `classb.py`), with `draw` in the package; the blocks share the primitives' spine and escape helpers |
+| `remna/layout/` | klayout.db drawing (`primitives.py`, `antibump.py`, `classb.py`, `neuron.py`), with `draw` in the package; the blocks share the primitives' spine and escape helpers, and the class-B mirror and the neuron share its drawer of blocks in columns over a channel |
 | `remna/figures/` | The benches' post scripts, one module a block (`python -m remna.figures.antibump transfer`, `python -m remna.figures.classb static`, `python -m remna.figures.neuron rate`), with the shared readers in the package |
 | `remna/checks/` | The project's own layout checks |
 | `remna/cells.py`, `remna/build.py` | Test instances, the size grid and the build entry point |
