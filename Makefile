@@ -3,7 +3,7 @@
 PYTHON ?= python3.11
 VENV := .venv
 HDL := .venv-hdl21
-CONFIGS := primitives antibump classb neuron
+CONFIGS := primitives antibump classb neuron chain
 
 # Test instances and the size grid, from remna/cells.py, and the cells built from them
 CELLS := $(shell $(PYTHON) -c 'from remna.cells import CELLS; print(*CELLS)')

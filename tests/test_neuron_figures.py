@@ -237,7 +237,7 @@ def test_spike_low_is_taken_from_the_highest_gap(tmp_path, where):
 
 def test_first_spike_is_left_out_of_every_figure(tmp_path):
     spikes = train(PERIOD, RATE_STOP)
-    spikes[0] = spikes[0]._replace(width=150e-6, peak=VDD - 0.5)
+    spikes[0] = spikes[0]._replace(width=150e-6, peak=VDD - 0.2)
     spikes[1:] = [spike._replace(rise=spike.rise + 0.3e-3) for spike in spikes[1:]]
     write_rate(tmp_path, spikes, bumps=[((spikes[0].rise + spikes[0].width + spikes[1].rise) / 2, 0.5)])
     found = read("rate", tmp_path)
@@ -258,6 +258,47 @@ def test_run_that_starts_inside_a_spike_takes_it_as_the_first(tmp_path):
     print(f"SPIKE high at the start: {found}")
     assert found["rate_1na_hz"] == pytest.approx(1 / PERIOD, rel=1e-6)
     assert found["spike_width_us"] == pytest.approx(1e6 * WIDTH, rel=1e-6)
+
+
+# Stalls between the rails
+def stalled_shape(start, hold, level=1.0):
+    """SPIKE at rest, then held at level from start for hold, then at rest again."""
+    return [(0.0, 0.0), (start - EDGE, 0.0), (start, level), (start + hold, level), (start + hold + EDGE, 0.0)]
+
+
+@pytest.mark.parametrize("hold, fails", [(figures.STALL_TIME * 0.9, False), (figures.STALL_TIME * 1.1, True)])
+def test_spike_held_between_the_rails_fails_every_run(tmp_path, hold, fails):
+    shape = stalled_shape(0.3, hold)
+    write_leak(tmp_path)
+    write_run(tmp_path / "leak_5pa.dat", LEAK_STOP, {"spike": shape, "supply": VDD, "stop_s": LEAK_STOP})
+    if fails:
+        with pytest.raises(BenchError, match="stalls between the rails from 0.3 s"):
+            read("leak", tmp_path)
+    else:
+        found = read("leak", tmp_path)
+        print(f"held {hold * 1e6:.1f} us at 1 V: {found}")
+        assert found["spikes_5pa"] == 0
+
+
+@pytest.mark.parametrize("level", [0.1 * VDD + 0.01, 0.9 * VDD - 0.01])
+def test_stall_is_seen_at_both_ends_of_the_band(tmp_path, level):
+    spikes = train(PERIOD, RATE_STOP)
+    shape = sorted(spike_shape(spikes) + stalled_shape(spikes[1].rise + WIDTH + 0.2e-3, 50e-6, level)[1:-1])
+    write_run(tmp_path / "rate.dat", RATE_STOP, {"spike": shape, "icell": cell_current(spikes), "supply": VDD,
+                                                 "stop_s": RATE_STOP})
+    with pytest.raises(BenchError, match="stalls"):
+        read("rate", tmp_path)
+
+
+def test_level_just_below_the_band_is_no_stall(tmp_path):
+    spikes = train(PERIOD, RATE_STOP)
+    level = 0.1 * VDD - 0.01
+    shape = sorted(spike_shape(spikes) + stalled_shape(spikes[1].rise + WIDTH + 0.2e-3, 50e-6, level)[1:-1])
+    write_run(tmp_path / "rate.dat", RATE_STOP, {"spike": shape, "icell": cell_current(spikes), "supply": VDD,
+                                                 "stop_s": RATE_STOP})
+    found = read("rate", tmp_path)
+    print(f"held 50 us at {level:.3f} V between spikes: {found}")
+    assert found["spike_low_v"] == pytest.approx(level, rel=1e-6)
 
 
 # Limits of every row

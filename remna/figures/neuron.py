@@ -10,18 +10,45 @@ RUN_COLUMNS = ["spike", "supply", "stop_s"]
 # Stop of a mismatch sample's rate run, which prints the rate alone
 SAMPLE_STOP = 6.5e-3
 
+# SPIKE held between these shares of the supply for longer than STALL_TIME has stalled on the midpoint of the
+# spike loop, where a long time step of the trapezoidal rule can park the neuron. Its edges take nanoseconds.
+STALL_BAND = (0.1, 0.9)
+STALL_TIME = 10e-6
+
 # Share of each gap between spikes left out at both ends when the low level is read, to keep the edges out.
 # A gap with no point inside is a dip within a spike, and reads VDD/2 at least.
 EDGE_SHARE = 0.02
 
 
+def stall(times, values, supply):
+    """Time from which SPIKE stays between 10% and 90% of the supply for longer than STALL_TIME, or None."""
+    low, high = (share * supply for share in STALL_BAND)
+    entered = None
+    for time, value in zip(times, values):
+        if not low < value < high:
+            entered = None
+        elif entered is None:
+            entered = time
+        elif time - entered > STALL_TIME:
+            return entered
+    return None
+
+
+def check_stall(path, times, columns, name="spike"):
+    """Fail a run whose SPIKE column stalls between the rails."""
+    since = stall(times, columns[name], columns["supply"][0])
+    if since is not None:
+        raise BenchError(f"{path}: {name} stalls between the rails from {since:g} s")
+
+
 def read_run(path, extra=()):
-    """Times and columns of a run that reached the deck's stop."""
+    """Times and columns of a run that reached the deck's stop and whose SPIKE never stalls."""
     path = Path(path)
     times, columns = read_columns(path, [*RUN_COLUMNS, *extra])
     stop = columns["stop_s"][0]
     if times[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{path} ends at {times[-1]:g} s, before the deck's stop at {stop:g} s")
+    check_stall(path, times, columns)
     return times, columns
 
 
