@@ -3,7 +3,7 @@ Design review findings
 
 Every finding of the design review of the plan is kept here with the case that showed it, its severity, what was done about it, and the test or run that covers it now. A finding whose part is not built yet says so and names the issue that builds that part. The antibump, the class-B mirror and the neuron are laid out and signed off after extraction.
 
-The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), the same run of 2026-12-24 at commit ``e3ce8f0``, after the class-B mirror's drawer moved into the shared column drawer with an unchanged layout, whose 165 values equal those at ``6ab2166``, ``signoff run signoff/neuron.toml`` of 2026-12-24 at commit ``9f41c25`` on the neuron's schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``e3ce8f0`` on the laid-out neuron after extraction (``SIGNOFF PASS``), and ``make test``.
+The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 at commit ``7e06468`` (``SIGNOFF PASS``), ``signoff run signoff/antibump.toml`` of 2026-12-22 at commit ``331780a`` (every row met on the schematic, before the layout), the same run of 2026-12-23 at commit ``c7110af`` on the laid-out cell after extraction (``SIGNOFF PASS``), the same run of 2026-12-23 at commit ``93537d2`` with the ramp benches (``SIGNOFF PASS``), both runs of 2026-12-23 at commit ``7688e72`` with the rewritten LEFs (``SIGNOFF PASS`` each), ``signoff run signoff/classb.toml`` of 2026-12-23 at commit ``9cef4e6`` on the class-B schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``6ab2166`` on the laid-out class-B mirror after extraction (``SIGNOFF OPEN``: every row met, and the well fault a listed miss), the same run of 2026-12-24 at commit ``e3ce8f0``, after the class-B mirror's drawer moved into the shared column drawer with an unchanged layout, whose 165 values equal those at ``6ab2166``, ``signoff run signoff/neuron.toml`` of 2026-12-24 at commit ``9f41c25`` on the neuron's schematic (``SIGNOFF OPEN``, every row met on the schematic and the rows after extraction pending), the same run of 2026-12-24 at commit ``e3ce8f0`` on the laid-out neuron after extraction (``SIGNOFF PASS``), ``signoff run signoff/chain.toml`` of 2026-12-24 at commit ``ddcc750`` on both laid-out cells (``SIGNOFF PASS``), and ``make test``.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - medium
      - An idle output of 8 pA, a leak copy 5 % low and 2 pA of junction leakage at 85 C leave +0.5 pA on 1 pF, a false spike about every 2.4 s with no input.
      - ``zero_output`` and ``blocked_10na`` allow 2 pA, the output mirror is built of series units, and a chain bench holds the pair to no spike in 0.5 s at zero and at -10 nA input.
-     - The output mirror is 2 fingers of 4 series gates of 2/20 a device, with one 2 um drain column on ``IOUT``. In the class-B run at ``9cef4e6`` on the schematic ``zero_output`` reads at most 0.618 pA and ``blocked_10na`` at most 0.614 pA (0.619 pA over the range points), the netlist's drain leakage at 85 C. ``tests/test_classb_benches.py`` holds both to a run at gmin 1e-16 within 0.02 pA and to operating points with the input held by a DC source within 2 %. After extraction, in the run at ``6ab2166``, ``zero_output`` reads at most 0.260 pA and ``blocked_10na`` at most 0.257 pA (0.264 pA over the range points), because the drawn drain on ``IOUT`` has half the area and perimeter that the netlist estimates (``doc/classb.rst``, Hand calculations). The chain bench comes with issue 22 and stays under ``chain:*`` in ``signoff/pending``.
+     - The output mirror is 2 fingers of 4 series gates of 2/20 a device, with one 2 um drain column on ``IOUT``. In the class-B run at ``9cef4e6`` on the schematic ``zero_output`` reads at most 0.618 pA and ``blocked_10na`` at most 0.614 pA (0.619 pA over the range points), the netlist's drain leakage at 85 C. ``tests/test_classb_benches.py`` holds both to a run at gmin 1e-16 within 0.02 pA and to operating points with the input held by a DC source within 2 %. After extraction, in the run at ``6ab2166``, ``zero_output`` reads at most 0.260 pA and ``blocked_10na`` at most 0.257 pA (0.264 pA over the range points), because the drawn drain on ``IOUT`` has half the area and perimeter that the netlist estimates (``doc/classb.rst``, Hand calculations). In the chain run at ``ddcc750``, the laid-out class-B mirror driving the laid-out neuron with its 10 pA leak, no spike fires in 0.5 s with no input or with 10 nA drawn out of the mirror's ``IIN`` at any corner, and the rate on a 1 nA, 16 Hz sine reads 0.992 to 1.000 of a second neuron's rate at 1 nA / pi (``doc/neuron.rst``, Driven by the class-B mirror).
    * - 18
      - Two planted faults of the plan fail other rows than the ones named.
      - medium
@@ -134,7 +134,7 @@ The runs named below are ``signoff run signoff/primitives.toml`` of 2026-12-22 a
      - high
      - In the tile's probe the reset won the race before ``SPIKE`` switched when a step landed on a spike: 29 spikes with a 200 us step against 39 with 20 us.
      - Every step of a spike waits for the one before it: ``trip`` latches low, the refractory node rises, ``SPIKE`` rises, and only then are the follower and ``trip`` reset (``doc/neuron.rst``, Design). The configuration keeps the trapezoidal rule, because Gear integration with a 10 us step once settled a mismatch sample on the unstable midpoint of the spike loop (Found while building).
-     - ``tests/test_neuron_benches.py`` runs the rate bench at tt on the schematic netlist with a largest step of 10 us and of 2.5 us: 7 spikes each, rates 799.26 Hz and 799.30 Hz. All 200 mismatch samples of the run at ``e3ce8f0`` after extraction print a rate. The tile's reset count (finding 31) comes with the tile.
+     - ``tests/test_neuron_benches.py`` runs the rate bench at tt on the schematic netlist with a largest step of 10 us and of 2.5 us: 7 spikes each, rates 799.26 Hz and 799.30 Hz. All 200 mismatch samples of the run at ``e3ce8f0`` after extraction print a rate. A longer step fails in another way: in the chain bench a step of 25 us to 400 us that lands on a spike can park the neuron on the unstable midpoint of its loop, which the trapezoidal rule holds (Found while building). Both readers fail a ``SPIKE`` held between 10 % and 90 % of the supply for more than 10 us (``tests/test_neuron_figures.py``, ``tests/test_chain_figures.py``), and the chain bench runs such a run again with a 10 us step. No run at ``e3ce8f0`` or ``ddcc750`` stalled. The tile's reset count (finding 31) comes with the tile.
    * - 28
      - A steady tone raises the filter's offset past a fixed leak.
      - high
@@ -165,3 +165,7 @@ The neuron's refractory node. In the schematic at ``9f41c25`` the refractory nod
 The neuron's wiring. The first layout put the IREFR copies in the IBIAS row, 300 um long, where every track runs from its first device to the row's pins at the right end. The extracted netlist had 78 fF of wiring on the refractory node, 89 fF on the follower's output and 58 fF on ``starve``. The spike grew from 1.5 us to 6.7 us at tt, and the rate at 10 nA over the rate at 1 nA read 9.09 at tt and 7.9 at fs, -40 C, where the first spike after the start was also 160 us long. Two changes brought it back. The IREFR diode and its copies moved to a row of 1/2 units of their own at the right end, with the follower's sink beside the follower, which cut the wiring to 47.5 fF, 46 fF and 20.5 fF. The pull-up on ``trip`` was raised from 4 nA to 12 nA, so that ``trip`` falls at a smaller excess of the pull-down on the steep ramp at 10 nA. The ratio then reads 9.29 to 9.33 at every corner. The larger pull-up costs no current at rest, and about 1 pC a spike.
 
 The neuron's first spike. The cell's operating point converges only through ngspice's transient fallback, and the bias nodes then settle for up to about 150 us with 150 fF of wiring on ``IBIAS``. After extraction a run at fs, -40 C started with ``SPIKE`` high, and the first spike of a run was up to 180 us long. The rate and ratio benches now start with the membrane above every threshold, so that the first spike fires at once, and ``remna.figures.neuron`` leaves the first spike out of every figure. The rest run of the leak bench may spike in its first half, but a spike in its second half, where the mean is read, fails the bench.
+
+The neuron's midpoint. The spike loop of the neuron has a DC solution with every stage part way, ``SPIKE`` at about 1.08 V, ``trip`` at 1.72 V, the refractory node at 0.83 V and the membrane reset (the extracted cell at tt). ngspice's operating point lands on it when asked with a ``.nodeset`` of those values, and a transient with a 0.1 us step leaves it within 5 us and fires a normal spike, so the point is unstable. A run with 1 us steps started there stayed about 5 ms, and a 1 fC kick on ``SPIKE`` took 1 ms to 4 ms to leave, so its growth is slow. In the chain bench a step of 25 us to 400 us that landed on a spike parked the neuron there for good at one or two corners in six, and so did reltol 1e-3 with a 25 us step at tt, while ``chgtol`` 1e-14 moved the sine's rate by up to 8 % at sf. The neuron's own benches, at a 10 us step, never stalled in the corners and 200 samples of ``e3ce8f0``. How strong the loop's positive feedback is near that point was not studied.
+
+The chain's cost. The chain bench takes about 23 CPU minutes over its six corners at ``ddcc750`` (175 s to 273 s a corner), against the plan's 9 minutes on 2 cores for the neuron and the chain together. Each spike on the extracted cells costs about 1.5 s of CPU, with the class-B mirror and both neurons evaluated at every step, and the sine run holds 100 to 190 spikes. The idle second neuron alone costs about 40 % of the sine run, but the specification names a second neuron of the same deck. ``bypass=1`` cut the time by 40 % and ``chgtol`` 1e-14 by 33 %, and both moved or stalled the figures, so neither is used.

@@ -161,13 +161,17 @@ The cell is laid out whole, 398.9 um by 65.8 um, with the IBIAS row along the bo
 
 In `signoff run signoff/neuron.toml` at `e3ce8f0` every row holds after extraction at all six corners and over 100 samples at 27 C and -40 C, and the run ends in `SIGNOFF PASS`. The rate at 1 nA spans 493 Hz to 929 Hz over the corners, the rate at 10 nA over the rate at 1 nA 9.29 to 9.33, the spread 2.21 % at 27 C and 2.36 % at -40 C, and the charge per spike is at most 10.2 pC. The 3,000 um2 stretch row on area is missed (26,251 um2). The planted faults that leave out the leak copy and cut a gap in the outer ring are caught. The figures, the hand calculations and the faults are in the datasheet `doc/neuron.rst`, whose tables `scripts/neuron_datasheet.py` writes from one whole run and `tests/test_neuron_datasheet.py` holds to the kept values. `signoff/neuron.toml` sets `gmin=1e-15 abstol=1e-15 reltol=1e-4 chgtol=1e-16` and keeps the trapezoidal rule, because Gear integration with a long step once settled a run on the unstable midpoint of the spike loop.
 
+### Class-B mirror driving the neuron
+
+`signoff/chain.toml` places the laid-out class-B mirror and neuron in `benches/chain.sp`, the mirror's `IOUT` on the neuron's `IIN`, and holds the pair to no spike in 0.5 s with no input and with 10 nA drawn out of the mirror's `IIN`, and to the rate on a 1 nA, 16 Hz sine within 10 % of a second neuron's rate at a steady 1 nA / pi. In `signoff run signoff/chain.toml` at `ddcc750` no spike fires in either idle run at any corner, the rate ratio reads 0.992 to 1.000, and the run ends in `SIGNOFF PASS`. The figures are in `doc/neuron.rst`. The bench is the most expensive run of the project, about 23 CPU minutes over its six corners, because each spike on the extracted cells costs about 1.5 s of CPU and the sine run holds 100 to 190 of them.
+
 ## Setting up on a fresh machine
 
 You need these tools on your PATH: Python 3.11, ngspice, Magic, Netgen, KLayout, xschem, OpenVAF and `signoff`, with the sky130A kit in `$PDK_ROOT` (default `/opt/pdk`). Two commands do all the rest:
 
 ```sh
 make        # builds the virtual environments, every netlist, layout, LEF and model, and signs them off
-make test   # runs the tests, then the sign-off of the primitives, the antibump, the class-B mirror and the neuron, then prints the pending list
+make test   # runs the tests, then the sign-off of the primitives, the antibump, the class-B mirror, the neuron and the chain, then prints the pending list
 ```
 
 `make setup` alone builds the two virtual environments:
@@ -188,7 +192,7 @@ make signoff                                  # guard-ring check, then every con
 signoff sim signoff/primitives.toml mirror_p --corner ff_hot_high --samples 0
 ```
 
-The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `chain.limits.toml` and `bandpass.limits.toml` belong to later parts, which no configuration includes yet, so their rows stand in `signoff/pending`. `signoff/primitives.toml`, `signoff/antibump.toml`, `signoff/classb.toml` and `signoff/neuron.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
+The specification lives in `signoff/*.limits.toml`. These files are copies of the locked specification and are never edited here. `bandpass.limits.toml` belongs to a later part, which no configuration includes yet, so its rows stand in `signoff/pending`. `signoff/primitives.toml`, `signoff/antibump.toml`, `signoff/classb.toml`, `signoff/neuron.toml` and `signoff/chain.toml` add the cells, benches, committed views, planted faults and, for the antibump, its stretch rows of mismatch yield. `signoff/chain.toml` signs off the laid-out class-B mirror driving the laid-out neuron (below). `signoff/primitives.toml` also adds two corners beyond the locked six, fs at 3.6 V at -40 C and at 85 C, the crossings where the pFET mirror has the least margin (below).
 
 ### Crossing study
 
