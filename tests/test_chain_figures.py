@@ -8,6 +8,7 @@ import pytest
 
 from remna.figures import BenchError, read_limits
 from remna.figures import chain as figures
+from test_classb_figures import bound_cases
 from test_neuron_figures import CORRUPTIONS, VDD, Spike, spike_shape, write_run
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,18 +147,7 @@ def test_ratio_is_the_sine_rate_over_the_steady_rate(tmp_path, sine_period, stea
 MARGIN = 1e-3
 
 
-def bound_cases():
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
-    cases = []
-    for row in rows:
-        for side, bound in zip(("min", "max"), read_limits(LIMITS, row["name"])):
-            if math.isfinite(bound):
-                cases += [pytest.param(row["name"], row["figure"], side, where, id=f"{row['name']}-{side}-{where}")
-                          for where in ("inside", "past")]
-    return cases
-
-
-@pytest.mark.parametrize("row, figure, side, where", bound_cases())
+@pytest.mark.parametrize("row, figure, side, where", bound_cases(LIMITS, tomllib.loads(LIMITS.read_text())["spec"]))
 def test_figure_just_inside_and_just_past_each_bound(tmp_path, row, figure, side, where):
     low, high = read_limits(LIMITS, row)
     bound = low if side == "min" else high

@@ -265,10 +265,11 @@ def figure_at(folder, figure, value):
     return read(bench, folder)[name]
 
 
-def bound_cases():
+def bound_cases(limits=LIMITS, rows=None):
+    """A case just inside and one just past each finite bound of the rows, by default the benches' rows here."""
     cases = []
-    for row in bench_rows():
-        for side, bound in zip(("min", "max"), read_limits(LIMITS, row["name"])):
+    for row in bench_rows() if rows is None else rows:
+        for side, bound in zip(("min", "max"), read_limits(limits, row["name"])):
             if math.isfinite(bound):
                 cases += [pytest.param(row["name"], row["figure"], side, where, id=f"{row['name']}-{side}-{where}")
                           for where in ("inside", "past")]

@@ -10,6 +10,7 @@ import pytest
 
 from remna.figures import BenchError, read_limits
 from remna.figures import neuron as figures
+from test_classb_figures import bound_cases
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "neuron.limits.toml"
@@ -339,17 +340,7 @@ def leak_run(folder, value, name):
 KNOBS = {"rate": rate_run, "ratio": ratio_run, "leak": leak_run}
 
 
-def bound_cases():
-    cases = []
-    for row in bench_rows():
-        for side, bound in zip(("min", "max"), read_limits(LIMITS, row["name"])):
-            if math.isfinite(bound):
-                cases += [pytest.param(row["name"], row["figure"], side, where, id=f"{row['name']}-{side}-{where}")
-                          for where in ("inside", "past")]
-    return cases
-
-
-@pytest.mark.parametrize("row, figure, side, where", bound_cases())
+@pytest.mark.parametrize("row, figure, side, where", bound_cases(LIMITS, bench_rows()))
 def test_figure_just_inside_and_just_past_each_bound(tmp_path, row, figure, side, where):
     low, high = read_limits(LIMITS, row)
     bound = low if side == "min" else high
