@@ -180,17 +180,22 @@ def test_middle_device_is_copies_of_the_unit():
 
 
 # Benches run in plain ngspice at tt with the kit's combined models
-def run_deck(folder, deck):
+def ngspice(folder, deck, header):
+    """Run a deck in folder with the header's lines after its title, under the kit's start-up settings, and
+    return what ngspice printed."""
     title, rest = deck.split("\n", 1)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join([
-        title, f".lib {KIT} tt", ".temp 27", ".param vdd=3.3 vcm=1.5 vout=1.65 ibias=1e-8",
-        f".include {NETLIST}", rest]))
+    (folder / "run.sp").write_text("\n".join([title, *header, rest]))
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
                           env=dict(os.environ, OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     return done.stdout
+
+
+def run_deck(folder, deck):
+    return ngspice(folder, deck, [f".lib {KIT} tt", ".temp 27", ".param vdd=3.3 vcm=1.5 vout=1.65 ibias=1e-8",
+                                  f".include {NETLIST}"])
 
 
 def test_transfer_figures_against_operating_points(tmp_path):

@@ -3,7 +3,6 @@
 import math
 import os
 import re
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -11,6 +10,7 @@ import pytest
 
 from remna.cells import CLASSB
 from remna.figures import classb as figures
+from test_antibump import ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist" / "classb.spice"
@@ -27,16 +27,8 @@ IBIAS = 1e-9
 def run_deck(folder, deck, corner=TT, options=OPTIONS):
     """Run a deck on the committed netlist at a corner, with the configuration's options."""
     process, vdd, temp = corner
-    title, rest = deck.split("\n", 1)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join([
-        title, f".lib {KIT} {process}", f".option {options}", f".temp {temp}",
-        f".param vdd={vdd} vref=1.65 vout=1.65 ibias={IBIAS}", f".include {NETLIST}", rest]))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
+    return ngspice(folder, deck, [f".lib {KIT} {process}", f".option {options}", f".temp {temp}",
+                                  f".param vdd={vdd} vref=1.65 vout=1.65 ibias={IBIAS}", f".include {NETLIST}"])
 
 
 def operating_points(folder, currents, corner):

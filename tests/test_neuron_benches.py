@@ -1,7 +1,6 @@
 """Neuron benches in plain ngspice against a finer step, the leak's reference and hand calculations."""
 
 import os
-import subprocess
 import tomllib
 from pathlib import Path
 
@@ -9,7 +8,7 @@ import pytest
 
 from remna.cells import NEURON
 from remna.figures import neuron as figures
-from test_antibump import subcircuits
+from test_antibump import ngspice, subcircuits
 from test_classb import flatten
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -36,17 +35,9 @@ JUNCTION_EDGE = 0.085204e-15
 def run_deck(folder, deck, corner=TT, options=OPTIONS, ileak=LEAK_CURRENT):
     """Run a deck on the committed netlist at a corner, with the configuration's options."""
     process, vdd, temp = corner
-    title, rest = deck.split("\n", 1)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.sp").write_text("\n".join([
-        title, f".lib {KIT} {process}", f".option {options}", f".temp {temp}",
-        f".param vdd={vdd} ibias={REFERENCE} ileak={ileak!r} irefr={REFERENCE}",
-        f".include {NETLIST}", rest]))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600,
-                          env=dict(os.environ, OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    return done.stdout
+    return ngspice(folder, deck, [f".lib {KIT} {process}", f".option {options}", f".temp {temp}",
+                                  f".param vdd={vdd} ibias={REFERENCE} ileak={ileak!r} irefr={REFERENCE}",
+                                  f".include {NETLIST}"])
 
 
 def rate_deck(current="1n", step=RATE_STEP, extra=""):
