@@ -18,7 +18,7 @@ The spike then runs as a chain of steps, each of which waits for the one before 
 #. ``trip`` high lets the refractory node fall through a copy of ``IREFR`` (12 nA at 1 nA into ``IREFR``).
 #. When the output stage's pull-up overcomes its 4 nA current limit, its node rises, which bypasses the starved pull-down and snaps the refractory node to ``VSS``. ``SPIKE`` falls and the membrane is released.
 
-Because no step can start before the previous one has finished, a long time step of the simulator cannot cut a spike short. The output stage is current-limited and flips on its own feedback, so the slow fall of the refractory node costs only its 4 nA limit.
+No step can start before the previous one has finished. At the configuration's tolerances (reltol 1e-4, chgtol 1e-16) a long time step of the simulator therefore does not cut a spike short. At ngspice's default tolerances spikes of the extracted cell can end early and be counted twice. The output stage is current-limited and flips on its own feedback, so the slow fall of the refractory node costs only its 4 nA limit.
 
 Ports
 -----

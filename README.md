@@ -149,7 +149,7 @@ signoff sim signoff/classb.toml static --corner ff_hot_high --samples 0
 
 ## Leaky integrate-and-fire neuron
 
-`neuron` turns the current drawn out of `IIN` into spikes on `SPIKE` whose rate is proportional to it, after a fixed leak set by `ILEAK` has been taken off (`remna/blocks/neuron.py`, sizes in `remna/cells.py`, layout in `remna/layout/neuron.py`). A pFET mirror of 400 um2 a side, with a cascode on each side, copies the input onto a MIM membrane of about 0.9 pF, and an nFET mirror copies `ILEAK` out of it. A follower on the membrane drives a pull-down against a 12 nA pFET current, and the stage latches on a feedback pFET into the follower's output once the membrane reaches about 1.65 V. The spike then runs as a chain of steps that each wait for the one before: the refractory node rises and resets the membrane, `SPIKE` rises, the follower is reset, and the refractory node falls through a 12 nA copy of `IREFR` until a current-limited output stage flips and pulls it down on its own feedback. No time step of the simulator can cut a spike short. The ports are `VDD VSS IIN IBIAS ILEAK IREFR SPIKE`, and you bias the cell with 1 nA into `IBIAS` and `IREFR` and 10 pA to 3 nA into `ILEAK`.
+`neuron` turns the current drawn out of `IIN` into spikes on `SPIKE` whose rate is proportional to it, after a fixed leak set by `ILEAK` has been taken off (`remna/blocks/neuron.py`, sizes in `remna/cells.py`, layout in `remna/layout/neuron.py`). A pFET mirror of 400 um2 a side, with a cascode on each side, copies the input onto a MIM membrane of about 0.9 pF, and an nFET mirror copies `ILEAK` out of it. A follower on the membrane drives a pull-down against a 12 nA pFET current, and the stage latches on a feedback pFET into the follower's output once the membrane reaches about 1.65 V. The spike then runs as a chain of steps that each wait for the one before: the refractory node rises and resets the membrane, `SPIKE` rises, the follower is reset, and the refractory node falls through a 12 nA copy of `IREFR` until a current-limited output stage flips and pulls it down on its own feedback. Simulate the cell at reltol 1e-4 and chgtol 1e-16, the options of its sign-off configuration, because at ngspice's default tolerances a spike of the extracted cell can end early or be counted twice at any time step. The ports are `VDD VSS IIN IBIAS ILEAK IREFR SPIKE`, and you bias the cell with 1 nA into `IBIAS` and `IREFR` and 10 pA to 3 nA into `ILEAK`.
 
 The cell is laid out whole, 398.9 um by 65.8 um, with the IBIAS row along the bottom and three columns above it: the membrane with its leak mirror and cascodes, the input mirror, and the digital stages, which the input mirror keeps more than 200 um from the membrane's rings. Its views are `netlist/neuron.spice`, `lef/neuron.lef` and the xschem symbol `symbols/neuron.sym`. Three benches judge it, and `python -m remna.figures.neuron` reads their runs:
 
